@@ -1,0 +1,30 @@
+* driverail follower error across the input range
+.include ../ip/driverail.spice
+
+* supply and bias reference
+VDD VDD 0 {vdd}
+IB VDD IBIAS 5u
+RB VDD IBIAS 10meg
+CB VDD IBIAS 1p
+
+* setpoint through the DAC's output resistance
+VIN INS 0 0.9
+RIN INS INP 2k
+
+XDUT VDD 0 IBIAS INP OUT OUT driverail
+.csparam vstop={vdd-0.15}
+
+* rated load
+RL OUT VMID 10k
+CL OUT 0 20p
+VMID VMID 0 {vdd/2}
+
+.control
+set num_threads=1
+save v(out) v(inp)
+dc VIN 0.15 $&vstop 0.01
+let err = abs(v(out) - v(inp))
+let error_mv = 1000*vecmax(err)
+print error_mv
+.endc
+.end

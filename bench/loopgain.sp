@@ -1,0 +1,39 @@
+* driverail follower loop gain, Middlebrook voltage injection at INN
+.include ../ip/driverail.spice
+.param vcm={vdd/2}
+
+* supply and bias reference
+VDD VDD 0 {vdd}
+IB VDD IBIAS 5u
+RB VDD IBIAS 10meg
+CB VDD IBIAS 1p
+
+* setpoint through the DAC's output resistance
+VIN INS 0 {vcm}
+RIN INS INP 2k
+
+* loop broken between OUT and INN; INN is a gate, so the voltage injection alone is accurate
+VINJ INN OUT dc 0 ac 1
+
+XDUT VDD 0 IBIAS INP INN OUT driverail
+
+* rated load
+RL OUT VMID 10k
+CL OUT 0 20p
+VMID VMID 0 {vdd/2}
+
+.control
+set num_threads=1
+save v(out) v(inn)
+ac dec 40 1 1g
+let loop = -v(out)/v(inn)
+let lmag = db(loop)
+let lphase = 180/pi*cph(loop)
+meas ac ugf_loop when lmag=0 cross=1
+meas ac phase_at_ugf find lphase at=ugf_loop
+let pm_deg = 180 + phase_at_ugf
+print pm_deg
+let f_loop_mhz = ugf_loop/1e6
+print f_loop_mhz
+.endc
+.end

@@ -1,0 +1,56 @@
+* driverail quiescent current and output current against common mode
+.include ../ip/driverail.spice
+
+* supply, with an ammeter in the buffer's own VDD
+VDD VSUP 0 {vdd}
+VAMM VSUP VDD 0
+IB VSUP IBIAS 5u
+RB VSUP IBIAS 10meg
+CB VSUP IBIAS 1p
+
+* setpoint through the DAC's output resistance
+VIN INS 0 {vdd/2}
+RIN INS INP 2k
+
+XDUT VDD 0 IBIAS INP OUT OUT driverail
+
+* rated load
+RL OUT VMID 10k
+CL OUT 0 20p
+VMID VMID 0 {vdd/2}
+.csparam vhalf={vdd/2}
+.csparam vtop={vdd-0.15}
+
+.control
+set num_threads=1
+save i(VAMM) @m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 20n 20u 0 20n
+meas tran iq avg i(VAMM) from=15u to=20u
+let iq_ua = 1e6*iq
+print iq_ua
+
+* output current against common mode, load returned to the setpoint so only the class-AB current flows
+setplot const
+let iout = vector(16)
+let level = vector(16)
+let k = 0
+while k < 16
+  let vset = 0.15 + k*(vtop - 0.15)/15
+  alter VIN dc = vset
+  alter VMID dc = vset
+  op
+  let const.iout[const.k] = abs(@m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
+  let const.level[const.k] = const.vset
+  let const.k = const.k + 1
+end
+alter VIN dc = vhalf
+alter VMID dc = vhalf
+op
+let inom = abs(@m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
+let iout_mid_ua = 1e6*inom
+let iout_ratio_min = vecmin(const.iout)/inom
+let iout_ratio_max = vecmax(const.iout)/inom
+print iout_mid_ua iout_ratio_min iout_ratio_max
+print const.level const.iout
+.endc
+.end

@@ -1,0 +1,1 @@
+"""driverail design inputs"""

@@ -1,0 +1,40 @@
+* driverail class-AB output stage
+
+.subckt driverail_output VDD VSS NBIAS PBIAS SP SN GP GN OUT
+
+* floating current source, a copy of the class-AB control so both branches sit alike
+XMFP SN VABP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN SP VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* class-AB control, about half the branch current each
+XMABP GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMABN GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* P translinear stack, MOP and MABP scaled to one PMOS unit
+XMTP1 TP TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=1 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
+XMTP2 VABP VABP TP VDD sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMNS VABP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* N translinear stack, MON and MABN scaled to one NMOS unit
+XMTN1 TN TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMTN2 VABN VABN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMPS VABN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* output pair, 110 uA quiescent, W/L of 40 or more so the rail load is driven in triode
+XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* Miller capacitors, 4 pF of MIM each, with nulling resistors near 1/gm of each output device
+XRZP GP ZP VSS sky130_fd_pr__res_high_po w=1 l=1.5
+XCMP ZP OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRZN GN ZN VSS sky130_fd_pr__res_high_po w=1 l=1.5
+XCMN ZN OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* estimated wire loads
+cw_vabp VABP VSS 10f
+cw_vabn VABN VSS 10f
+cw_gp GP VSS 40f
+cw_gn GN VSS 40f
+cw_out OUT VSS 80f
+
+.ends driverail_output
