@@ -34,7 +34,7 @@ meas ac gain_db find gmag at=0.01
 meas ac ugf when gmag=0 cross=1
 let ugf_mhz = ugf/1e6
 print ugf_mhz
-let inn_share = db(v(inn)/v(inp))
+let inn_share = db(abs(v(inn)/v(inp)) + 1e-15)
 meas ac inn_share_db find inn_share at=ugf
 .endc
 .end

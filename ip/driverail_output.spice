@@ -13,12 +13,12 @@ XMABN GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 * P translinear stack, MOP and MABP scaled to one PMOS unit
 XMTP1 TP TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=1 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
 XMTP2 VABP VABP TP VDD sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XMNS VABP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNS VABP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * N translinear stack, MON and MABN scaled to one NMOS unit
 XMTN1 TN TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMTN2 VABN VABN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XMPS VABN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XMPS VABN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * output pair, 110 uA quiescent, W/L of 40 or more so the rail load is driven in triode
 XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2

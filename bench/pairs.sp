@@ -1,0 +1,91 @@
+* driverail input pair transconductance against common mode
+.include ../ip/driverail_bias.spice
+.include ../ip/driverail_input.spice
+.include ../ip/driverail_summing.spice
+.include ../ip/driverail_output.spice
+
+* supply and bias reference
+VDD VDD 0 {vdd}
+IB VDD IBIAS 5u
+RB VDD IBIAS 10meg
+CB VDD IBIAS 1p
+
+* common mode, with INN held there and half the differential drive
+VCM CM 0 {vdd/2}
+VINN INN 0 dc {vdd/2} ac 0.5 180
+
+* DC-only servo on INP keeps OUT at mid-supply, so the folding nodes stay biased at every common mode
+EFB FB CM VMID OUT 1
+LFB FB INS 1e9
+CFB INS VAC 1
+VAC VAC 0 dc 0 ac 0.5
+RIN INS INP 2k
+
+* blocks, with ammeters between the pairs' drains and the summing stage
+Xbias VDD 0 IBIAS NBIAS NCASC PBIAS PCASC driverail_bias
+Xinput VDD 0 INP INN NBIAS PBIAS ND1 ND2 PD1 PD2 driverail_input
+VN1 SND1 ND1 0
+VN2 SND2 ND2 0
+VP1 PD1 SPD1 0
+VP2 PD2 SPD2 0
+Xsumming VDD 0 NBIAS NCASC PBIAS PCASC SND1 SND2 SPD1 SPD2 SP SN GP GN driverail_summing
+Xoutput VDD 0 NBIAS PBIAS SP SN GP GN OUT driverail_output
+
+* rated load
+RL OUT VMID 10k
+CL OUT 0 20p
+VMID VMID 0 {vdd/2}
+.csparam vsup={vdd}
+
+.control
+set num_threads=1
+save i(VN1) i(VN2) i(VP1) i(VP2) v(inp) v(inn)
+
+* sweep common mode in 10 mV steps
+setplot const
+let count = floor(vsup/0.01 + 1e-6) + 1
+let level = vector(count)
+let gm_n = vector(count)
+let gm_p = vector(count)
+let k = 0
+while k < count
+  let vset = const.k*0.01
+  alter VCM dc = const.vset
+  alter VINN dc = const.vset
+  ac lin 1 1k 1k
+  let vdiff = abs(v(inp) - v(inn))
+  let const.gm_n[const.k] = abs(i(VN1) - i(VN2))/vdiff
+  let const.gm_p[const.k] = abs(i(VP1) - i(VP2))/vdiff
+  let const.level[const.k] = const.vset
+  destroy all
+  let const.k = const.k + 1
+end
+
+* least and largest sum, and where the least falls
+setplot const
+let gm_sum = gm_n + gm_p
+let gm_sum_min_us = 1e6*vecmin(gm_sum)
+let gm_sum_max_us = 1e6*vecmax(gm_sum)
+let gm_sum_min_vcm = -1
+let k = 0
+while k < count
+  if gm_sum[k] = vecmin(gm_sum)
+    if gm_sum_min_vcm < 0
+      let gm_sum_min_vcm = level[k]
+    end
+  end
+  let k = k + 1
+end
+print gm_sum_min_us gm_sum_max_us gm_sum_min_vcm
+
+* both pairs at mid-supply
+let vset = vsup/2
+alter VCM dc = const.vset
+alter VINN dc = const.vset
+ac lin 1 1k 1k
+let vdiff = abs(v(inp) - v(inn))
+let gm_n_mid_us = 1e6*abs(i(VN1) - i(VN2))/vdiff
+let gm_p_mid_us = 1e6*abs(i(VP1) - i(VP2))/vdiff
+print gm_n_mid_us gm_p_mid_us
+.endc
+.end
