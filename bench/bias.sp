@@ -28,6 +28,7 @@ save @m.xdut.xcore.xsumming.xmnb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs
 save @m.xdut.xoutput.xmtp1.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xoutput.xmtp2.msky130_fd_pr__pfet_01v8_lvt[vgs]
 save @m.xdut.xoutput.xmtn1.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xoutput.xmtn2.msky130_fd_pr__nfet_01v8_lvt[vgs]
 save @m.xdut.xoutput.xmns.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutput.xmps.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xoutput.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutput.xmps.msky130_fd_pr__pfet_01v8[vds]
 save @m.xdut.xoutput.xmabp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutput.xmabn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -48,26 +49,37 @@ let margins[3] = mnb2_margin_mv
 let cascode_margin_mv = vecmin(margins)
 print mps1_margin_mv mps2_margin_mv mnb1_margin_mv mnb2_margin_mv cascode_margin_mv
 
-* translinear stacks, 0.1 V kept from the supply
+* translinear stacks against the supply less 0.1 V
 let vsg_tp = abs(@m.xdut.xoutput.xmtp1.msky130_fd_pr__pfet_01v8_lvt[vgs]) + abs(@m.xdut.xoutput.xmtp2.msky130_fd_pr__pfet_01v8_lvt[vgs])
 let vgs_tn = abs(@m.xdut.xoutput.xmtn1.msky130_fd_pr__nfet_01v8_lvt[vgs]) + abs(@m.xdut.xoutput.xmtn2.msky130_fd_pr__nfet_01v8_lvt[vgs])
 let stack_p_margin_mv = 1000*(v(vdd) - 0.1 - vsg_tp - abs(@m.xdut.xoutput.xmns.msky130_fd_pr__nfet_01v8[vdsat]))
 let stack_n_margin_mv = 1000*(v(vdd) - 0.1 - vgs_tn - abs(@m.xdut.xoutput.xmps.msky130_fd_pr__pfet_01v8[vdsat]))
 print stack_p_margin_mv stack_n_margin_mv
 
+* stack current sources, VDS over VDsat
+let sink_margin = vector(2)
+let sink_margin[0] = abs(@m.xdut.xoutput.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xoutput.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_margin[1] = abs(@m.xdut.xoutput.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xoutput.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let stack_p_sink_mv = 1000*sink_margin[0]
+let stack_n_source_mv = 1000*sink_margin[1]
+let stack_source_margin_mv = 1000*vecmin(sink_margin)
+print stack_p_sink_mv stack_n_source_mv stack_source_margin_mv
+
 * class-AB control between the output gates
 let ab_vds_mv = 1000*(v(xdut.gp) - v(xdut.gn))
-let vdsat_abp = abs(@m.xdut.xoutput.xmabp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat_abn = abs(@m.xdut.xoutput.xmabn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let ab_margin_mv = ab_vds_mv - 1000*(vdsat_abp + vdsat_abn + abs(vdsat_abp - vdsat_abn))/2
+let vdsat_ab = vector(2)
+let vdsat_ab[0] = abs(@m.xdut.xoutput.xmabp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat_ab[1] = abs(@m.xdut.xoutput.xmabn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ab_margin_mv = ab_vds_mv - 1000*vecmax(vdsat_ab)
 print ab_vds_mv ab_margin_mv
 
-* P pair near VSS
+* P pair with the input near VSS
 alter VIN dc = 0.15
 op
-let vsd_mp1 = abs(@m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vsd_mp2 = abs(@m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let p_pair_headroom_mv = 1000*(vsd_mp1 + vsd_mp2 - abs(vsd_mp1 - vsd_mp2))/2
+let pair_margin = vector(2)
+let pair_margin[0] = abs(@m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin[1] = abs(@m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let p_pair_headroom_mv = 1000*vecmin(pair_margin)
 print p_pair_headroom_mv
 .endc
 .end

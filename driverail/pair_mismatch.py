@@ -6,16 +6,18 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-SEEDS = tuple(range(1, 41))
+SEEDS = tuple(range(1, 101))
 JOBS = 2
 FINGER_WIDTH = 10.0
 SIDE_CURRENT = 5e-6
+P_DRAIN = 0.3
+N_DRAIN_DROP = 0.3
 
 # Pelgrom constants of the kit's mismatch cards, mV um per device
 KIT_AVT = {"p": 10.89, "n": 5.456}
@@ -75,17 +77,17 @@ def build_pairs(netlist_text):
 
         # Keep fingers near the drawn finger width, so the same model bin is used
         sizes = [(area / length, max(1, round(area / length / FINGER_WIDTH))) for area in family["areas"]]
-        if not any(math.isclose(size * length, width * length) for size, _ in sizes):
+        if not any(math.isclose(size, width) for size, _ in sizes):
             sizes.append((width, fingers))
         for size, count in sorted(sizes):
             pairs.append(Pair(kind, family["device"], size, length, count, density * size))
     return pairs
 
 
-def device_line(name, node, supply, pair):
+def device_line(name, drain, gate, source, bulk, pair):
     diffusion = 0.29 * pair.width
     perimeter = 2 * (pair.width + 0.29 * pair.fingers)
-    return (f"X{name} {node} {node} {supply} {supply} sky130_fd_pr__{pair.device} w={pair.width:.6g} "
+    return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{pair.device} w={pair.width:.6g} "
             f"l={pair.length:g} nf={pair.fingers} ad={diffusion:.6g} as={diffusion:.6g} "
             f"pd={perimeter:.6g} ps={perimeter:.6g}")
 
@@ -100,20 +102,28 @@ def write_deck(path, header, netlist, seed, pairs):
         f".include {netlist}",
         "",
         "VDD VDD 0 {vdd}",
+        "VG GATE 0 {vdd/2}",
+        f"VDP DP 0 {P_DRAIN:g}",
+        f"VDN DN 0 {{vdd-{N_DRAIN_DROP:g}}}",
     ]
 
-    # Diode-connected halves at equal current
+    # Place pairs on ideal tails, gates tied, drains held near the folding nodes
     measures = []
     for pair in pairs:
-        nodes = [f"g{pair.name}_{half}" for half in ("a", "b")]
-        for node in nodes:
-            if pair.kind == "p":
-                lines.append(f"I{node} {node} 0 {pair.current:.6g}")
-                lines.append(device_line(node, node, "VDD", pair))
-            else:
-                lines.append(f"I{node} VDD {node} {pair.current:.6g}")
-                lines.append(device_line(node, node, "0", pair))
-        measures.append(f"let off_{pair.name} = 1000*(v({nodes[0]}) - v({nodes[1]}))")
+        tail = f"s_{pair.name}"
+        halves = [f"{pair.name}_{half}" for half in ("a", "b")]
+        if pair.kind == "p":
+            lines.append(f"I{tail} VDD {tail} {2 * pair.current:.6g}")
+        else:
+            lines.append(f"I{tail} {tail} 0 {2 * pair.current:.6g}")
+        for half in halves:
+            drain, bulk = ("DP", "VDD") if pair.kind == "p" else ("DN", "0")
+            lines.append(f"V{half} d_{half} {drain} 0")
+            lines.append(device_line(half, f"d_{half}", "GATE", tail, bulk, pair))
+        gm = [f"@m.x{half}.msky130_fd_pr__{pair.device}[gm]" for half in halves]
+
+        # Refer the current split to the gate by the mean gm of the halves
+        measures.append(f"let off_{pair.name} = 2000*(i(V{halves[0]}) - i(V{halves[1]}))/({gm[0]} + {gm[1]})")
 
     lines += ["", ".control", "set num_threads=1", "op", *measures]
     lines += [f"print off_{pair.name}" for pair in pairs]
@@ -187,10 +197,24 @@ def measure(folder, header, netlist, pairs, seeds=SEEDS, jobs=JOBS):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     started = time.monotonic()
+    results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda seed: run_seed(folder, header, netlist, seed, pairs), seeds))
+        futures = {pool.submit(run_seed, folder, header, netlist, seed, pairs): seed for seed in seeds}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                if len(results) % 20 == 0:
+                    print(f"pair_mismatch: {len(results)} of {len(seeds)} seeds done", flush=True)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     print(f"pair_mismatch: {len(seeds)} seeds in {time.monotonic() - started:.1f} s", flush=True)
-    return {pair.name: [result[pair.name] for result in results] for pair in pairs}
+
+    # Check that every seed drew its own mismatch
+    draws = {tuple(results[seed][pair.name] for pair in pairs) for seed in seeds}
+    if len(draws) < len(seeds):
+        raise ValueError(f"{len(seeds)} seeds gave only {len(draws)} distinct draws")
+    return {pair.name: [results[seed][pair.name] for seed in seeds] for pair in pairs}
 
 
 def report(pairs, offsets):
@@ -207,7 +231,7 @@ def report(pairs, offsets):
             sigmas.append(value)
             figures[f"sigma_{kind}_{pair.label}um2_mv"] = value
 
-        # Pair sigma holds two devices
+        # Divide by sqrt(2), since a pair's sigma holds two devices
         per_device = pelgrom([pair.area for pair in group], sigmas) / math.sqrt(2)
         figures[f"avt_{kind}_mv_um"] = per_device
         print(f"pair_mismatch: {group[0].device} AVT {per_device:.3f} mV um a device, "

@@ -3,21 +3,22 @@
 .subckt driverail_output VDD VSS NBIAS PBIAS SP SN GP GN OUT
 
 * floating current source, a copy of the class-AB control so both branches sit alike
-XMFP SN VABP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFN SP VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS wells tied to their own sources here and in the control, because body effect starved the P stack at ss_cold
+XMFP SN VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMFN SP VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* class-AB control, about half the branch current each
-XMABP GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMABN GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* class-AB control, about half the branch current each, wide for a low VGS in the stacks
+XMABP GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMABN GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * P translinear stack, MOP and MABP scaled to one PMOS unit
 XMTP1 TP TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=1 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
-XMTP2 VABP VABP TP VDD sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMTP2 VABP VABP TP TP sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMNS VABP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * N translinear stack, MON and MABN scaled to one NMOS unit
 XMTN1 TN TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMTN2 VABN VABN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMTN2 VABN VABN TN VSS sky130_fd_pr__nfet_01v8_lvt w=5.3 l=1 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 XMPS VABN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * output pair, 110 uA quiescent, W/L of 40 or more so the rail load is driven in triode

@@ -1,0 +1,41 @@
+P pair and top cascode in triode at ff_hot near VSS
+===================================================
+
+Symptom
+-------
+
+In the first cut, the follower error at ff_hot rose from 0.4 mV at mid-supply
+to 2.4 mV at an input of 0.15 V (``signoff sim signoff/driverail.toml follower
+--corner ff_hot``). The other four corners stayed under 0.5 mV.
+
+Cause
+-----
+
+An operating point at ff_hot with the input at 0.15 V showed two devices out of
+saturation:
+
+* The P pair's common source sat at 0.35 V and its drains at 0.31 V, because
+  the bottom mirror was held 90 mV above its VDsat of 0.22 V. The pair had
+  34 mV of VSD against a VDsat of 71 mV.
+* The output stage sank the load current, so MOP fell to 62 uA and GP rose to
+  VDD - 0.30 V. The top source needed 0.21 V and the top cascode was left
+  with 91 mV against a VDsat of 160 mV.
+
+Both bias units ran at gm/ID 12, so every mirrored source and tail had a VDsat
+near 0.16 V at 125 C.
+
+Fix
+---
+
+* The NMOS unit moved to gm/ID 16 (nfet_01v8, W = 15 um, L = 4 um) and the
+  PMOS unit to gm/ID 14 (pfet_01v8, W = 60 um, L = 4 um). Every source, tail
+  and the bottom mirror scale with them.
+* The top cascodes were doubled to W = 160 um and the bottom cascodes to
+  W = 20 um, to lower their VDsat.
+* The NCASC generator's lvt diode was widened from 0.5 um to 1.3 um, which
+  lowers the bottom folding nodes and leaves the bottom mirror 66 mV above
+  VDsat at its worst corner.
+
+After the fix the follower error at ff_hot is 0.20 mV, and the P pair keeps
+27 mV of VSD above VDsat at 0.15 V. The bias bench prints both margins at
+every corner.
