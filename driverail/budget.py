@@ -66,7 +66,9 @@ CURRENT_BRANCHES = (
     ("P pair tail", 10e-6),
     ("summing stage top sources, 2 x 20 uA", 40e-6),
     ("translinear stacks, 2 x 5 uA", 10e-6),
-    ("output quiescent current", 110e-6),
+    # Raised from 110 uA: the class-AB devices were widened to keep the P stack's sink in
+    # saturation at ss_cold, which lifts the idle current at tt to 130 uA (supply bench)
+    ("output quiescent current", 130e-6),
 )
 
 ERROR_LIMIT_MV = 5.0

@@ -86,7 +86,7 @@ def test_worst_rail_in_either_order():
 def test_current_budget_total():
     total = budget.current_total()
     print(f"supply current {total * 1e6:.0f} uA")
-    assert total == pytest.approx(185e-6)
+    assert total == pytest.approx(205e-6)
     assert total < budget.CURRENT_BUDGET < budget.CURRENT_LIMIT
 
 
@@ -95,4 +95,4 @@ def test_main_prints_and_passes(capsys):
     printed = capsys.readouterr().out
     assert "5.00  limit 5.00 mV, pass" in printed
     assert "worse rail near VSS, 2.06 mV" in printed
-    assert "185 uA" in printed
+    assert "205 uA" in printed

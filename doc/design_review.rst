@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by working failing cases through it
+by hand. A second reading of the plan and the specification added two cases
+(S1 and S2). Every finding below was checked against the circuit in ``ip/``
+with the bench or run named in the last column. The figures come from
+``signoff sim signoff/driverail.toml BENCH --corner CORNER`` on the schematic
+with estimated wire loads, run on 2026-12-25, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The P pair at L = 0.35 um and gm/ID 15 gives 7 to 12 mV of offset
+       sigma near VSS, against 3 mV.
+     - serious
+     - Both pairs are sized by area and run in weak inversion: P pair
+       W = 350 um (122.5 um2 a device), N pair W = 60 um, L = 1 um
+       (60 um2).
+     - Row offset_sigma at 0.3 V, VDD/2 and VDD - 0.3 V, tt, 40 samples:
+       1.77, 0.89 and 0.87 mV. Bench pair_mismatch at tt: 1.29 mV for the
+       drawn P pair, 11.3 mV um a device against the kit card's 10.89.
+   * - R2
+     - The phase-margin budget left out the mirror doublet and the folding
+       nodes, and a nulling resistor of 1/gm of the whole output stage
+       leaves a right-half-plane zero.
+     - serious
+     - One nulling resistor per Miller capacitor, each of res_high_po near
+       1/gm of its own output device. Phase is bought with output current,
+       not with Cc.
+     - Row phase_margin at every corner: 64.9 deg at ff_cold and ff_hot,
+       67.6 deg at tt. The datasheet's loop-gain plot is still open in
+       signoff/pending.
+   * - R3
+     - Standard-Vt output devices leave the class-AB loop no headroom at
+       ss_cold.
+     - serious
+     - Every device of the translinear loop is lvt. The P-side loop devices
+       (XMABP, XMFP, XMTP2) sit in wells tied to their sources, because body
+       effect still starved the P stack at ss_cold
+       (doc/failures/p-stack-starved-at-ss-cold.rst).
+     - Bias bench at every corner, rows stack_sources (42 mV at ss_cold) and
+       class_ab_saturation (77 mV at ss_cold). The plan's 0.1 V stack reserve
+       is missed by 58 mV at ss_cold and stands in signoff/pending. Supply
+       bench at tt, function at every corner.
+   * - R4
+     - Sources and mirror at low gm/ID fail headroom at ff_hot.
+     - serious
+     - Sources, tails and the mirror run at gm/ID 14 to 16 with large areas
+       (top sources 960 um2, bottom mirror 240 um2), which keeps VDsat near
+       0.1 V and their offset share under 1.2 mV.
+     - Row cascode_margin at every corner: 68 mV at ss_cold, 86 mV at
+       ff_hot. Rows follower_error and dc_gain at ff_hot: 0.26 mV and
+       81.3 dB.
+   * - R5
+     - A dead band between the pairs at ss_cold, 1.62 V.
+     - serious
+     - Weak-inversion pairs and tails at VDsat near 0.1 V leave an overlap
+       of both pairs.
+     - Pairs bench at every corner: the least gm sum over common mode lies at
+       0 V, never at the crossover (127 uS at ss_cold). Row follower_error
+       at ss_cold: 0.06 mV. The core's own row comes with the drawn core.
+   * - R6
+     - The output drive rule counted the summing stage's 0.30 V twice.
+     - minor
+     - MOP is W/L = 160 and MON W/L = 40, so each drives the rail load with
+       VDD - 0.45 V of gate drive.
+     - Row follower_error from 0.15 V to VDD - 0.15 V at every corner, worst
+       0.26 mV at ff_hot.
+   * - R7
+     - The output quiescent current sat on the 0.6 floor across common mode.
+     - minor
+     - Top sources carry 20 uA each.
+     - Rows output_current_low and output_current_high: 0.78 to 1.02 times
+       the mid-supply value at every corner, against 0.5 to 2.
+   * - R8
+     - The open-loop bench could drive INN with the input's AC.
+     - minor
+     - The large capacitor returns to a DC-only source, and gain is
+       v(OUT) / (v(INP) - v(INN)).
+     - Row openloop_drive_check: v(INN) is 260 dB below v(INP) at the
+       unity-gain frequency, every corner.
+   * - R9
+     - The bottom mirror carried less than the P tail during large steps.
+     - minor
+     - Top sources of 20 uA keep every branch at 10 uA or more.
+     - Step bench prints the falling step's settling beside the rising one:
+       0.71 us at ss_cold, 0.55 us at tt. Row function at every corner.
+   * - R10
+     - The near-rail UGF ignored the output stage's gain at the rail load.
+     - minor
+     - The small-signal budget takes A2/(1 + A2) at the rail load. No
+       circuit change was needed.
+     - Row ugf_near_rails at every corner: 1.88 MHz at ss_hot, 0.3 V.
+   * - S1
+     - At ff_hot with the input at 0.15 V the P pair has no drain headroom
+       and the N pair is off.
+     - serious
+     - The P pair's n-well is tied to VDD, so body effect lifts its source,
+       and the bottom folding nodes were lowered
+       (doc/failures/ff-hot-headroom-near-vss.rst). The first cut showed the
+       case: 2.4 mV of follower error at 0.15 V.
+     - Row p_pair_headroom at every corner: 27 mV of VSD over VDsat at
+       ff_hot. Row follower_error at ff_hot.
+   * - S2
+     - A signed settling-time error lets a model that settles too fast pass
+       the model agreement row.
+     - serious
+     - The error will be 100 x abs(model - transistors) / transistors, with
+       tests of a model that is too fast and one that is too slow.
+     - Not built yet. The model and its bench stand in signoff/pending, with
+       this rule in the row's description.
+
+Plan changes
+------------
+
+* The P pair's n-well is on VDD, not on its common source (S1).
+* The P translinear stack keeps its sink in saturation at ss_cold but not the
+  plan's 0.1 V reserve (R3).
+* The output idles at 130 uA at tt, not 110 uA, and the whole buffer draws
+  206 uA. The current budget in ``driverail/budget.py`` carries the new
+  figure.
