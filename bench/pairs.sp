@@ -78,6 +78,22 @@ while k < count
 end
 print gm_sum_min_us gm_sum_max_us gm_sum_min_vcm
 
+* least sum over the follower's input range, 0.15 V to VDD - 0.15 V
+let gm_range_min = vecmax(gm_sum)
+let k = 0
+while k < count
+  if level[k] > 0.1495
+    if level[k] < vsup - 0.1495
+      if gm_sum[k] < gm_range_min
+        let gm_range_min = gm_sum[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let gm_sum_min_range_us = 1e6*gm_range_min
+print gm_sum_min_range_us
+
 * both pairs at mid-supply
 let vset = vsup/2
 alter VCM dc = const.vset

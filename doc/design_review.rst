@@ -25,8 +25,9 @@ with estimated wire loads, run on 2026-12-25, unless the row says otherwise.
        W = 350 um (122.5 um2 a device), N pair W = 60 um, L = 1 um
        (60 um2).
      - Row offset_sigma at 0.3 V, VDD/2 and VDD - 0.3 V, tt, 40 samples:
-       1.77, 0.89 and 0.87 mV. Bench pair_mismatch at tt: 1.29 mV for the
-       drawn P pair, 11.3 mV um a device against the kit card's 10.89.
+       1.77, 0.89 and 0.87 mV. Row p_pair_sigma at tt: 1.29 mV for a lone
+       P pair at the drawn area, 11.3 mV um a device against the kit card's
+       10.89.
    * - R2
      - The phase-margin budget left out the mirror doublet and the folding
        nodes, and a nulling resistor of 1/gm of the whole output stage
@@ -64,8 +65,10 @@ with estimated wire loads, run on 2026-12-25, unless the row says otherwise.
      - serious
      - Weak-inversion pairs and tails at VDsat near 0.1 V leave an overlap
        of both pairs.
-     - Pairs bench at every corner: the least gm sum over common mode lies at
-       0 V, never at the crossover (127 uS at ss_cold). Row follower_error
+     - Row pair_gm_range at every corner: the least gm of both pairs from
+       0.15 V to VDD - 0.15 V is 82 uS at ff_hot, against 50 uS. Over the
+       whole range from 0 V to VDD the least sum lies at 0 V, never at the
+       crossover (127 uS at ss_cold). Row follower_error
        at ss_cold: 0.06 mV. The core's own row comes with the drawn core.
    * - R6
      - The output drive rule counted the summing stage's 0.30 V twice.

@@ -34,11 +34,11 @@ def test_offset_split_against_hand_numbers():
     # Hand figures: sqrt(2) A / sqrt(W L), sources scaled by gm_source / gm of the P pair (116 uS)
     p_pair = math.sqrt(2) * 10.89 / math.sqrt(122.5)
     n_pair = math.sqrt(2) * 5.456 / math.sqrt(60)
-    top = math.sqrt(2) * 5.856 / math.sqrt(480) * 240 / 116
-    bottom = math.sqrt(2) * 3.356 / math.sqrt(96) * 275 / 116
+    top = math.sqrt(2) * 5.856 / math.sqrt(960) * 290 / 116
+    bottom = math.sqrt(2) * 3.356 / math.sqrt(240) * 382.5 / 116
     assert p_pair == pytest.approx(1.3915, abs=1e-4)
-    assert top == pytest.approx(0.7821, abs=1e-4)
-    assert bottom == pytest.approx(1.1484, abs=1e-4)
+    assert top == pytest.approx(0.6682, abs=1e-4)
+    assert bottom == pytest.approx(1.0102, abs=1e-4)
 
     split = budget.offset_split()
     print(f"offset near VSS {split['near VSS']['rss']:.3f} mV, near VDD {split['near VDD']['rss']:.3f} mV")
@@ -46,8 +46,8 @@ def test_offset_split_against_hand_numbers():
     assert split["near VDD"]["rows"]["N pair"] == pytest.approx(n_pair, rel=1e-9)
     assert split["near VSS"]["rows"]["top sources"] == pytest.approx(top, rel=1e-9)
     assert split["near VSS"]["rows"]["bottom mirror"] == pytest.approx(bottom, rel=1e-9)
-    assert split["near VSS"]["rss"] == pytest.approx(2.0557, abs=1e-3)
-    assert split["near VDD"]["rss"] == pytest.approx(1.7724, abs=1e-3)
+    assert split["near VSS"]["rss"] == pytest.approx(1.9399, abs=1e-3)
+    assert split["near VDD"]["rss"] == pytest.approx(1.6467, abs=1e-3)
 
 
 def test_wrong_matching_constant_is_detected():
@@ -94,5 +94,5 @@ def test_main_prints_and_passes(capsys):
     assert budget.main([]) == 0
     printed = capsys.readouterr().out
     assert "5.00  limit 5.00 mV, pass" in printed
-    assert "worse rail near VSS, 2.06 mV" in printed
+    assert "worse rail near VSS, 1.94 mV" in printed
     assert "205 uA" in printed

@@ -59,8 +59,9 @@ tt beside it.
 The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
 through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also
 shows power-up. The design's own rows (cascode margins, stack sources, class-AB
-saturation, P pair headroom near VSS, output current against common mode and
-the open-loop bench's self-check) are listed in `signoff/driverail.toml`.
+saturation, P pair headroom near VSS, output current against common mode,
+pair gm over the input range, lone P pair mismatch and the open-loop bench's
+self-check) are listed in `signoff/driverail.toml`.
 What is not met or not built yet is listed in `signoff/pending`.
 
 ## Commands
