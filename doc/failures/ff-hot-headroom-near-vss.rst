@@ -11,8 +11,8 @@ to 2.4 mV at an input of 0.15 V (``signoff sim signoff/driverail.toml follower
 Cause
 -----
 
-An operating point at ff_hot with the input at 0.15 V showed two devices out of
-saturation:
+An operating point of the follower deck at ff_hot with the input at 0.15 V
+showed two devices out of saturation:
 
 * The P pair's common source sat at 0.35 V and its drains at 0.31 V, because
   the bottom mirror was held 90 mV above its VDsat of 0.22 V. The pair had
@@ -33,9 +33,10 @@ Fix
 * The top cascodes were doubled to W = 160 um and the bottom cascodes to
   W = 20 um, to lower their VDsat.
 * The NCASC generator's lvt diode was widened from 0.5 um to 1.3 um, which
-  lowers the bottom folding nodes and leaves the bottom mirror 66 mV above
-  VDsat at its worst corner.
+  lowers the bottom folding nodes. The same operating point at ff_hot now
+  leaves the bottom mirror 66 mV above VDsat with the input at 0.15 V.
 
-After the fix the follower error at ff_hot is 0.20 mV, and the P pair keeps
-27 mV of VSD above VDsat at 0.15 V. The bias bench prints both margins at
-every corner.
+In the sign-off run of ``make check`` on 2026-12-25 the follower error at
+ff_hot is 0.26 mV, the P pair keeps 27 mV of VSD above VDsat at 0.15 V (row
+p_pair_headroom), and the least cascode margin at mid-supply is 68 mV at
+ss_cold (row cascode_margin).

@@ -14,7 +14,7 @@ Cause
 
 The stack copies VSG of MOP plus VSG of XMABP, so it needs the same voltage as
 the class-AB loop itself. XMTP2 and XMABP sat in the VDD well, which added about
-0.16 V of body effect, and at W = 8 um they ran in moderate inversion. At 1.62 V
+0.16 V of body effect, and at W = 8 um and 5.3 um they ran in moderate inversion. At 1.62 V
 and -40 C the two diodes took 1.60 V and left nothing for the sink.
 
 Fix
@@ -26,7 +26,9 @@ Fix
 * XMABP and XMFP were widened to 48 um and XMTP2 to 32 um, and the N side
   (XMABN, XMFN, XMTN2) was doubled, to lower VGS in weak inversion.
 
-The sink now keeps 42 mV above VDsat at ss_cold, and MOP idles at 115 uA there.
+In the sign-off run of ``make check`` on 2026-12-25 the sink keeps 42 mV above
+VDsat at ss_cold (row stack_sources), and the supply bench at ss_cold shows MOP
+idling at 115 uA.
 The P stack still misses the plan's reserve of 0.1 V below VDD by 58 mV at
 ss_cold. The row stack_sources holds the saturation of both stack sources at
 every corner, and the reserve stands as an open item in signoff/pending.
