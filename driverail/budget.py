@@ -38,7 +38,7 @@ PARTS = (
     Part("P pair", "pfet_01v8_lvt", 0.35, 122.5, 5e-6, 23.2, "pair", "near VSS"),
     Part("N pair", "nfet_01v8_lvt", 1.0, 60.0, 5e-6, 24.1, "pair", "near VDD"),
     Part("top sources", "pfet_01v8", 4.0, 960.0, 20e-6, 14.5, "source"),
-    Part("bottom mirror", "nfet_01v8", 4.0, 240.0, 25e-6, 15.3, "source"),
+    Part("bottom mirror", "nfet_01v8", 2.0, 240.0, 25e-6, 20.0, "source"),
 )
 
 # Floating current source and class-AB control, taken as an allowance until sized

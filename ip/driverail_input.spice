@@ -15,10 +15,5 @@ XMP2 PD2 INN PTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 nf=35 ad=52.2 as
 * P tail, two PMOS units (10 uA)
 XMPT PTAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* estimated wire loads
-cw_ntail NTAIL VSS 20f
-cw_ptail PTAIL VSS 40f
-cw_inp INP VSS 30f
-cw_inn INN VSS 30f
 
 .ends driverail_input

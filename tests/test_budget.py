@@ -35,10 +35,10 @@ def test_offset_split_against_hand_numbers():
     p_pair = math.sqrt(2) * 10.89 / math.sqrt(122.5)
     n_pair = math.sqrt(2) * 5.456 / math.sqrt(60)
     top = math.sqrt(2) * 5.856 / math.sqrt(960) * 290 / 116
-    bottom = math.sqrt(2) * 3.356 / math.sqrt(240) * 382.5 / 116
+    bottom = math.sqrt(2) * 3.356 / math.sqrt(240) * 500 / 116
     assert p_pair == pytest.approx(1.3915, abs=1e-4)
     assert top == pytest.approx(0.6682, abs=1e-4)
-    assert bottom == pytest.approx(1.0102, abs=1e-4)
+    assert bottom == pytest.approx(1.3205, abs=1e-4)
 
     split = budget.offset_split()
     print(f"offset near VSS {split['near VSS']['rss']:.3f} mV, near VDD {split['near VDD']['rss']:.3f} mV")
@@ -46,8 +46,8 @@ def test_offset_split_against_hand_numbers():
     assert split["near VDD"]["rows"]["N pair"] == pytest.approx(n_pair, rel=1e-9)
     assert split["near VSS"]["rows"]["top sources"] == pytest.approx(top, rel=1e-9)
     assert split["near VSS"]["rows"]["bottom mirror"] == pytest.approx(bottom, rel=1e-9)
-    assert split["near VSS"]["rss"] == pytest.approx(1.9399, abs=1e-3)
-    assert split["near VDD"]["rss"] == pytest.approx(1.6467, abs=1e-3)
+    assert split["near VSS"]["rss"] == pytest.approx(2.1181, abs=1e-3)
+    assert split["near VDD"]["rss"] == pytest.approx(1.8390, abs=1e-3)
 
 
 def test_wrong_matching_constant_is_detected():
@@ -94,5 +94,5 @@ def test_main_prints_and_passes(capsys):
     assert budget.main([]) == 0
     printed = capsys.readouterr().out
     assert "5.00  limit 5.00 mV, pass" in printed
-    assert "worse rail near VSS, 1.94 mV" in printed
+    assert "worse rail near VSS, 2.12 mV" in printed
     assert "205 uA" in printed
