@@ -7,7 +7,7 @@ SCHEMATIC_BENCHES = bias pairs pair_mismatch
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid tables budget layout layout-plot results pytest signoff pending check clean
+.PHONY: all gmid tables budget layout layout-plot results crossings pytest signoff pending check clean
 
 all: check
 
@@ -37,6 +37,26 @@ results: layout
 		signoff sim signoff/schematic.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 	signoff sim signoff/core.toml core_gm --corner $(CORNER)
+
+# crossings outside CI, each block's shortest bench once at every crossing
+CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+PASSIVE_CROSSINGS = ss_cold_low_passives ff_hot_high_passives
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,bias pairs supply follower core_gm,$(bench).$(corner))) \
+	$(foreach corner,$(PASSIVE_CROSSINGS),$(foreach bench,loopgain step,$(bench).$(corner)))
+
+crossings: layout
+	@mkdir -p build/crossings
+	@failed=""; \
+	for run in $(CROSSING_RUNS); do \
+		bench=$${run%%.*}; corner=$${run#*.}; config=crossings/driverail.toml; \
+		[ $$bench = core_gm ] && config=crossings/core.toml; \
+		echo "signoff sim $$config $$bench --corner $$corner"; \
+		signoff sim $$config $$bench --corner $$corner --out build/crossings/$$run \
+			> build/crossings/$$run.log 2>&1 || failed="$$failed $$run"; \
+		cat build/crossings/$$run.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+	@echo "crossings: every run finished, logs in build/crossings"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

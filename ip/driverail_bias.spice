@@ -18,9 +18,9 @@ XMP1 PREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=4 nf=6 ad=10.44 as=13.92 
 XMP2 PCASC PCASC PREP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 PCASC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NCASC generator, an NMOS unit twice as wide pushed into triode
-* NREP sits low so the bottom mirror stays 65 to 95 mV above VDsat and the P pair keeps drain room at 0.15 V
-XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* NCASC generator, an NMOS unit 2.4 times as wide pushed into triode
+* NREP sits low so the bottom mirror stays 65 to 85 mV above VDsat and the P pair keeps drain room at 0.15 V
+XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 * lvt diode at about four times the cascode's current density
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
