@@ -41,7 +41,9 @@ includes ``signoff/schematic.toml``, so all four leaf blocks are simulated as
 schematics and the design's own rows on the bias and pairs benches are judged
 at every crossing. The locked rows are not included. Their figures are printed
 by the whole-buffer testbenches and compared with the limits in the table below.
-Because the file lies outside ``signoff/``, CI never runs it.
+``crossings/core.toml`` adds the same corners to ``signoff/core.toml`` for the
+core's own row. Because both files lie outside ``signoff/``, CI never runs
+them.
 
 Running
 -------
@@ -79,6 +81,10 @@ Testbenches
      - least gm of both pairs from 0.15 V to VDD - 0.15 V, and where the
        least over 0 V to VDD falls (a dead band would put it at the
        crossover)
+   * - driverail_core
+     - core_gm
+     - least transconductance of the drawn core from 0 V to VDD, extracted
+       from its layout
    * - driverail_summing
      - bias
      - least margin of the wide-swing cascodes' lower devices
@@ -102,12 +108,14 @@ Miller capacitors and nulling resistors are what those crossings move.
 Results
 -------
 
-The figures below were made on 2026-12-25 by the runs that ``make crossings``
-makes, ``signoff sim crossings/driverail.toml BENCH --corner NAME``, one run
-each, on the schematics in ``ip/`` as committed on that date. The verdict
-names the row that holds the figure. The P stack reserve has no row. It is the
-stack's room below VDD - 0.1 V that the Headroom section of the driverail
-architecture asks for, so its limit is 0 mV.
+The figures below were made on 2026-12-25 by one run of ``make crossings`` on
+the circuit as committed in "Hold the output current under mismatch, add the
+crossing runs, and lower NCASC a little more for the core's gm near VSS". Each
+line is one ``signoff sim crossings/driverail.toml BENCH --corner NAME``, or
+``signoff sim crossings/core.toml core_gm --corner NAME`` for the core, which
+is simulated extracted from its layout there. The verdict names the row that
+holds the figure. The P stack reserve has no row. It is the stack's room below
+VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
 
 .. list-table::
    :header-rows: 1
@@ -121,19 +129,19 @@ architecture asks for, so its limit is 0 mV.
    * - ss_cold_high_supply
      - bias
      - bias
-     - stack sources 394 mV, class-AB 420 mV, P pair 586 mV, P stack
-       reserve 294 mV
-     - holds (rows at 0 mV, reserve at 0 mV)
+     - stack sources 394 mV, class-AB 420 mV, P pair 592 mV, P stack
+       reserve 294 mV, cascode margin 68.1 mV (XMPS1)
+     - holds
    * - ss_cold_high_supply
      - input pairs
      - pairs
-     - least gm 137.5 uS, least over 0 V to VDD 134.4 uS at 0 V
-     - holds pair_gm_range (50 uS)
+     - least gm 137.6 uS in range, 134.6 uS at 0 V
+     - holds pair_gm_range
    * - ss_cold_high_supply
-     - summing stage
-     - bias
-     - cascode margin 68.1 mV (XMPS1)
-     - holds cascode_margin (50 mV)
+     - core, extracted
+     - core_gm
+     - least gm 130.7 uS at 0.03 V
+     - holds core_gm_min
    * - ss_cold_high_supply
      - output stage
      - supply
@@ -143,23 +151,23 @@ architecture asks for, so its limit is 0 mV.
      - buffer
      - follower
      - error 0.27 mV
-     - holds follower_error (5 mV)
+     - holds follower_error
    * - ff_hot_low_supply
      - bias
      - bias
-     - stack sources 379 mV, class-AB 535 mV, P pair 44.4 mV, P stack
-       reserve 744 mV
+     - stack sources 379 mV, class-AB 535 mV, P pair 52.2 mV, P stack
+       reserve 744 mV, cascode margin 71.5 mV (XMNB2)
      - holds, P pair is row p_pair_headroom_low_supply
    * - ff_hot_low_supply
      - input pairs
      - pairs
-     - least gm 83.7 uS, least over 0 V to VDD 36.0 uS at 0 V
-     - holds pair_gm_range (50 uS)
+     - least gm 85.3 uS in range, 41.0 uS at 0 V
+     - holds pair_gm_range
    * - ff_hot_low_supply
-     - summing stage
-     - bias
-     - cascode margin 81.1 mV (XMNB2)
-     - holds cascode_margin (50 mV)
+     - core, extracted
+     - core_gm
+     - least gm 61.9 uS at 0 V
+     - **misses core_gm_min (72 uS)**, listed
    * - ff_hot_low_supply
      - output stage
      - supply
@@ -169,23 +177,23 @@ architecture asks for, so its limit is 0 mV.
      - buffer
      - follower
      - error 0.86 mV
-     - holds follower_error (5 mV)
+     - holds follower_error
    * - ss_cold_low_passives
      - bias
      - bias
-     - stack sources 42.2 mV, class-AB 76.8 mV, P pair 548 mV, P stack
-       reserve -57.6 mV
-     - rows hold, reserve missed by 58 mV as at ss_cold
+     - stack sources 42.2 mV, class-AB 76.8 mV, P pair 554 mV, P stack
+       reserve -57.6 mV, cascode margin 68.9 mV (XMPS1)
+     - rows hold, reserve missed as at ss_cold
    * - ss_cold_low_passives
      - input pairs
      - pairs
-     - least gm 130.6 uS, least over 0 V to VDD 127.5 uS at 0 V
-     - holds pair_gm_range (50 uS)
+     - least gm 130.8 uS in range, 127.7 uS at 0 V
+     - holds pair_gm_range
    * - ss_cold_low_passives
-     - summing stage
-     - bias
-     - cascode margin 68.9 mV (XMPS1)
-     - holds cascode_margin (50 mV)
+     - core, extracted
+     - core_gm
+     - least gm 124.3 uS at 0 V
+     - holds core_gm_min
    * - ss_cold_low_passives
      - output stage
      - supply
@@ -195,29 +203,29 @@ architecture asks for, so its limit is 0 mV.
      - buffer
      - follower
      - error 0.07 mV
-     - holds follower_error (5 mV)
+     - holds follower_error
    * - ss_cold_low_passives
      - compensation
      - loopgain, step
-     - phase margin 64.0 deg at 5.38 MHz, settling 0.56 us (falling
-       0.55 us)
-     - holds phase_margin (55 deg) and settling (3 us)
+     - phase margin 63.8 deg at 5.38 MHz, settling 0.56 us (falling 0.55
+       us)
+     - holds phase_margin and settling
    * - ff_hot_high_passives
      - bias
      - bias
-     - stack sources 733 mV, class-AB 884 mV, P pair 78.7 mV, P stack
-       reserve 1100 mV
-     - holds (rows at 0 mV, reserve at 0 mV)
+     - stack sources 733 mV, class-AB 884 mV, P pair 87.2 mV, P stack
+       reserve 1100 mV, cascode margin 72.8 mV (XMNB2)
+     - holds
    * - ff_hot_high_passives
      - input pairs
      - pairs
-     - least gm 94.8 uS, least over 0 V to VDD 61.8 uS at 0 V
-     - holds pair_gm_range (50 uS)
+     - least gm 95.6 uS in range, 66.4 uS at 0 V
+     - holds pair_gm_range
    * - ff_hot_high_passives
-     - summing stage
-     - bias
-     - cascode margin 82.6 mV (XMNB2)
-     - holds cascode_margin (50 mV)
+     - core, extracted
+     - core_gm
+     - least gm 76.0 uS at 0 V
+     - holds core_gm_min
    * - ff_hot_high_passives
      - output stage
      - supply
@@ -226,28 +234,33 @@ architecture asks for, so its limit is 0 mV.
    * - ff_hot_high_passives
      - buffer
      - follower
-     - error 0.89 mV
-     - holds follower_error (5 mV)
+     - error 0.90 mV
+     - holds follower_error
    * - ff_hot_high_passives
      - compensation
      - loopgain, step
-     - phase margin 72.6 deg at 3.24 MHz, settling 0.64 us (falling
-       0.64 us)
-     - holds phase_margin (55 deg) and settling (3 us)
+     - phase margin 72.4 deg at 3.24 MHz, settling 0.64 us (falling 0.64
+       us)
+     - holds phase_margin and settling
 
-No block stopped working and no row was missed at a crossing, so nothing was
-mended and no row was added. The fast, hot, low-supply case of the P pair's
-drain headroom is already held by the row p_pair_headroom_low_supply in
-``signoff/schematic.toml``. The least pair gm over 0 V to VDD falls at 0 V at
-every crossing, so there is no dead band at the crossover.
+Every block works at every crossing. One row is missed: the core's least
+transconductance at ff_hot_low_supply, 61.9 uS at 0 V common mode against the
+72 uS of core_gm_min. At 1.62 V and 125 C the P pair's common source sits
+lowest above an input at VSS, because body effect lifts it least, and the
+bottom folding nodes cannot follow it down without taking the mirror out of
+saturation, so the pair runs with little VSD and loses gm. From 0.15 V up the
+pair keeps its gm (85.3 uS over the follower's range). Lowering the folding
+nodes by a further 10 mV (NCASC generator at 42 um) raised the figure to
+64.4 uS on the schematic, so the case is not mended. It stands in
+``signoff/pending`` as crossing_core_gm_low_supply, with its cause in
+``doc/failures/core-gm-near-vss-at-low-supply.rst``.
 
-Two figures deserve attention. The P stack's reserve at ss_cold_low_passives
-is the same -57.6 mV as at ss_cold, because the passives carry no DC current.
-It stands in ``signoff/pending`` as review_R3_stack_reserve. The phase margin
-of 64.0 deg at ss_cold_low_passives is the lowest seen so far, below the
-66.1 deg of ff_cold from ``signoff sim crossings/driverail.toml loopgain
---corner ff_cold`` on the same date, because low capacitors raise the
-unity-gain frequency.
+The P stack's reserve at ss_cold_low_passives is the same -57.6 mV as at
+ss_cold, because the passives carry no DC current. The row stack_sources holds
+the sink in saturation there (42.2 mV). The phase margin of 63.8 deg at
+ss_cold_low_passives is below the least of the five locked corners, because
+low capacitors raise the unity-gain frequency. The least pair gm over 0 V to
+VDD falls at 0 V at every crossing, so there is no dead band at the crossover.
 
 Not run
 -------
@@ -259,5 +272,6 @@ The following were not run at the crossings:
 * The pair_mismatch command and every other mismatch sample.
 * The loopgain and step testbenches at ss_cold_high_supply and
   ff_hot_low_supply.
-* The drawn and extracted core. Every run here is on the schematics, and the
-  input pairs and summing stage carry no wire loads.
+* The other benches on the drawn and extracted core. Every run but core_gm
+  is on the schematics, where the input pairs and summing stage carry no wire
+  loads.
