@@ -4,7 +4,8 @@ driverail is a rail-to-rail input and output, class-AB unity-gain buffer in
 SKY130 for a power-management chip. It copies the reference DAC's setpoint
 onto regulator feedback nodes and the housekeeping ADC input, a rated load of
 20 pF in parallel with 10 kOhm to VDD/2. It works from 1.62 V to 1.98 V and
-from -40 C to 125 C, and draws about 206 uA at 1.8 V.
+from -40 C to 125 C, and draws 208 uA from VDD at 1.8 V and the typical
+corner, beside the 5 uA reference that it sinks at IBIAS.
 
 Complementary input pairs fold into a summing stage whose loads are
 wide-swing cascode mirrors. The summing stage drives a common-source output
@@ -35,34 +36,82 @@ loop.
 
 ## Results
 
-Every figure below is on the schematic with estimated wire loads (nothing is
-drawn or extracted yet). Each was made on 2026-12-25 by
-`signoff sim signoff/driverail.toml BENCH --corner CORNER`, one bench at one
-corner, on the circuit in `ip/` as committed. The worst corner is given, with
-tt beside it.
+Every figure below comes from one run of CI on 2026-12-25: `.ci/run` on a
+clean clone of commit 272b398 with an empty HOME, which runs
+`signoff run` on each configuration in `signoff/`. The column "Netlist" says
+what was simulated. "Core extracted" means driverail_core as drawn by
+`layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
+resistance), with driverail_bias and driverail_output as their schematics,
+which are not drawn yet; signoff's own table calls such a mixed run "met on
+the schematic" because two of its three cells have no layout. The worst
+corner is given, with tt beside it.
 
-| Row | Limit | Worst figure | Corner | tt | Bench |
-|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 81.3 dB | ff_hot | 89.2 dB | openloop |
-| ugf_near_rails | 1 MHz min | 1.88 MHz (0.3 V) | ss_hot | 2.30 MHz | openloop |
-| phase_margin | 55 deg min | 64.9 deg | ff_cold, ff_hot | 67.6 deg | loopgain |
-| follower_error | 5 mV max | 0.26 mV | ff_hot | 0.05 mV | follower |
-| offset_sigma | 3 mV max | 1.77 mV (0.3 V) | tt, 40 samples | 1.77 mV | offset |
-| settling | 3 us max | 0.74 us | ss_cold | 0.48 us | step |
-| quiescent_current | 330 uA max | 205.7 uA | tt only | 205.7 uA | supply |
-| function_typical | 5 mV max | 0.05 mV | tt only | 0.05 mV | function |
-| function | 5 mV max | 0.26 mV | ff_hot | 0.05 mV | function |
-| model_agreement | 20 % max | not built | | | model |
-| psrr (stretch) | 40 dB min | 56.3 dB | ss_hot | 59.2 dB | psrr |
-| input_noise (stretch) | 40 nV/rtHz max | 36.1 nV/rtHz | ss_hot | 28.3 nV/rtHz | noise |
+| Row | Limit | Worst figure | Corner | tt | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| dc_gain | 75 dB min | 81.0 dB | ff_hot | 87.6 dB | core extracted | openloop |
+| ugf_near_rails | 1 MHz min | 1.87 MHz (0.3 V) | ss_hot | 2.27 MHz | core extracted | openloop |
+| phase_margin | 55 deg min | 63.7 deg | ff_cold | 66.8 deg | core extracted | loopgain |
+| follower_error | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | core extracted | follower |
+| offset_sigma | 3 mV max | 1.68 mV (0.3 V) | tt, 40 samples | 1.68 mV | core extracted | offset |
+| settling | 3 us max | 0.76 us | ss_cold | 0.57 us | core extracted | step |
+| quiescent_current | 330 uA max | 208.0 uA | tt only | 208.0 uA | core extracted | supply |
+| function_typical | 5 mV max | 0.22 mV | tt only | 0.22 mV | core extracted | function |
+| function | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | core extracted | function |
+| model_agreement | 20 % max | not built | | | | model |
+| psrr (stretch) | 40 dB min | 55.8 dB | ss_hot | 58.6 dB | core extracted | psrr |
+| input_noise (stretch) | 40 nV/rtHz max | 38.3 nV/rtHz | ss_hot | 30.8 nV/rtHz | core extracted | noise |
+
+quiescent_current is the current drawn from VDD. The 5 uA reference that
+enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
+ammeter in VDD, as the reference's own supply would.
 
 The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
 through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also
-shows power-up. The design's own rows (cascode margins, stack sources, class-AB
-saturation, P pair headroom near VSS, output current against common mode,
-pair gm over the input range, lone P pair mismatch and the open-loop bench's
-self-check) are listed in `signoff/driverail.toml`.
-What is not met or not built yet is listed in `signoff/pending`.
+shows power-up.
+
+The design's own rows, from the same CI run:
+
+| Row | Limit | Worst figure | Corner | Netlist | Configuration |
+|---|---|---|---|---|---|
+| core_gm_min | 72 uS min | 76.0 uS | ff_hot | core extracted, alone | core |
+| output_current_low | 0.5 min | 0.78 | ss_hot | core extracted | driverail |
+| output_current_high | 2 max | 1.016 | ss_cold | core extracted | driverail |
+| output_current_mismatch_low | 0.5 min | 0.778 | ff_hot, 30 samples | core extracted | driverail |
+| output_current_mismatch_high | 2 max | 1.026 | ss_cold, 30 samples | core extracted | driverail |
+| output_current_spread | 0.12 max (sigma/mean) | 0.037 | ss_cold, 30 samples | core extracted | driverail |
+| openloop_drive_check | -40 dB max | -258.1 dB | ff_cold | core extracted | driverail |
+| cascode_margin | 50 mV min | 65.7 mV | ff_cold | schematic | schematic |
+| stack_sources | 0 mV min | 42.2 mV | ss_cold | schematic | schematic |
+| class_ab_saturation | 0 mV min | 76.8 mV | ss_cold | schematic | schematic |
+| p_pair_headroom | 0 mV min | 87.2 mV | ff_hot | schematic | schematic |
+| p_pair_headroom_low_supply | 0 mV min | 52.2 mV | ff_hot at 1.62 V | schematic | schematic |
+| pair_gm_range | 72 uS min | 93.5 uS | ff_hot | schematic | schematic |
+| p_pair_sigma | 1.4 mV max | 1.29 mV | tt, 100 seeds | schematic | schematic |
+
+The drawn core, input pairs and summing stage, is 79.96 um by 151.26 um:
+its area is 12095 um2 (driverail_core.area_um2 from `signoff run
+signoff/core.toml`, same CI run). In that run it had no violation in Magic's
+DRC nor in the kit's KLayout DRC (density and antenna rules were not run),
+and Netgen matched its 14 devices and 12 ports to the schematic. The picture is
+`doc/driverail_core_layout.png`, made by `make layout-plot`.
+
+![driverail_core layout](doc/driverail_core_layout.png)
+
+In the same CI run `signoff run signoff/driverail.toml` ended SIGNOFF OPEN,
+with model_agreement its one failing row (the model is not built yet), and
+the other two configurations ended SIGNOFF PASS. The runs at the crossings of
+corner, supply and temperature outside the locked corners are in
+`doc/crossings.rst`, with the one miss that stands open. What is not met or
+not built yet is listed in `signoff/pending`, which CI prints.
+
+## Configurations
+
+| File | Kind | What it judges |
+|---|---|---|
+| signoff/driverail.toml | models | every locked row and the output current rows, with the core extracted and bias and output as schematics; the planted P pair well fault |
+| signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch), on the schematics of all four leaf blocks; its core leaves run without wire loads |
+| signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
+| crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
 
 ## Commands
 
@@ -71,13 +120,25 @@ corner is tt):
 
     make results CORNER=tt
 
+Draw the core into `build/gds/driverail_core.gds`, and redraw its picture in
+`doc/`:
+
+    make layout
+    make layout-plot
+
+Run each block's shortest bench once at the four crossings (outside CI; logs
+in `build/crossings/`):
+
+    make crossings
+
 Run the tests as CI does (gm/ID tables, error budget, pytest, sign-off of every
 configuration in `signoff/`, then the open items):
 
     make check
 
 CI runs `.ci/run`, which installs the Python packages into `build/venv` and
-then calls `make check`.
+then calls `make check`. `make check` prints how long each configuration's
+sign-off took.
 
 ## Tools
 
@@ -87,10 +148,13 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 |---|---|
 | ngspice 45 | every bench and the gm/ID sweeps |
 | signoff | the project's sign-off; its last line is the verdict |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | design inputs, block scripts and tests |
+| Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn core |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | design inputs, block scripts, the layout script and tests |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout picture (`make layout-plot`) |
 
 `signoff run signoff/driverail.toml` runs every bench at the five locked
-corners and holds each figure to its row. Only a last line of SIGNOFF PASS
+corners, with the core extracted from its layout, and holds each figure to its
+row. Only a last line of SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -108,7 +172,9 @@ supply-current budget.
 |---|---|
 | ip/ | the circuit, one hand-written SPICE subcircuit a block |
 | bench/ | plain ngspice testbenches |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the gdstk script that draws driverail_core, and the plot script |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| crossings/ | configurations for the crossing runs outside CI |
 | driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script |
-| tests/ | pytest, with own inputs in tests/cases |
+| tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review table, notes on design failures, plots |
