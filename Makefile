@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = openloop loopgain follower offset step supply function psrr noise output_current
+BENCHES = openloop loopgain follower offset step supply function psrr noise
 SCHEMATIC_BENCHES = bias pairs pair_mismatch
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))

@@ -36,7 +36,9 @@ Fix
   lowers the bottom folding nodes. The same operating point at ff_hot now
   leaves the bottom mirror 66 mV above VDsat with the input at 0.15 V.
 
-In the sign-off run of ``make check`` on 2026-12-25 the follower error at
-ff_hot is 0.26 mV, the P pair keeps 27 mV of VSD above VDsat at 0.15 V (row
-p_pair_headroom), and the least cascode margin at mid-supply is 68 mV at
-ss_cold (row cascode_margin).
+In the sign-off run of ``make check`` on the first circuit (commit 438d6cd)
+the follower error at ff_hot was 0.26 mV, the P pair kept 27 mV of VSD above
+VDsat at 0.15 V (row p_pair_headroom), and the least cascode margin at
+mid-supply was 68 mV at ss_cold (row cascode_margin). The bottom mirror has
+changed since (``p-pair-drain-room-at-low-supply.rst``); the current figures
+are in the README's results table.

@@ -26,9 +26,11 @@ Fix
 * XMABP and XMFP were widened to 48 um and XMTP2 to 32 um, and the N side
   (XMABN, XMFN, XMTN2) was doubled, to lower VGS in weak inversion.
 
-In the sign-off run of ``make check`` on 2026-12-25 the sink keeps 42 mV above
-VDsat at ss_cold (row stack_sources), and the supply bench at ss_cold shows MOP
-idling at 115 uA.
+In the sign-off run of ``make check`` on the first circuit (commit 438d6cd)
+the sink kept 42 mV above VDsat at ss_cold (row stack_sources), and the supply
+bench at ss_cold showed MOP idling at 115 uA. The CI run of commit 272b398,
+with the core extracted, gives the same 42.2 mV.
 The P stack still misses the plan's reserve of 0.1 V below VDD by 58 mV at
 ss_cold. The row stack_sources holds the saturation of both stack sources at
-every corner, and the reserve stands as an open item in signoff/pending.
+every corner, and is the reserve's guard; the design review says why, below
+its second table. The reserve is not listed in signoff/pending.
