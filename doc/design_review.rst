@@ -246,5 +246,5 @@ Plan changes
   rows run in signoff/schematic.toml, and signoff/core.toml holds the core's
   DRC, LVS, extraction and least-transconductance row.
 * The output idles at 130 uA at tt, not 110 uA, and the whole buffer draws
-  208 uA (CI run of commit 272b398, core extracted). The current budget in ``driverail/budget.py`` carries the new
-  figure.
+  208 uA (CI run of commit 272b398, core extracted). The current budget in
+  ``driverail/budget.py`` carries the new figure.

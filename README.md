@@ -37,7 +37,7 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-25: `.ci/run` on a
-clean clone of commit 272b398 with an empty HOME, which runs
+clean clone of commit d2f0aad with an empty HOME, which runs
 `signoff run` on each configuration in `signoff/`. The column "Netlist" says
 what was simulated. "Core extracted" means driverail_core as drawn by
 `layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
@@ -69,7 +69,9 @@ The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
 through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also
 shows power-up.
 
-The design's own rows, from the same CI run:
+The design's own rows, from the same CI run. The output current rows, with
+and without mismatch, read the supply bench's sweep of common mode from
+0.15 V to VDD - 0.15 V in 15 equal steps.
 
 | Row | Limit | Worst figure | Corner | Netlist | Configuration |
 |---|---|---|---|---|---|
@@ -77,7 +79,7 @@ The design's own rows, from the same CI run:
 | output_current_low | 0.5 min | 0.78 | ss_hot | core extracted | driverail |
 | output_current_high | 2 max | 1.016 | ss_cold | core extracted | driverail |
 | output_current_mismatch_low | 0.5 min | 0.778 | ff_hot, 30 samples | core extracted | driverail |
-| output_current_mismatch_high | 2 max | 1.026 | ss_cold, 30 samples | core extracted | driverail |
+| output_current_mismatch_high | 2 max | 1.025 | ss_cold, 30 samples | core extracted | driverail |
 | output_current_spread | 0.12 max (sigma/mean) | 0.037 | ss_cold, 30 samples | core extracted | driverail |
 | openloop_drive_check | -40 dB max | -258.1 dB | ff_cold | core extracted | driverail |
 | cascode_margin | 50 mV min | 65.7 mV | ff_cold | schematic | schematic |
