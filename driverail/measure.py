@@ -1,0 +1,191 @@
+"""driverail measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A result that cannot be judged."""
+
+
+# result files
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such result file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+
+    # skip the vector names that wr_vecnames writes
+    header = lines[0].split()
+    if len(header) != columns:
+        raise MeasureError(f"{path}: header has {len(header)} names, {columns} expected")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {columns} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    return np.array(rows)
+
+
+def read_ac(path, responses=1):
+    table = read_table(path, 1 + 2 * responses)
+    frequency = table[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies must rise from above zero")
+    return frequency, [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(responses)]
+
+
+def _check_pair(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise MeasureError(f"{name}: need two equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name}: values not finite")
+    return x, y
+
+
+# gain
+
+def dc_gain_db(frequency, response):
+    frequency, response = _check_pair(frequency, response, "dc_gain_db")
+    magnitude = abs(response[np.argmin(frequency)])
+    if magnitude <= 0:
+        raise MeasureError("dc_gain_db: zero response")
+    return 20 * math.log10(magnitude)
+
+
+def _unity_index(frequency, response, name):
+    magnitude = np.abs(response)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{name}: gain at {frequency[0]:g} Hz is not above 1")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"{name}: gain stays above 1 up to {frequency[-1]:g} Hz")
+    return below[0]
+
+
+def unity_gain_frequency(frequency, response):
+    frequency, response = _check_pair(frequency, response, "unity_gain_frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("unity_gain_frequency: frequencies must rise from above zero")
+    k = _unity_index(frequency, response, "unity_gain_frequency")
+
+    # interpolate log magnitude on log frequency
+    f0, f1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    m0, m1 = math.log10(abs(response[k - 1])), math.log10(abs(response[k]))
+    return 10 ** (f0 + (f1 - f0) * m0 / (m0 - m1))
+
+
+# phase margin
+
+def phase_margin(frequency, loop):
+    frequency, loop = _check_pair(frequency, loop, "phase_margin")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # a negative-feedback loop gain starts near 0 deg; near 180 deg is a flipped sign
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"phase_margin: loop phase {phase[0]:.1f} deg at {frequency[0]:g} Hz, sign flipped")
+
+    unity = unity_gain_frequency(frequency, loop)
+    phase_at_unity = np.interp(math.log10(unity), np.log10(frequency), phase)
+    return 180 + phase_at_unity
+
+
+# settling
+
+def settling_time(time, signal, start, band, end=None):
+    time, signal = _check_pair(time, signal, "settling_time")
+    if band <= 0:
+        raise MeasureError("settling_time: band must be above zero")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("settling_time: time must rise")
+    if end is None:
+        end = time[-1]
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"settling_time: window {start:g} to {end:g} s lies outside the result")
+    final = np.interp(end, time, signal)
+
+    # find the last sample outside the band, then the crossing after it
+    window = (time >= start) & (time <= end)
+    times, error = time[window], np.abs(signal[window] - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    if k == len(times) - 1:
+        raise MeasureError("settling_time: signal still outside the band at the end of the window")
+    fraction = (error[k] - band) / (error[k] - error[k + 1])
+    return times[k] + fraction * (times[k + 1] - times[k]) - start
+
+
+def step_edges(time, signal):
+    time, signal = _check_pair(time, signal, "step_edges")
+    low, high = np.min(signal), np.max(signal)
+    if high - low <= 0:
+        raise MeasureError("step_edges: signal never moves")
+    middle = (low + high) / 2
+    above = signal > middle
+    edges = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (middle - signal[k]) / (signal[k + 1] - signal[k])
+        edges.append((time[k] + fraction * (time[k + 1] - time[k]), 1 if above[k + 1] else -1))
+    return edges
+
+
+def settle_error_pct(model, transistors):
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise MeasureError("settle_error_pct: value not finite")
+    if transistors <= 0 or model < 0:
+        raise MeasureError("settle_error_pct: settling times must be positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+# swing
+
+def swing(inputs, outputs, bound):
+    inputs, outputs = _check_pair(inputs, outputs, "swing")
+    if bound <= 0:
+        raise MeasureError("swing: bound must be above zero")
+    inside = np.abs(outputs - inputs) <= bound
+    middle = len(inputs) // 2
+    if not inside[middle]:
+        raise MeasureError("swing: error exceeds the bound at the middle of the sweep")
+
+    # grow the run both ways from the middle
+    first = middle
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    last = middle
+    while last < len(inputs) - 1 and inside[last + 1]:
+        last += 1
+    span = outputs[first:last + 1]
+    return float(np.min(span)), float(np.max(span))
+
+
+# worst case
+
+def worst(values, sense):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasureError("worst: no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("worst: value not finite")
+    if sense == "min":
+        return float(np.min(values))
+    if sense == "max":
+        return float(np.max(values))
+    raise MeasureError(f"worst: unknown sense {sense!r}")
