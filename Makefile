@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = openloop loopgain follower offset step supply function psrr noise
+BENCHES = openloop loopgain follower offset step supply function psrr noise model
 SCHEMATIC_BENCHES = bias pairs pair_mismatch
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid tables budget layout layout-plot results crossings pytest signoff pending check clean
+.PHONY: all gmid tables budget layout layout-plot model results crossings pytest signoff pending check clean
 
 all: check
 
@@ -28,8 +28,15 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/driverail_core.gds doc/driverail_core_layout.png
 
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/driverail.osdi
+
+build/model/driverail.osdi: model/driverail.va
+	@mkdir -p build/model
+	openvaf model/driverail.va -o $@
+
 # run every bench at one corner and print what each one measured
-results: layout
+results: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/driverail.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -62,7 +69,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; only SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout model
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
@@ -75,7 +82,7 @@ pending:
 	@cat signoff/pending
 
 # what CI runs
-check: tables budget layout pytest signoff pending
+check: tables budget layout model pytest signoff pending
 
 clean:
 	rm -rf build
