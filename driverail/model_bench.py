@@ -1,0 +1,586 @@
+"""Verilog-A model against transistors"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from driverail import measure
+from driverail.measure import MeasureError
+
+OSDI = Path("build/model/driverail.osdi")
+MODULE = "driverail_model"
+TIMEOUT = 600
+
+# Miller capacitance of the design, which the fitted gm and slew current scale with
+MILLER_CAPACITANCE = 8e-12
+
+EDGE = 10e-9
+SMALL_STEP = 0.02
+SMALL_BAND = 0.01 * SMALL_STEP
+LARGE_STEP = (0.4, 1.4)
+LARGE_BAND = 1e-3
+RAIL_INPUT = 0.15
+RAIL_COMMON_MODE = 0.3
+
+# Step waveform: the small step at mid-supply, then the large step from 0.4 V
+SMALL_START, SMALL_END = 1e-6, 3.9e-6
+LOW_START = 4e-6
+LARGE_START, LARGE_END = 6e-6, 9.9e-6
+STEP_STOP = 10e-6
+STEP_MAX = 2e-9
+
+AC_START, AC_STOP, AC_POINTS = 0.01, 100e6, 40
+LOOP_START, LOOP_STOP = 1.0, 1e9
+
+# Follower points near each rail, 20 mV apart from 30 mV of the rail
+RAIL_POINTS = 15
+RAIL_FIRST = 0.03
+RAIL_PITCH = 0.02
+
+TRANSISTOR_BUFFER = """\
+.subckt driverail VDD VSS IBIAS INP INN OUT
+Xbias VDD VSS IBIAS NBIAS NCASC PBIAS PCASC driverail_bias
+Xcore VDD VSS INP INN NBIAS NCASC PBIAS PCASC SP SN GP GN driverail_core
+Xoutput VDD VSS NBIAS PBIAS SP SN GP GN OUT driverail_output
+.ends driverail
+"""
+
+FAILURE = re.compile(r"^\s*error|failed|aborted|timestep too small|not available|iteration limit", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    """An ngspice run that did not finish cleanly."""
+
+
+@dataclass
+class Side:
+    """What one buffer, model or transistors, measured at one corner."""
+    ugf: dict = field(default_factory=dict)
+    gain_db: float = math.nan
+    openloop: tuple = None
+    loop_pm: float = math.nan
+    follower_inputs: np.ndarray = None
+    follower_outputs: np.ndarray = None
+    small_settle: float = math.nan
+    large_settle: float = math.nan
+    slew_rate: float = math.nan
+
+    def follower_error(self, point):
+        k = int(np.argmin(np.abs(self.follower_inputs - point)))
+        if abs(self.follower_inputs[k] - point) > 1e-6:
+            raise MeasureError(f"no follower point at {point:g} V")
+        return abs(self.follower_outputs[k] - self.follower_inputs[k])
+
+
+# decks
+
+def rail_points(vdd):
+    low = [RAIL_FIRST + k * RAIL_PITCH for k in range(RAIL_POINTS)]
+    return low, [vdd / 2], [vdd - point for point in reversed(low)]
+
+
+def openloop_common_modes(vdd):
+    """Common modes of the open-loop runs; the gm fit uses them all."""
+    points = {round(v, 6) for v in (0.2, RAIL_COMMON_MODE, vdd / 2, vdd - RAIL_COMMON_MODE, vdd - 0.2)}
+    value = 0.4
+    while value < vdd - 0.35:
+        points.add(round(value, 6))
+        value += 0.1
+    return sorted(points)
+
+
+def fixture(vdd, source, dut):
+    return [
+        "* supply and bias reference",
+        f"VDD VDD 0 {vdd:.6g}",
+        "IB VDD IBIAS 5u",
+        "RB VDD IBIAS 10meg",
+        "CB VDD IBIAS 1p",
+        "",
+        "* setpoint through the DAC's output resistance",
+        source,
+        "RIN INS INP 2k",
+        "",
+        dut,
+        "",
+        "* rated load",
+        "RL OUT VMID 10k",
+        "CL OUT 0 20p",
+        f"VMID VMID 0 {vdd / 2:.6g}",
+    ]
+
+
+def control(lines):
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""]
+
+
+def openloop_deck(vdd, prefix):
+    mid = vdd / 2
+    lines = [
+        f"VREF VREF 0 {mid:.6g}",
+        "LFB OUT INN 1e9",
+        "CFB INN VREF 1",
+        *fixture(vdd, f"VIN INS 0 dc {mid:.6g} ac 1", "XDUT VDD 0 IBIAS INP INN OUT driverail"),
+    ]
+    steps = ["save v(out) v(inp) v(inn)"]
+    for index, common_mode in enumerate(openloop_common_modes(vdd)):
+        steps += [
+            f"alter VIN dc={common_mode:.6g}",
+            f"alter VREF dc={common_mode:.6g}",
+            f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+            "let gain = v(out)/(v(inp)-v(inn))",
+            f"wrdata {prefix}_{index}.txt gain",
+        ]
+    return lines + control(steps)
+
+
+def loopgain_deck(vdd, prefix):
+    mid = vdd / 2
+    lines = [
+        "* loop broken between OUT and INN",
+        "VINJ INN OUT dc 0 ac 1",
+        *fixture(vdd, f"VIN INS 0 {mid:.6g}", "XDUT VDD 0 IBIAS INP INN OUT driverail"),
+    ]
+    steps = [
+        "save v(out) v(inn)",
+        f"ac dec {AC_POINTS} {LOOP_START:g} {LOOP_STOP:g}",
+        "let loop = -v(out)/v(inn)",
+        f"wrdata {prefix}.txt loop",
+    ]
+    return lines + control(steps)
+
+
+def follower_deck(vdd, prefix):
+    lines = fixture(vdd, f"VIN INS 0 {vdd / 2:.6g}", "XDUT VDD 0 IBIAS INP OUT OUT driverail")
+    low, mid, high = rail_points(vdd)
+    steps = ["save v(inp) v(out)"]
+    for name, points in (("low", low), ("mid", mid), ("high", high)):
+        pitch = RAIL_PITCH if len(points) > 1 else 1.0
+        steps += [f"dc VIN {points[0]:.6g} {points[-1]:.6g} {pitch:g}", f"wrdata {prefix}_{name}.txt v(inp) v(out)"]
+    return lines + control(steps)
+
+
+def step_source(vdd):
+    mid = vdd / 2
+    low, high = mid - SMALL_STEP / 2, mid + SMALL_STEP / 2
+    corners = [
+        (0, low), (SMALL_START, low), (SMALL_START + EDGE, high),
+        (LOW_START, high), (LOW_START + EDGE, LARGE_STEP[0]),
+        (LARGE_START, LARGE_STEP[0]), (LARGE_START + EDGE, LARGE_STEP[1]), (STEP_STOP, LARGE_STEP[1]),
+    ]
+    return "VIN INS 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in corners) + ")"
+
+
+def step_deck(vdd, prefix):
+    lines = fixture(vdd, step_source(vdd), "XDUT VDD 0 IBIAS INP OUT OUT driverail")
+    steps = [
+        "save v(ins) v(out)",
+        f"tran 1n {STEP_STOP:g} 0 {STEP_MAX:g}",
+        f"wrdata {prefix}.txt v(ins) v(out)",
+    ]
+    return lines + control(steps)
+
+
+BENCHES = {
+    "openloop": openloop_deck,
+    "loopgain": loopgain_deck,
+    "follower": follower_deck,
+    "step": step_deck,
+}
+
+
+def transistor_deck(title, header, netlist, body):
+    """A deck on the kit's models and the configured netlist, blocks placed after it."""
+    return [f"* {title}", f".include {header}", f".include {netlist}", "", TRANSISTOR_BUFFER, *body]
+
+
+def model_card(parameters):
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model buffer {MODULE} {values}"
+
+
+def model_deck(title, parameters, body):
+    return [
+        f"* {title}",
+        model_card(parameters),
+        ".subckt driverail VDD VSS IBIAS INP INN OUT",
+        "N1 VDD VSS IBIAS INP INN OUT buffer",
+        ".ends driverail",
+        "",
+        *body,
+    ]
+
+
+# runs
+
+def check_log(log):
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+        if FAILURE.search(line):
+            raise SimulationError(f"{log}: line {number}: {line.strip()}")
+
+
+def run_deck(deck):
+    log = deck.with_suffix(".log")
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                             stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    if run.returncode != 0:
+        raise SimulationError(f"ngspice exited with {run.returncode} on {deck.name}, see {log}")
+    check_log(log)
+    print(f"model_bench: {deck.stem} in {time.monotonic() - started:.1f} s", flush=True)
+
+
+def write_decks(folder, side, wrap, vdd):
+    """Every bench of one buffer, written out; wrap adds the buffer to a bench's body."""
+    decks = []
+    for bench, build in BENCHES.items():
+        prefix = f"{side}_{bench}"
+        for stale in folder.glob(f"{prefix}*"):
+            stale.unlink()
+        deck = folder / f"{prefix}.sp"
+        deck.write_text("\n".join(wrap(f"driverail {side}, {bench} bench", build(vdd, prefix))))
+        decks.append(deck)
+    return decks
+
+
+def simulate(folder, side, wrap, vdd):
+    """Run every bench on one buffer and measure it."""
+    for deck in write_decks(folder, side, wrap, vdd):
+        run_deck(deck)
+    return measure_side(folder, side, vdd)
+
+
+def read_response(path, start, stop):
+    frequency, (response,) = measure.read_ac(path)
+    if not (math.isclose(frequency[0], start, rel_tol=1e-6) and math.isclose(frequency[-1], stop, rel_tol=1e-6)):
+        raise MeasureError(f"{path}: sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return frequency, response
+
+
+def measure_side(folder, side, vdd):
+    mid = vdd / 2
+    result = Side()
+
+    # read the open loop at every common mode
+    for index, common_mode in enumerate(openloop_common_modes(vdd)):
+        frequency, gain = read_response(folder / f"{side}_openloop_{index}.txt", AC_START, AC_STOP)
+        result.ugf[common_mode] = measure.unity_gain_frequency(frequency, gain)
+        if math.isclose(common_mode, mid, abs_tol=1e-6):
+            result.gain_db = measure.dc_gain_db(frequency, gain)
+            result.openloop = (frequency, gain)
+
+    frequency, loop = read_response(folder / f"{side}_loopgain.txt", LOOP_START, LOOP_STOP)
+    result.loop_pm = measure.phase_margin(frequency, loop)
+
+    # read the follower sweeps, checked against the points asked for
+    inputs, outputs = [], []
+    for name, points in zip(("low", "mid", "high"), rail_points(vdd)):
+        table = measure.read_table(folder / f"{side}_follower_{name}.txt", 3)
+        if len(table) != len(points) or not np.allclose(table[:, 0], points, atol=1e-6):
+            raise MeasureError(f"{side} follower {name}: sweep does not hold the {len(points)} points asked for")
+        inputs.append(table[:, 1])
+        outputs.append(table[:, 2])
+    result.follower_inputs = np.concatenate(inputs)
+    result.follower_outputs = np.concatenate(outputs)
+
+    # measure both steps
+    table = measure.read_table(folder / f"{side}_step.txt", 3)
+    times, source, output = table[:, 0], table[:, 1], table[:, 2]
+    if not math.isclose(times[-1], STEP_STOP, rel_tol=1e-6):
+        raise MeasureError(f"{side} step: run ends at {times[-1]:g} s")
+    check_edges(times, source)
+    rise = np.interp(SMALL_END, times, output) - np.interp(SMALL_START, times, output)
+    if abs(rise - SMALL_STEP) > 0.1 * SMALL_STEP:
+        raise MeasureError(f"{side} step: output moved {rise * 1e3:.2f} mV on the {SMALL_STEP * 1e3:g} mV step")
+    result.small_settle = measure.settling_time(times, output, SMALL_START, SMALL_BAND, SMALL_END)
+    result.large_settle = measure.settling_time(times, output, LARGE_START, LARGE_BAND, LARGE_END)
+    result.slew_rate = slew_rate(times, output, LARGE_START, LARGE_END, *LARGE_STEP)
+    return result
+
+
+def check_edges(times, source):
+    """The source must rise once, at the large step; a swapped waveform is refused."""
+    late = [edge for edge in measure.step_edges(times, source) if edge[0] > LARGE_START - EDGE]
+    if len(late) != 1 or late[0][1] != 1 or late[0][0] > LARGE_START + 2 * EDGE:
+        raise MeasureError(f"step source edges {late} after {LARGE_START:g} s are not the large rising step")
+
+
+def slew_rate(times, signal, start, end, low, high):
+    """Mean slope from 20% to 80% of a rising step."""
+    window = (times >= start) & (times <= end)
+    times, signal = times[window], signal[window]
+    levels = [low + share * (high - low) for share in (0.2, 0.8)]
+    crossings = []
+    for level in levels:
+        above = np.nonzero(signal >= level)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"slew_rate: output never rises through {level:g} V")
+        k = above[0]
+        crossings.append(np.interp(level, signal[k - 1:k + 1], times[k - 1:k + 1]))
+    if crossings[1] <= crossings[0]:
+        raise MeasureError("slew_rate: output does not rise")
+    return (levels[1] - levels[0]) / (crossings[1] - crossings[0])
+
+
+# model equations, as in model/driverail.va
+
+def logistic(z):
+    return 0.5 * (1 + np.tanh(z / 2))
+
+
+def pairs_on(parameters, common_mode, vdd):
+    """How far each pair is on, from 0 to 1."""
+    p = parameters
+    return logistic((common_mode - p["vn"]) / p["wn"]), logistic(((vdd - p["vp"]) - common_mode) / p["wp"])
+
+
+def transconductance(parameters, common_mode, vdd):
+    on_n, on_p = pairs_on(parameters, common_mode, vdd)
+    return parameters["gmn"] * on_n + parameters["gmp"] * on_p
+
+
+def offset(parameters, common_mode, vdd):
+    on_n, on_p = pairs_on(parameters, common_mode, vdd)
+    return parameters["vos"] + parameters["dvosp"] * (1 - on_n) + parameters["dvosn"] * (1 - on_p)
+
+
+def softplus(z, k):
+    return k * np.logaddexp(0, z / k)
+
+
+def clamp_current(parameters, v, vdd):
+    p = parameters
+    low = p["ilow"] * p["klow"] / (softplus(v - p["vlow"], p["klow"]) + 1e-9 * p["klow"])
+    high = p["ihigh"] * p["khigh"] / (softplus(vdd - p["vhigh"] - v, p["khigh"]) + 1e-9 * p["khigh"])
+    return high - low
+
+
+def first_resistance(parameters, vdd):
+    return parameters["a0"] / transconductance(parameters, vdd / 2, vdd)
+
+
+def follower_error(parameters, output, vdd):
+    """OUT - INP of the model's follower at DC, where the first node sits at OUT."""
+    gm = transconductance(parameters, output, vdd)
+    leak = (output - vdd / 2) / first_resistance(parameters, vdd) + clamp_current(parameters, output, vdd)
+    return offset(parameters, output, vdd) - leak / gm
+
+
+# extraction
+
+def high_poles(frequency, response, ugf):
+    """fp2 = fp3 and gm/cc from the open-loop response from half to twice the unity-gain frequency."""
+    chosen = (frequency > 0.5 * ugf) & (frequency < 2 * ugf)
+    if np.count_nonzero(chosen) < 8:
+        raise MeasureError(f"only {np.count_nonzero(chosen)} points near the unity-gain frequency")
+    frequency, response = frequency[chosen], response[chosen]
+
+    def residual(x):
+        s = 2j * math.pi * frequency
+        ratio = np.log(2 * math.pi * x[0] / s / (1 + s / (2 * math.pi * x[1])) ** 2 / response)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = least_squares(residual, [ugf, 4 * ugf], bounds=([0.2 * ugf, 0.5 * ugf], [5 * ugf, 100 * ugf]),
+                        x_scale=[ugf, ugf])
+    if not fit.success or np.sqrt(np.mean(fit.fun ** 2)) > 0.1:
+        raise MeasureError(f"poles beyond the unity-gain frequency do not fit: {fit.message}")
+    return float(fit.x[1])
+
+
+def fit_transconductance(common_modes, gm, vdd):
+    """gmn, gmp and the pairs' turn-on edges, fitted on log gm."""
+    common_modes = np.asarray(common_modes)
+    gm = np.asarray(gm)
+    mid = vdd / 2
+    weights = np.where(np.isclose(common_modes, RAIL_COMMON_MODE) | np.isclose(common_modes, vdd - RAIL_COMMON_MODE)
+                       | np.isclose(common_modes, mid), 10.0, 1.0)
+    low = gm[np.argmin(np.abs(common_modes - RAIL_COMMON_MODE))]
+    middle = gm[np.argmin(np.abs(common_modes - mid))]
+    names = ("gmn", "gmp", "vn", "wn", "vp", "wp")
+
+    def residual(x):
+        parameters = dict(zip(names, x))
+        return weights * np.log(transconductance(parameters, common_modes, vdd) / gm)
+
+    start = [max(middle - low, 0.1 * middle), low, 0.45, 0.05, 0.3, 0.05]
+    bounds = ([1e-7, 1e-7, 0, 0.02, 0, 0.02], [1e-2, 1e-2, mid, 0.3, mid, 0.3])
+    fit = least_squares(residual, start, bounds=bounds, x_scale=[middle, middle, 0.1, 0.01, 0.1, 0.01])
+    if not fit.success:
+        raise MeasureError(f"gm fit failed: {fit.message}")
+    return dict(zip(names, fit.x))
+
+
+def fit_rail(parameters, inputs, errors, vdd, side):
+    """Swing wall and offset shift on one side, fitted to the follower near that rail."""
+    mid = vdd / 2
+    if side == "low":
+        chosen = (inputs < 0.35) & ~np.isclose(inputs, RAIL_INPUT, atol=1e-6)
+        names = ("ilow", "vlow", "klow", "dvosp")
+    else:
+        chosen = (inputs > vdd - 0.35) & ~np.isclose(inputs, vdd - RAIL_INPUT, atol=1e-6)
+        names = ("ihigh", "vhigh", "khigh", "dvosn")
+    points, measured = inputs[chosen], errors[chosen]
+
+    # Points far into the wall carry millivolts of error, so they are weighed by a tenth of it
+    reference = errors[np.argmin(np.abs(inputs - mid))]
+    scale = 20e-6 + 0.1 * np.abs(measured - reference)
+    gm_mid = transconductance(parameters, mid, vdd)
+
+    def trial(x):
+        values = dict(parameters)
+        values.update(zip(names, (gm_mid * math.exp(x[0]), x[1], math.exp(x[2]), x[3])))
+        return values
+
+    def residual(x):
+        return (follower_error(trial(x), points, vdd) - measured) / scale
+
+    start = [math.log(20e-6), 0.0, math.log(0.02), 0.0]
+    bounds = ([math.log(1e-9), -0.3, math.log(1e-3), -5e-3], [math.log(1.0), 0.2, math.log(0.3), 5e-3])
+    fit = least_squares(residual, start, bounds=bounds, x_scale=[1, 0.01, 1, 1e-4])
+    if not fit.success:
+        raise MeasureError(f"{side} swing fit failed: {fit.message}")
+    fitted = trial(fit.x)
+    return {name: float(fitted[name]) for name in names}
+
+
+def extract(transistors, vdd):
+    """Model parameters from the transistors' own runs at this corner."""
+    mid = vdd / 2
+    parameters = {"cc": MILLER_CAPACITANCE, "slew_rate": transistors.slew_rate,
+                  "a0": 10 ** (transistors.gain_db / 20)}
+    parameters.update({"ilow": 0.0, "vlow": 0.0, "klow": 0.02, "ihigh": 0.0, "vhigh": 0.0, "khigh": 0.02,
+                       "vos": 0.0, "dvosp": 0.0, "dvosn": 0.0})
+
+    # Fit two equal poles beyond the unity-gain frequency at mid-supply. A single pole matched to the
+    # phase margin gave a 2 mV step 3.1% of overshoot at tt against the transistors' 2.0%, whereas
+    # two equal poles follow their loop gain closely from half to twice the unity-gain frequency.
+    fp2 = high_poles(*transistors.openloop, lookup(transistors.ugf, mid))
+    parameters.update({"fp2": fp2, "fp3": fp2})
+
+    # take gm at each common mode from its unity-gain frequency, then fit the pairs to it
+    common_modes = sorted(transistors.ugf)
+    gm = [2 * math.pi * MILLER_CAPACITANCE * f * (1 + (f / fp2) ** 2)
+          for f in (transistors.ugf[v] for v in common_modes)]
+    parameters.update(fit_transconductance(common_modes, gm, vdd))
+
+    # refine the offset, the swing walls and the mid-supply gain together
+    inputs = transistors.follower_inputs
+    errors = transistors.follower_outputs - inputs
+    measured_offset = errors[np.argmin(np.abs(inputs - mid))]
+    gain = parameters["a0"]
+    for _ in range(4):
+        parameters["vos"] += measured_offset - follower_error(parameters, mid, vdd)
+        parameters.update(fit_rail(parameters, inputs, errors, vdd, "low"))
+        parameters.update(fit_rail(parameters, inputs, errors, vdd, "high"))
+
+        # The walls leak a little at mid-supply too, so the first resistor makes up for them
+        step = 1e-4
+        leak_slope = (clamp_current(parameters, mid + step, vdd) - clamp_current(parameters, mid - step, vdd)) / (2 * step)
+        gm_mid = transconductance(parameters, mid, vdd)
+        conductance = gm_mid / gain - leak_slope
+        if conductance <= 0:
+            raise MeasureError("swing walls leak more at mid-supply than the gain allows")
+        parameters["a0"] = gm_mid / conductance
+    return parameters
+
+
+# comparison
+
+def compare(transistors, model, vdd):
+    low_cm, high_cm = RAIL_COMMON_MODE, vdd - RAIL_COMMON_MODE
+    ugf_t = [lookup(transistors.ugf, v) for v in (low_cm, high_cm)]
+    ugf_m = [lookup(model.ugf, v) for v in (low_cm, high_cm)]
+    follower = {}
+    for name, point in (("low", RAIL_INPUT), ("high", vdd - RAIL_INPUT)):
+        follower[name] = (transistors.follower_error(point), model.follower_error(point))
+    # UGF and large-step rows take the agreement row's formula
+    return {
+        "settle_error_pct": measure.settle_error_pct(model.small_settle, transistors.small_settle),
+        "step_error_pct": measure.settle_error_pct(model.large_settle, transistors.large_settle),
+        "ugf_low_error_pct": measure.settle_error_pct(ugf_m[0], ugf_t[0]),
+        "ugf_high_error_pct": measure.settle_error_pct(ugf_m[1], ugf_t[1]),
+        "gain_error_db": abs(model.gain_db - transistors.gain_db),
+        "follower_low_error_mv": 1e3 * abs(follower["low"][1] - follower["low"][0]),
+        "follower_high_error_mv": 1e3 * abs(follower["high"][1] - follower["high"][0]),
+        "model_pm_deg": model.loop_pm,
+        "model_ugf_mhz": measure.worst(ugf_m, "min") / 1e6,
+    }
+
+
+def record(transistors, model, vdd):
+    """The figures compared, each side, for the log."""
+    figures = {}
+    for tag, side in (("transistors", transistors), ("model", model)):
+        figures[f"settle_ns_{tag}"] = side.small_settle * 1e9
+        figures[f"step_us_{tag}"] = side.large_settle * 1e6
+        figures[f"ugf_low_mhz_{tag}"] = lookup(side.ugf, RAIL_COMMON_MODE) / 1e6
+        figures[f"ugf_high_mhz_{tag}"] = lookup(side.ugf, vdd - RAIL_COMMON_MODE) / 1e6
+        figures[f"ugf_mid_mhz_{tag}"] = lookup(side.ugf, vdd / 2) / 1e6
+        figures[f"gain_db_{tag}"] = side.gain_db
+        figures[f"pm_deg_{tag}"] = side.loop_pm
+        figures[f"slew_v_us_{tag}"] = side.slew_rate / 1e6
+        figures[f"follower_low_mv_{tag}"] = side.follower_error(RAIL_INPUT) * 1e3
+        figures[f"follower_high_mv_{tag}"] = side.follower_error(vdd - RAIL_INPUT) * 1e3
+        figures[f"offset_mv_{tag}"] = side.follower_error(vdd / 2) * 1e3
+    return figures
+
+
+def lookup(values, common_mode):
+    for key, value in values.items():
+        if math.isclose(key, common_mode, abs_tol=1e-6):
+            return value
+    raise MeasureError(f"no result at {common_mode:g} V common mode")
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"model_bench: error: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    osdi = OSDI.resolve()
+
+    started = time.monotonic()
+    try:
+        if not osdi.is_file():
+            raise SimulationError(f"no compiled model at {osdi}; run make model")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n" f"osdi '{osdi}'\n")
+
+        print(f"model_bench: {corner}, transistors", flush=True)
+        transistors = simulate(folder, "transistors",
+                               lambda title, body: transistor_deck(title, header, netlist, body), vdd)
+        parameters = extract(transistors, vdd)
+        print("model_bench: extracted " + " ".join(f"{k}={v:.4g}" for k, v in parameters.items()), flush=True)
+        (folder / "model.params").write_text(model_card(parameters) + "\n")
+
+        print(f"model_bench: {corner}, model", flush=True)
+        model = simulate(folder, "model", lambda title, body: model_deck(title, parameters, body), vdd)
+        figures = compare(transistors, model, vdd)
+        figures.update(record(transistors, model, vdd))
+    except (OSError, SimulationError, MeasureError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model_bench: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model_bench: {corner} done in {time.monotonic() - started:.1f} s", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,256 @@
+"""Model bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from driverail import measure, model_bench
+from driverail.model_bench import Side
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+AGREEMENT_LIMIT = 20
+
+# Stands in for ngspice: writes every wrdata file of the deck as the mode asks
+FAKE_NGSPICE = """\
+#!{python}
+import os, re, sys
+mode = os.environ["FAKE_NGSPICE"]
+deck = open(sys.argv[-1]).read()
+if mode == "crash":
+    sys.exit(1)
+for name, vectors in re.findall(r"^wrdata (\\S+) (.+)$", deck, re.MULTILINE):
+    columns = 1 + 2 * len(vectors.split()) if "_openloop" in name or "_loopgain" in name else 1 + len(vectors.split())
+    if mode == "missing":
+        continue
+    rows = [" ".join(["1.0"] * columns)] * 3
+    if mode == "garbled":
+        rows[1] = rows[1].replace("1.0", "1.O", 1)
+    with open(name, "w") as handle:
+        handle.write(" ".join(["x"] * columns) + "\\n" + "\\n".join(rows) + "\\n")
+if mode == "error":
+    print("Error: no such vector v(out)")
+"""
+
+MODEL = {
+    "gmn": 120e-6, "gmp": 100e-6, "vn": 0.42, "wn": 0.05, "vp": 0.2, "wp": 0.04,
+    "vos": 0.2e-3, "dvosp": -0.1e-3, "dvosn": 0.05e-3,
+    "a0": 20e3, "cc": 8e-12, "fp2": 20e6, "fp3": 20e6, "slew_rate": 2e6,
+    "vlow": 0.03, "klow": 0.02, "ilow": 20e-9, "vhigh": 0.03, "khigh": 0.02, "ihigh": 10e-9,
+}
+
+
+def side(small_settle=150e-9, large_settle=0.6e-6, ugf=2e6, gain_db=85.0, error=0.2e-3):
+    """A made-up result of one buffer, enough for the comparison."""
+    result = Side()
+    result.ugf = {0.3: ugf, VDD / 2: 2 * ugf, VDD - 0.3: 2 * ugf}
+    result.gain_db = gain_db
+    result.loop_pm = 65.0
+    result.follower_inputs = np.array([0.15, VDD / 2, VDD - 0.15])
+    result.follower_outputs = result.follower_inputs + error
+    result.small_settle = small_settle
+    result.large_settle = large_settle
+    result.slew_rate = 2e6
+    return result
+
+
+@pytest.mark.parametrize("factor, passes", [(0.5, False), (1.5, False), (0.85, True), (1.15, True)])
+def test_agreement_formula(factor, passes):
+    transistors = side(small_settle=150e-9)
+    model = side(small_settle=150e-9 * factor)
+    figure = model_bench.compare(transistors, model, VDD)["settle_error_pct"]
+    print(f"model at {factor} x the transistors' settling: settle_error_pct = {figure:.1f}")
+    assert figure == pytest.approx(100 * abs(factor - 1))
+    assert (figure <= AGREEMENT_LIMIT) == passes
+
+
+def test_comparison_in_both_orders():
+    slow, fast = side(large_settle=0.8e-6, ugf=2.5e6, gain_db=80), side(large_settle=0.6e-6, ugf=2e6, gain_db=85)
+    forward = model_bench.compare(slow, fast, VDD)
+    backward = model_bench.compare(fast, slow, VDD)
+    print(f"step error {forward['step_error_pct']:.1f} and {backward['step_error_pct']:.1f} %")
+    assert forward["step_error_pct"] == pytest.approx(25)
+    assert backward["step_error_pct"] == pytest.approx(100 / 3)
+    assert forward["gain_error_db"] == backward["gain_error_db"] == pytest.approx(5)
+    assert forward["ugf_low_error_pct"] == pytest.approx(20)
+
+    # The model's own UGF is the lesser of its two near the rails
+    assert forward["model_ugf_mhz"] == pytest.approx(2)
+    assert backward["model_ugf_mhz"] == pytest.approx(2.5)
+
+
+def test_follower_rows_compare_error_magnitudes():
+    transistors, model = side(error=0.3e-3), side(error=-0.25e-3)
+    figures = model_bench.compare(transistors, model, VDD)
+    print(f"follower rows {figures['follower_low_error_mv']:.3f} and {figures['follower_high_error_mv']:.3f} mV")
+    assert figures["follower_low_error_mv"] == pytest.approx(0.05)
+    assert figures["follower_high_error_mv"] == pytest.approx(0.05)
+
+
+def test_slew_rate_of_a_ramp():
+    times = np.linspace(0, 1e-6, 1001)
+    ramp = np.clip(0.4 + 2e6 * (times - 0.1e-6), 0.4, 1.4)
+    rate = model_bench.slew_rate(times, ramp, 0, 1e-6, 0.4, 1.4)
+    print(f"slew rate {rate / 1e6:.4f} V/us")
+    assert rate == pytest.approx(2e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        model_bench.slew_rate(times, ramp[::-1], 0, 1e-6, 0.4, 1.4)
+
+
+def test_double_pole_is_recovered():
+    frequency = np.logspace(4, 9, 201)
+    s = 2j * math.pi * frequency
+    response = 2 * math.pi * 5e6 / s / (1 + s / (2 * math.pi * 20e6)) ** 2
+    ugf = measure.unity_gain_frequency(frequency, response)
+    pole = model_bench.high_poles(frequency, response, ugf)
+    print(f"unity-gain frequency {ugf / 1e6:.3f} MHz, poles at {pole / 1e6:.3f} MHz")
+    assert pole == pytest.approx(20e6, rel=1e-3)
+
+
+def test_transconductance_fit_recovers_pairs():
+    common_modes = model_bench.openloop_common_modes(VDD)
+    gm = model_bench.transconductance(MODEL, np.array(common_modes), VDD)
+    fitted = model_bench.fit_transconductance(common_modes, gm, VDD)
+    for v in (0.3, VDD / 2, VDD - 0.3):
+        print(f"gm at {v:.2f} V: {model_bench.transconductance(fitted, v, VDD) * 1e6:.2f} uS")
+        assert model_bench.transconductance(fitted, v, VDD) == pytest.approx(
+            model_bench.transconductance(MODEL, v, VDD), rel=1e-3)
+
+
+def fake_run(tmp_path, monkeypatch, mode):
+    """Run the bench's main with a stand-in ngspice."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    fake.chmod(0o755)
+    osdi = tmp_path / "driverail.osdi"
+    osdi.write_text("")
+    folder = tmp_path / "run"
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE", mode)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(model_bench, "OSDI", osdi)
+    return model_bench.main(), folder, netlist
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("missing", "no such result file"),
+    ("garbled", "could not convert"),
+    ("error", "Error: no such vector"),
+    ("crash", "ngspice exited with 1"),
+])
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys, mode, message):
+    status, _, _ = fake_run(tmp_path, monkeypatch, mode)
+    captured = capsys.readouterr()
+    print(f"{mode}: exit {status}, {captured.err.strip()}")
+    assert status != 0
+    assert message in captured.err
+    assert not re.search(r"^\w+ = ", captured.out, re.MULTILINE)
+
+
+def test_decks_place_blocks_after_the_netlist(tmp_path, monkeypatch):
+    status, folder, netlist = fake_run(tmp_path, monkeypatch, "crash")
+    assert status != 0
+    decks = sorted(folder.glob("transistors_*.sp"))
+    print("decks:", [deck.name for deck in decks])
+    assert {deck.stem for deck in decks} == {f"transistors_{bench}" for bench in model_bench.BENCHES}
+    for deck in decks:
+        lines = deck.read_text().splitlines()
+        includes = [line for line in lines if line.lower().startswith(".include")]
+        assert not any(re.search(r"(^|/)ip/|driverail\w*\.spice", line) for line in includes), deck.name
+        assert includes[-1] == f".include {netlist}", deck.name
+
+        # The blocks must follow the netlist, since ngspice keeps a subcircuit's first definition
+        netlist_line = lines.index(f".include {netlist}")
+        for block in ("Xbias", "Xcore", "Xoutput"):
+            placed = [k for k, line in enumerate(lines) if line.startswith(block + " ")]
+            assert len(placed) == 1 and placed[0] > netlist_line, (deck.name, block)
+
+
+def test_model_decks_include_nothing():
+    for bench, build in model_bench.BENCHES.items():
+        lines = model_bench.model_deck(bench, MODEL, build(VDD, f"model_{bench}"))
+        assert not any(line.lower().startswith(".include") for line in lines), bench
+        assert sum(line.startswith("N1 ") for line in lines) == 1
+
+
+@pytest.fixture(scope="module")
+def compiled_model():
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
+    osdi = ROOT / model_bench.OSDI
+    assert osdi.is_file()
+    return osdi
+
+
+def model_folder(tmp_path, osdi):
+    (tmp_path / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n")
+    return tmp_path
+
+
+@pytest.mark.ngspice
+def test_compiled_model_gain_and_unity_gain_frequency(tmp_path, compiled_model):
+    folder = model_folder(tmp_path, compiled_model)
+    parameters = dict(MODEL, ilow=0.0, ihigh=0.0)
+    deck = folder / "model_openloop.sp"
+    deck.write_text("\n".join(model_bench.model_deck("open loop", parameters,
+                                                      model_bench.openloop_deck(VDD, "model_openloop"))))
+    model_bench.run_deck(deck)
+
+    common_modes = model_bench.openloop_common_modes(VDD)
+    for index, v in enumerate(common_modes):
+        if not any(math.isclose(v, point) for point in (0.3, VDD / 2, VDD - 0.3)):
+            continue
+        frequency, gain = model_bench.read_response(folder / f"model_openloop_{index}.txt",
+                                                    model_bench.AC_START, model_bench.AC_STOP)
+
+        # DC gain scales with gm from its mid-supply value a0
+        gm = model_bench.transconductance(parameters, v, VDD)
+        gm_mid = model_bench.transconductance(parameters, VDD / 2, VDD)
+        expected_gain = 20 * math.log10(parameters["a0"] * gm / gm_mid)
+
+        # UGF solves gm / (2 pi cc f) = 1 + (f / fp2)^2 with fp3 = fp2, a cubic in f / fp2
+        ratio = gm / (2 * math.pi * parameters["cc"] * parameters["fp2"])
+        roots = np.roots([1, 0, 1, -ratio])
+        expected_ugf = parameters["fp2"] * float(roots[np.abs(roots.imag) < 1e-12].real[0])
+        print(f"{v:.2f} V: gain {measure.dc_gain_db(frequency, gain):.3f} dB ({expected_gain:.3f}), "
+              f"UGF {measure.unity_gain_frequency(frequency, gain) / 1e6:.4f} MHz ({expected_ugf / 1e6:.4f})")
+        assert measure.dc_gain_db(frequency, gain) == pytest.approx(expected_gain, abs=0.02)
+        assert measure.unity_gain_frequency(frequency, gain) == pytest.approx(expected_ugf, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_extraction_recovers_a_known_model(tmp_path, compiled_model):
+    folder = model_folder(tmp_path, compiled_model)
+    known = model_bench.simulate(folder, "known", lambda title, body: model_bench.model_deck(title, MODEL, body), VDD)
+    extracted = model_bench.extract(known, VDD)
+    for name in ("a0", "slew_rate", "fp2"):
+        print(f"{name}: {extracted[name]:.5g} against {MODEL[name]:.5g}")
+    assert extracted["slew_rate"] == pytest.approx(MODEL["slew_rate"], rel=0.02)
+    assert extracted["fp2"] == pytest.approx(MODEL["fp2"], rel=0.02)
+    assert model_bench.follower_error(extracted, VDD / 2, VDD) == pytest.approx(
+        model_bench.follower_error(MODEL, VDD / 2, VDD), abs=1e-6)
+
+    # The extracted model must then agree with the known one on every row
+    model = model_bench.simulate(folder, "model", lambda title, body: model_bench.model_deck(title, extracted, body), VDD)
+    figures = model_bench.compare(known, model, VDD)
+    print(", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+    for name in ("settle_error_pct", "step_error_pct", "ugf_low_error_pct", "ugf_high_error_pct"):
+        assert figures[name] < 2, name
+    assert figures["gain_error_db"] < 0.1
+    assert figures["follower_low_error_mv"] < 0.01
+    assert figures["follower_high_error_mv"] < 0.01
