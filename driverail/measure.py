@@ -12,21 +12,40 @@ class MeasureError(Exception):
 
 # result files
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such result file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    # Skip blank lines and comment lines, so that test inputs can name their generator
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
 
     # skip the vector names that wr_vecnames writes
-    header = lines[0].split()
+    header = lines[0][1].split()
     if len(header) != columns:
         raise MeasureError(f"{path}: header has {len(header)} names, {columns} expected")
 
+    # Refuse a file without names, whose first data row would otherwise be dropped as a header
+    if all(_is_number(name) for name in header):
+        raise MeasureError(f"{path}: first row holds numbers, not vector names (set wr_vecnames)")
+
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, {columns} expected")
@@ -90,6 +109,20 @@ def unity_gain_frequency(frequency, response):
     return 10 ** (f0 + (f1 - f0) * m0 / (m0 - m1))
 
 
+def gain_db_at(frequency, response, at, floor_db=-300):
+    frequency, response = _check_pair(frequency, response, "gain_db_at")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("gain_db_at: frequencies must rise from above zero")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"gain_db_at: {at:g} Hz lies outside the result")
+
+    # Hold the magnitude at a floor, because ngspice can return an exact zero for a response at its noise floor
+    magnitude = np.maximum(np.abs(response), 10 ** (floor_db / 20))
+
+    # interpolate dB on log frequency
+    return float(np.interp(math.log10(at), np.log10(frequency), 20 * np.log10(magnitude)))
+
+
 # phase margin
 
 def phase_margin(frequency, loop):
@@ -146,6 +179,24 @@ def step_edges(time, signal):
     return edges
 
 
+def step_settling(time, source, output, band, senses=(1, -1)):
+    time, source = _check_pair(time, source, "step_settling")
+    time, output = _check_pair(time, output, "step_settling")
+    edges = step_edges(time, source)
+    found = tuple(sense for _, sense in edges)
+    if found != tuple(senses):
+        raise MeasureError(f"step_settling: edge senses {list(found)}, expected {list(senses)} (1 rising, -1 falling)")
+
+    # Take each final value 1% of the plateau before the next edge, clear of that edge's own ramp
+    times = []
+    for k, (start, _) in enumerate(edges):
+        end = None
+        if k + 1 < len(edges):
+            end = edges[k + 1][0] - 0.01 * (edges[k + 1][0] - start)
+        times.append(settling_time(time, output, start, band, end))
+    return times
+
+
 def settle_error_pct(model, transistors):
     if not (math.isfinite(model) and math.isfinite(transistors)):
         raise MeasureError("settle_error_pct: value not finite")
@@ -154,7 +205,12 @@ def settle_error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-# swing
+# follower error and swing
+
+def largest_error(inputs, outputs):
+    inputs, outputs = _check_pair(inputs, outputs, "largest_error")
+    return worst(np.abs(outputs - inputs), "max")
+
 
 def swing(inputs, outputs, bound):
     inputs, outputs = _check_pair(inputs, outputs, "swing")
