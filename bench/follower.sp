@@ -21,10 +21,12 @@ VMID VMID 0 {vdd/2}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(inp)
 dc VIN 0.15 $&vstop 0.01
-let err = abs(v(out) - v(inp))
-let error_mv = 1000*vecmax(err)
-print error_mv
+
+* write the input and the output for the post script
+wrdata follower.txt v(inp) v(out)
 .endc
 .end

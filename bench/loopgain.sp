@@ -24,16 +24,13 @@ VMID VMID 0 {vdd/2}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(inn)
 ac dec 40 1 1g
+
+* write the loop gain for the post script
 let loop = -v(out)/v(inn)
-let lmag = db(loop)
-let lphase = 180/pi*cph(loop)
-meas ac ugf_loop when lmag=0 cross=1
-meas ac phase_at_ugf find lphase at=ugf_loop
-let pm_deg = 180 + phase_at_ugf
-print pm_deg
-let f_loop_mhz = ugf_loop/1e6
-print f_loop_mhz
+wrdata loopgain.txt loop
 .endc
 .end

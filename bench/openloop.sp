@@ -26,15 +26,14 @@ VMID VMID 0 {vdd/2}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(inp) v(inn)
 ac dec 20 0.01 100meg
+
+* write the gain and INN's share of the drive for the post script
 let gain = v(out)/(v(inp)-v(inn))
-let gmag = db(gain)
-meas ac gain_db find gmag at=0.01
-meas ac ugf when gmag=0 cross=1
-let ugf_mhz = ugf/1e6
-print ugf_mhz
-let inn_share = db(abs(v(inn)/v(inp)) + 1e-15)
-meas ac inn_share_db find inn_share at=ugf
+let share = v(inn)/v(inp)
+wrdata openloop.txt gain share
 .endc
 .end

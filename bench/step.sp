@@ -20,21 +20,12 @@ VMID VMID 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(out)
+set wr_singlescale
+set wr_vecnames
+save v(ins) v(out)
 tran 2n 22u 0 5n
 
-* rising step, final value at the end of its plateau
-meas tran final_rise find v(out) at=11.9u
-let err_rise = abs(v(out) - final_rise)
-meas tran last_out_rise when err_rise=1m cross=last from=2u to=11.9u
-let settle_us = (last_out_rise - 2u)*1e6
-print settle_us
-
-* falling step
-meas tran final_fall find v(out) at=21.9u
-let err_fall = abs(v(out) - final_fall)
-meas tran last_out_fall when err_fall=1m cross=last from=12u to=21.9u
-let settle_fall_us = (last_out_fall - 12u)*1e6
-print settle_fall_us
+* write the source and the output for the post script
+wrdata step.txt v(ins) v(out)
 .endc
 .end

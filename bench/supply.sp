@@ -23,6 +23,8 @@ VMID VMID 0 {vdd/2}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(VAMM) @m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 20u 0 20n
 meas tran iq avg i(VAMM) from=15u to=20u
@@ -52,5 +54,12 @@ let iout_ratio_min = vecmin(const.iout)/inom
 let iout_ratio_max = vecmax(const.iout)/inom
 print iout_mid_ua iout_ratio_min iout_ratio_max
 print const.level const.iout
+
+* write the sweep from a plot of its own, with the common mode as its scale
+setplot new
+let common_mode = const.level
+let output_current = const.iout
+setscale common_mode
+wrdata supply.txt output_current
 .endc
 .end

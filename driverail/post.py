@@ -1,0 +1,94 @@
+"""Bench figures from waveforms"""
+
+import os
+import sys
+from pathlib import Path
+
+from driverail import measure
+
+SETTLE_BAND = 1e-3
+SWING_BOUND = 5e-3
+SUPPLY_POINTS = 16
+
+
+def openloop(folder):
+    frequency, (gain, share) = measure.read_ac(folder / "openloop.txt", responses=2)
+    ugf = measure.unity_gain_frequency(frequency, gain)
+    return {
+        "gain_db": measure.dc_gain_db(frequency, gain),
+        "ugf_mhz": ugf / 1e6,
+        "inn_share_db": measure.gain_db_at(frequency, share, ugf),
+    }
+
+
+def loopgain(folder):
+    frequency, (loop,) = measure.read_ac(folder / "loopgain.txt")
+    return {
+        "pm_deg": measure.phase_margin(frequency, loop),
+        "f_loop_mhz": measure.unity_gain_frequency(frequency, loop) / 1e6,
+    }
+
+
+def step(folder):
+    table = measure.read_table(folder / "step.txt", 3)
+    rise, fall = measure.step_settling(table[:, 0], table[:, 1], table[:, 2], SETTLE_BAND)
+    return {"settle_us": 1e6 * rise, "settle_fall_us": 1e6 * fall}
+
+
+def follower(folder):
+    table = measure.read_table(folder / "follower.txt", 3)
+    inputs, outputs = table[:, 1], table[:, 2]
+    low, high = measure.swing(inputs, outputs, SWING_BOUND)
+    return {
+        "error_mv": 1e3 * measure.largest_error(inputs, outputs),
+        "swing_low_v": low,
+        "swing_high_v": high,
+    }
+
+
+def supply(folder):
+    # Check the sweep that other tools read, since the deck prints this bench's figures itself
+    table = measure.read_table(folder / "supply.txt", 2)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    common_mode = table[:, 0]
+    if len(table) != SUPPLY_POINTS:
+        raise measure.MeasureError(f"supply.txt: {len(table)} common modes, {SUPPLY_POINTS} expected")
+    if abs(common_mode[0] - 0.15) > 1e-6 or abs(common_mode[-1] - (vdd - 0.15)) > 1e-6:
+        raise measure.MeasureError(f"supply.txt: common mode from {common_mode[0]:g} to {common_mode[-1]:g} V, "
+                                   f"0.15 to {vdd - 0.15:g} V expected")
+    return {}
+
+
+BENCHES = {
+    "openloop": openloop,
+    "loopgain": loopgain,
+    "step": step,
+    "follower": follower,
+    "supply": supply,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m driverail.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        print(f"post {bench}: {' and '.join(missing)} not set", file=sys.stderr)
+        return 2
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # Measure, and fail the run on any result that cannot be judged
+    try:
+        figures = BENCHES[bench](Path(folder))
+    except measure.MeasureError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -168,6 +168,36 @@ with `python3 -m driverail.gmid --corner ss --temp -40`. `make budget` prints
 the follower error split, the random-offset split near each rail and the
 supply-current budget.
 
+## Measurements
+
+The openloop, loopgain, step, follower and supply testbenches write their
+waveforms into their run folder. Each has a post script in the
+configurations, `python3 -m driverail.post BENCH`, which reads that file,
+measures it with `driverail/measure.py` and prints the figures. A result file
+that is missing or cannot be read makes the post script exit non-zero, and
+signoff then fails the run. The supply testbench prints its own figures, and
+its post script only checks the sweep that it writes.
+
+| Testbench | File | Columns | Figures |
+|---|---|---|---|
+| openloop | openloop.txt | frequency, v(OUT)/(v(INP) - v(INN)) and v(INN)/v(INP), each as real and imaginary part | gain_db at 0.01 Hz, ugf_mhz, inn_share_db at the unity-gain frequency |
+| loopgain | loopgain.txt | frequency, -v(OUT)/v(INN) as real and imaginary part | pm_deg, f_loop_mhz |
+| step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us |
+| follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
+| supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
+
+Settling is timed from the 50% point of each edge of v(INS) until OUT stays
+within 1 mV of its final value. The final value is taken 1% of the plateau
+before the next edge, or at the end of the run after the last edge. The
+swing is the range of OUT around the middle of the sweep where abs(OUT - INP)
+stays within 5 mV. Note that the follower sweep stops 0.15 V from each rail.
+In `signoff sim signoff/driverail.toml follower --corner tt,ss_cold,ff_hot`
+the error stayed within 5 mV over the whole sweep, so swing_low_v and
+swing_high_v gave the ends of the sweep rather than the output's limits.
+
+`tests/test_measure.py` holds the measurement code to signals with a known
+answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -177,6 +207,6 @@ supply-current budget.
 | layout/ | the gdstk script that draws driverail_core, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
-| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script |
+| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code and the testbenches' post script |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review table, notes on design failures, plots |
