@@ -1,0 +1,153 @@
+"""Measurement test cases"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NOTE = "# Written by tests/cases/make_cases.py, do not edit"
+
+# two-pole loop gain of known margin
+GAIN = 1e4
+POLE_1 = 400.0
+POLE_2 = 6e6
+SHARE_CORNER = 1e9
+
+# step with 10 ns edges at 2 us and 12 us, first-order settling
+LOW, HIGH = 0.4, 1.4
+RISE = 2e-6
+FALL = 12e-6
+EDGE = 10e-9
+STOP = 22e-6
+RISE_TAU = 80e-9
+FALL_TAU = 100e-9
+
+# follower sweep at 1.8 V, error growing towards each rail
+VDD = 1.8
+SWEEP_STEP = 0.01
+RAIL_ERRORS = {"follower_low_worst.txt": (8e-3, 6e-3), "follower_high_worst.txt": (6e-3, 8e-3)}
+LOW_LENGTH = 0.03
+HIGH_LENGTH = 0.02
+
+
+def two_pole(frequency, gain=GAIN):
+    return gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
+
+
+def decades(start, stop, per_decade):
+    count = round(math.log10(stop / start) * per_decade) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def step_time():
+    # Sample finely for 1.5 us after each edge and coarsely elsewhere, as a simulator would
+    fine = [np.arange(edge, edge + 1.5e-6, 10e-9) for edge in (RISE, FALL)]
+    coarse = np.arange(0, STOP + 1e-12, 250e-9)
+    corners = [RISE + EDGE, FALL + EDGE]
+    return np.unique(np.round(np.concatenate(fine + [coarse, corners]) / 1e-12) * 1e-12)
+
+
+def step_source(time):
+    return np.interp(time, [0, RISE, RISE + EDGE, FALL, FALL + EDGE, STOP], [LOW, LOW, HIGH, HIGH, LOW, LOW])
+
+
+def step_output(time):
+    # Settle each step from its edge's midpoint, from the level reached before it
+    rise_start = RISE + EDGE / 2
+    fall_start = FALL + EDGE / 2
+    output = np.full_like(time, LOW)
+    rising = (time >= rise_start) & (time < fall_start)
+    output[rising] = HIGH - (HIGH - LOW) * np.exp(-(time[rising] - rise_start) / RISE_TAU)
+    reached = HIGH - (HIGH - LOW) * math.exp(-(fall_start - rise_start) / RISE_TAU)
+    falling = time >= fall_start
+    output[falling] = LOW + (reached - LOW) * np.exp(-(time[falling] - fall_start) / FALL_TAU)
+    return output
+
+
+def follower_sweep(low_error, high_error):
+    sweep = np.round(np.arange(0.15, VDD - 0.15 + SWEEP_STEP / 2, SWEEP_STEP), 6)
+    error = low_error * np.exp(-(sweep - 0.15) / LOW_LENGTH) - high_error * np.exp(-(VDD - 0.15 - sweep) / HIGH_LENGTH)
+    return sweep, sweep, sweep + error
+
+
+def supply_sweep():
+    common_mode = 0.15 + np.arange(16) * (VDD - 0.3) / 15
+    return common_mode, 110e-6 * (1 + 0.2 * (common_mode - VDD / 2))
+
+
+# Lay out names and values as ngspice's wrdata does with wr_vecnames and wr_singlescale
+def header_text(names):
+    return " " + "".join(f"{name:<16}" for name in names)
+
+
+def row_text(row):
+    return "".join(f"{value: .8e} " for value in row)
+
+
+def table_text(names, columns):
+    lines = [NOTE, header_text(names)] + [row_text(row) for row in np.column_stack(columns)]
+    return "\n".join(lines) + "\n"
+
+
+def loop_rows(count):
+    frequency = decades(1, 1e9, 40)[:count]
+    loop = two_pole(frequency)
+    return [row_text(row) for row in np.column_stack([frequency, loop.real, loop.imag])]
+
+
+def cases():
+    files = {}
+
+    # gain and phase margin
+    frequency = decades(0.01, 1e8, 20)
+    gain = two_pole(frequency)
+    share = 1j * frequency / SHARE_CORNER
+    files["two_pole_openloop.txt"] = table_text(
+        ["frequency", "gain", "gain", "share", "share"],
+        [frequency, gain.real, gain.imag, share.real, share.imag])
+    frequency = decades(1, 1e9, 40)
+    loop = two_pole(frequency)
+    files["two_pole_loop.txt"] = table_text(["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
+    files["flipped_loop.txt"] = table_text(["frequency", "loop", "loop"], [frequency, -loop.real, -loop.imag])
+
+    # settling
+    time = step_time()
+    files["step.txt"] = table_text(["time", "v(ins)", "v(out)"], [time, step_source(time), step_output(time)])
+
+    # follower error and swing
+    for name, (low_error, high_error) in RAIL_ERRORS.items():
+        files[name] = table_text(["v-sweep", "v(inp)", "v(out)"], follower_sweep(low_error, high_error))
+
+    # supply sweep
+    files["supply.txt"] = table_text(["common_mode", "output_current"], supply_sweep())
+
+    # garbled loop gain results, ten rows each with one fault in the sixth or the last
+    header = [NOTE, header_text(["frequency", "loop", "loop"])]
+    rows = loop_rows(10)
+    values = [float(field) for field in rows[5].split()]
+    faults = {
+        "loop_short_row.txt": rows[:9] + [rows[9][:32]],
+        "loop_word.txt": rows[:5] + [row_text(values[:1]) + " open           " + row_text(values[2:])] + rows[6:],
+        "loop_nan.txt": rows[:5] + [row_text(values[:2] + [math.nan])] + rows[6:],
+        "loop_extra_column.txt": rows[:5] + [rows[5] + " 1.00000000e+00 "] + rows[6:],
+    }
+    for name, lines in faults.items():
+        files[name] = "\n".join(header + lines) + "\n"
+    files["loop_header_only.txt"] = "\n".join(header) + "\n"
+    files["loop_no_names.txt"] = "\n".join([NOTE] + rows) + "\n"
+
+    # Leave the empty case without a note, since any line would make it non-empty
+    files["empty.txt"] = ""
+    return files
+
+
+def main(folder):
+    folder = Path(folder)
+    for name, text in cases().items():
+        (folder / name).write_text(text)
+        print(f"wrote {folder / name}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

@@ -1,0 +1,412 @@
+"""Measurement code"""
+
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from driverail import measure
+from driverail.measure import MeasureError
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+
+GARBLED = {
+    "loop_short_row.txt": "2 fields, 3 expected",
+    "loop_word.txt": "could not convert",
+    "loop_nan.txt": "not finite",
+    "loop_extra_column.txt": "4 fields, 3 expected",
+    "loop_header_only.txt": "no data rows",
+    "loop_no_names.txt": "not vector names",
+    "empty.txt": "no data rows",
+    "two_pole_openloop.txt": "header has 5 names, 3 expected",
+}
+
+
+# closed forms
+
+def two_pole_unity():
+    a = 1 / (cases.POLE_1 * cases.POLE_2) ** 2
+    b = 1 / cases.POLE_1 ** 2 + 1 / cases.POLE_2 ** 2
+    c = 1 - cases.GAIN ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+def two_pole_margin():
+    unity = two_pole_unity()
+    return 180 - math.degrees(math.atan(unity / cases.POLE_1) + math.atan(unity / cases.POLE_2))
+
+
+def settle(tau):
+    return tau * math.log((cases.HIGH - cases.LOW) / 1e-3)
+
+
+GAIN_DB = 20 * math.log10(cases.GAIN)
+UNITY = two_pole_unity()
+MARGIN = two_pole_margin()
+RISE_SETTLE = settle(cases.RISE_TAU)
+FALL_SETTLE = settle(cases.FALL_TAU)
+
+# Tolerances that a factor of 2 in gain or frequency exceeds many times over
+GAIN_TOLERANCE_DB = 0.01
+UNITY_TOLERANCE = 0.002
+MARGIN_TOLERANCE_DEG = 0.05
+SETTLE_TOLERANCE = 0.005
+
+
+def run_post(bench, folder, vdd=cases.VDD):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, "-m", "driverail.post", bench], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(f"post {bench}: exit {result.returncode}, {result.stdout.strip()!r} {result.stderr.strip()!r}")
+    figures = {}
+    if result.returncode == 0:
+        for line in result.stdout.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result, figures
+
+
+def case_folder(tmp_path, case, result_name):
+    shutil.copy(CASES / case, tmp_path / result_name)
+    return tmp_path
+
+
+def step_case():
+    table = measure.read_table(CASES / "step.txt", 3)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def follower_case(name):
+    table = measure.read_table(CASES / name, 3)
+    return table[:, 1], table[:, 2]
+
+
+# case files
+
+def test_cases_match_generator(tmp_path):
+    cases.main(tmp_path)
+    for written in sorted(tmp_path.iterdir()):
+        print(f"compare {written.name}")
+        assert written.read_text() == (CASES / written.name).read_text()
+
+
+# two-pole response of known margin
+
+def test_two_pole_loop_margin():
+    frequency, (loop,) = measure.read_ac(CASES / "two_pole_loop.txt")
+    margin = measure.phase_margin(frequency, loop)
+    unity = measure.unity_gain_frequency(frequency, loop)
+    print(f"two-pole loop: margin {margin:.4f} deg against {MARGIN:.4f}, unity {unity:.1f} Hz against {UNITY:.1f}")
+    assert margin == pytest.approx(MARGIN, abs=MARGIN_TOLERANCE_DEG)
+    assert unity == pytest.approx(UNITY, rel=UNITY_TOLERANCE)
+    assert measure.dc_gain_db(frequency, loop) == pytest.approx(GAIN_DB, abs=GAIN_TOLERANCE_DB)
+
+
+def test_two_pole_openloop():
+    frequency, (gain, share) = measure.read_ac(CASES / "two_pole_openloop.txt", responses=2)
+    gain_db = measure.dc_gain_db(frequency, gain)
+    unity = measure.unity_gain_frequency(frequency, gain)
+    share_db = measure.gain_db_at(frequency, share, unity)
+    expected_share_db = 20 * math.log10(UNITY / cases.SHARE_CORNER)
+    print(f"two-pole open loop: {gain_db:.4f} dB, unity {unity:.1f} Hz, share {share_db:.3f} dB "
+          f"against {GAIN_DB:.4f} dB, {UNITY:.1f} Hz, {expected_share_db:.3f} dB")
+    assert gain_db == pytest.approx(GAIN_DB, abs=GAIN_TOLERANCE_DB)
+    assert unity == pytest.approx(UNITY, rel=UNITY_TOLERANCE)
+    assert share_db == pytest.approx(expected_share_db, abs=0.02)
+
+
+def test_gain_at_zero_response_floor():
+    frequency = np.array([1e3, 1e4, 1e5])
+    response = np.array([1e-13, 0, 1e-13], dtype=complex)
+    print(f"zero share: {measure.gain_db_at(frequency, response, 1e4):.1f} dB, "
+          f"{measure.gain_db_at(frequency, response, 1e3):.1f} dB beside it")
+    assert measure.gain_db_at(frequency, response, 1e4) == pytest.approx(-300)
+    assert measure.gain_db_at(frequency, response, 1e3) == pytest.approx(-260)
+
+
+def test_gain_at_outside_result_raises():
+    frequency, (gain, _) = measure.read_ac(CASES / "two_pole_openloop.txt", responses=2)
+    with pytest.raises(MeasureError, match="outside the result"):
+        measure.gain_db_at(frequency, gain, 2 * frequency[-1])
+
+
+# factor of 2
+
+def test_doubled_gain_shows():
+    frequency, (loop,) = measure.read_ac(CASES / "two_pole_loop.txt")
+    gain_db = measure.dc_gain_db(frequency, 2 * loop)
+    unity = measure.unity_gain_frequency(frequency, 2 * loop)
+    margin = measure.phase_margin(frequency, 2 * loop)
+    print(f"doubled gain: {gain_db:.3f} dB, unity {unity:.1f} Hz, margin {margin:.2f} deg")
+    assert gain_db == pytest.approx(GAIN_DB + 20 * math.log10(2), abs=GAIN_TOLERANCE_DB)
+    assert abs(gain_db - GAIN_DB) > 100 * GAIN_TOLERANCE_DB
+    assert abs(unity / UNITY - 1) > 100 * UNITY_TOLERANCE
+    assert abs(margin - MARGIN) > 100 * MARGIN_TOLERANCE_DEG
+
+
+def test_doubled_frequency_shows():
+    frequency, (loop,) = measure.read_ac(CASES / "two_pole_loop.txt")
+    unity = measure.unity_gain_frequency(2 * frequency, loop)
+    print(f"doubled frequency: unity {unity:.1f} Hz against {2 * UNITY:.1f} Hz")
+    assert unity == pytest.approx(2 * UNITY, rel=UNITY_TOLERANCE)
+    assert abs(unity / UNITY - 1) > 100 * UNITY_TOLERANCE
+
+
+def test_doubled_time_shows():
+    time, source, output = step_case()
+    rise, fall = measure.step_settling(2 * time, source, output, 1e-3)
+    print(f"doubled time: rise {rise * 1e9:.1f} ns, fall {fall * 1e9:.1f} ns")
+    assert rise == pytest.approx(2 * RISE_SETTLE, rel=SETTLE_TOLERANCE)
+    assert fall == pytest.approx(2 * FALL_SETTLE, rel=SETTLE_TOLERANCE)
+    assert abs(rise / RISE_SETTLE - 1) > 100 * SETTLE_TOLERANCE
+
+
+# flipped sign
+
+def test_flipped_sign_raises():
+    frequency, (loop,) = measure.read_ac(CASES / "flipped_loop.txt")
+    print(f"flipped loop: phase {np.degrees(np.angle(loop[0])):.1f} deg at {frequency[0]:g} Hz")
+    with pytest.raises(MeasureError, match="sign flipped"):
+        measure.phase_margin(frequency, loop)
+
+
+def test_flipped_sign_fails_post(tmp_path):
+    result, _ = run_post("loopgain", case_folder(tmp_path, "flipped_loop.txt", "loopgain.txt"))
+    assert result.returncode == 1
+    assert "sign flipped" in result.stderr
+
+
+# missing and garbled results
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="no such result file"):
+        measure.read_ac(tmp_path / "loopgain.txt")
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_file_raises(case):
+    print(f"{case}: expect {GARBLED[case]!r}")
+    with pytest.raises(MeasureError, match=GARBLED[case]):
+        measure.read_ac(CASES / case)
+
+
+@pytest.mark.parametrize("bench", ["openloop", "loopgain", "step", "follower", "supply"])
+def test_missing_file_fails_post(tmp_path, bench):
+    result, _ = run_post(bench, tmp_path)
+    assert result.returncode == 1
+    assert "no such result file" in result.stderr
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_file_fails_post(tmp_path, case):
+    result, _ = run_post("loopgain", case_folder(tmp_path, case, "loopgain.txt"))
+    assert result.returncode == 1
+    assert "loopgain.txt" in result.stderr
+
+
+def test_unset_folder_fails_post():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "driverail.post", "loopgain"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(f"post without SIGNOFF_DIR: exit {result.returncode}, {result.stderr.strip()!r}")
+    assert result.returncode != 0
+
+
+# step edges and settling
+
+def test_step_case_edges():
+    time, source, _ = step_case()
+    edges = measure.step_edges(time, source)
+    print(f"step edges: {[(round(edge * 1e9, 3), sense) for edge, sense in edges]}")
+    assert [sense for _, sense in edges] == [1, -1]
+    assert edges[0][0] == pytest.approx(cases.RISE + cases.EDGE / 2, abs=1e-12)
+    assert edges[1][0] == pytest.approx(cases.FALL + cases.EDGE / 2, abs=1e-12)
+
+
+def test_step_case_settling():
+    time, source, output = step_case()
+    rise, fall = measure.step_settling(time, source, output, 1e-3)
+    print(f"step: rise {rise * 1e9:.2f} ns against {RISE_SETTLE * 1e9:.2f}, "
+          f"fall {fall * 1e9:.2f} ns against {FALL_SETTLE * 1e9:.2f}")
+    assert rise == pytest.approx(RISE_SETTLE, rel=SETTLE_TOLERANCE)
+    assert fall == pytest.approx(FALL_SETTLE, rel=SETTLE_TOLERANCE)
+
+
+def test_falling_step_first_refused():
+    time, source, output = step_case()
+    inverted = cases.LOW + cases.HIGH - source
+    print(f"inverted source edges: {[sense for _, sense in measure.step_edges(time, inverted)]}")
+    with pytest.raises(MeasureError, match="edge senses"):
+        measure.step_settling(time, inverted, cases.LOW + cases.HIGH - output, 1e-3)
+
+
+def test_rise_measured_on_fall_differs():
+    time, source, output = step_case()
+    (rise_edge, _), (fall_edge, _) = measure.step_edges(time, source)
+    on_rise = measure.settling_time(time, output, rise_edge, 1e-3, fall_edge - 0.1e-6)
+    on_fall = measure.settling_time(time, output, fall_edge, 1e-3)
+    print(f"settling on the rising edge {on_rise * 1e9:.1f} ns, on the falling edge {on_fall * 1e9:.1f} ns")
+    assert on_rise == pytest.approx(RISE_SETTLE, rel=SETTLE_TOLERANCE)
+    assert abs(on_fall / on_rise - 1) > 10 * SETTLE_TOLERANCE
+
+
+def test_single_edge_refused():
+    time, source, output = step_case()
+    keep = time < cases.FALL
+    with pytest.raises(MeasureError, match="edge senses"):
+        measure.step_settling(time[keep], source[keep], output[keep], 1e-3)
+
+
+def bumps(first, last):
+    # Settle at 1 V by 1 us, then leave the band twice, at 4 us and at 7 us
+    time = np.linspace(0, 10e-6, 10001)
+    output = np.interp(time, [0, 1e-6, 10e-6], [0, 1, 1])
+    for centre, height in ((4e-6, first), (7e-6, last)):
+        output += height * np.clip(1 - abs(time - centre) / 0.1e-6, 0, None)
+    return time, output
+
+
+@pytest.mark.parametrize("first, last", [(5e-3, 2e-3), (2e-3, 5e-3)])
+def test_settling_takes_last_exit(first, last):
+    time, output = bumps(first, last)
+    settled = measure.settling_time(time, output, 0, 1e-3)
+    expected = 7e-6 + 0.1e-6 * (1 - 1e-3 / last)
+    print(f"bumps of {first * 1e3:.0f} then {last * 1e3:.0f} mV: settled at {settled * 1e6:.4f} us")
+    assert settled == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, expected", [(0.999, 1e-6 * (1 - 1e-3)), (1.001, 7e-6 + 0.1e-6 * (1 - 1 / 1.001))])
+def test_settling_band_edge(scale, expected):
+    time, output = bumps(0, scale * 1e-3)
+    settled = measure.settling_time(time, output, 0, 1e-3)
+    print(f"last bump at {scale} of the band: settled at {settled * 1e6:.5f} us")
+    assert settled == pytest.approx(expected, abs=1e-9)
+
+
+# worst values in both orders
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 2.0, 1.0], [1.0, 2.0, 3.0]])
+def test_worst_both_orders(values):
+    print(f"worst of {values}: max {measure.worst(values, 'max')}, min {measure.worst(values, 'min')}")
+    assert measure.worst(values, "max") == 3.0
+    assert measure.worst(values, "min") == 1.0
+
+
+def test_worst_refuses_unknown_sense():
+    with pytest.raises(MeasureError, match="unknown sense"):
+        measure.worst([1.0], "mean")
+
+
+@pytest.mark.parametrize("name, largest", [("follower_low_worst.txt", 8e-3), ("follower_high_worst.txt", 8e-3)])
+def test_largest_error_both_orders(name, largest):
+    inputs, outputs = follower_case(name)
+    error = measure.largest_error(inputs, outputs)
+    print(f"{name}: largest error {error * 1e3:.4f} mV")
+    assert error == pytest.approx(largest, abs=1e-8)
+    reversed_error = measure.largest_error(inputs[::-1], outputs[::-1])
+    assert reversed_error == error
+
+
+def swing_ends(low_error, high_error):
+    # Find the last inputs within 5 mV, 0.01 V apart, then the outputs there
+    sweep = np.round(np.arange(0.15, cases.VDD - 0.15 + 0.005, 0.01), 6)
+    error = (low_error * np.exp(-(sweep - 0.15) / cases.LOW_LENGTH)
+             - high_error * np.exp(-(cases.VDD - 0.15 - sweep) / cases.HIGH_LENGTH))
+    inside = np.nonzero(abs(error) <= 5e-3)[0]
+    return sweep[inside[0]] + error[inside[0]], sweep[inside[-1]] + error[inside[-1]]
+
+
+@pytest.mark.parametrize("name", sorted(cases.RAIL_ERRORS))
+def test_swing_both_orders(name):
+    inputs, outputs = follower_case(name)
+    low, high = measure.swing(inputs, outputs, 5e-3)
+    expected = swing_ends(*cases.RAIL_ERRORS[name])
+    print(f"{name}: swing {low:.6f} to {high:.6f} V against {expected[0]:.6f} to {expected[1]:.6f} V")
+    assert (low, high) == pytest.approx(expected, abs=1e-8)
+    assert measure.swing(inputs[::-1], outputs[::-1], 5e-3) == (low, high)
+
+
+def test_swing_ends_differ_between_cases():
+    low_worst = measure.swing(*follower_case("follower_low_worst.txt"), 5e-3)
+    high_worst = measure.swing(*follower_case("follower_high_worst.txt"), 5e-3)
+    print(f"swing, low rail worse {low_worst}, high rail worse {high_worst}")
+    assert low_worst[0] > high_worst[0]
+    assert low_worst[1] > high_worst[1]
+
+
+@pytest.mark.parametrize("scale, inside", [(0.999, True), (1.001, False)])
+def test_swing_bound_edge(scale, inside):
+    inputs = np.linspace(0.15, 1.65, 151)
+    outputs = inputs.copy()
+    outputs[0] += scale * 5e-3
+    outputs[-1] -= scale * 5e-3
+    low, high = measure.swing(inputs, outputs, 5e-3)
+    print(f"end errors at {scale} of the bound: swing {low:.6f} to {high:.6f} V")
+    if inside:
+        assert (low, high) == (outputs[0], outputs[-1])
+    else:
+        assert (low, high) == (outputs[1], outputs[-2])
+
+
+def test_swing_refuses_error_at_middle():
+    inputs = np.linspace(0.15, 1.65, 151)
+    outputs = inputs + 6e-3
+    with pytest.raises(MeasureError, match="middle"):
+        measure.swing(inputs, outputs, 5e-3)
+
+
+# post script on the cases
+
+def test_post_openloop(tmp_path):
+    _, figures = run_post("openloop", case_folder(tmp_path, "two_pole_openloop.txt", "openloop.txt"))
+    assert set(figures) == {"gain_db", "ugf_mhz", "inn_share_db"}
+    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=GAIN_TOLERANCE_DB)
+    assert figures["ugf_mhz"] == pytest.approx(UNITY / 1e6, rel=UNITY_TOLERANCE)
+    assert figures["inn_share_db"] == pytest.approx(20 * math.log10(UNITY / cases.SHARE_CORNER), abs=0.02)
+
+
+def test_post_loopgain(tmp_path):
+    _, figures = run_post("loopgain", case_folder(tmp_path, "two_pole_loop.txt", "loopgain.txt"))
+    assert set(figures) == {"pm_deg", "f_loop_mhz"}
+    assert figures["pm_deg"] == pytest.approx(MARGIN, abs=MARGIN_TOLERANCE_DEG)
+    assert figures["f_loop_mhz"] == pytest.approx(UNITY / 1e6, rel=UNITY_TOLERANCE)
+
+
+def test_post_step(tmp_path):
+    _, figures = run_post("step", case_folder(tmp_path, "step.txt", "step.txt"))
+    assert set(figures) == {"settle_us", "settle_fall_us"}
+    assert figures["settle_us"] == pytest.approx(RISE_SETTLE * 1e6, rel=SETTLE_TOLERANCE)
+    assert figures["settle_fall_us"] == pytest.approx(FALL_SETTLE * 1e6, rel=SETTLE_TOLERANCE)
+
+
+@pytest.mark.parametrize("name", sorted(cases.RAIL_ERRORS))
+def test_post_follower(tmp_path, name):
+    _, figures = run_post("follower", case_folder(tmp_path, name, "follower.txt"))
+    low, high = swing_ends(*cases.RAIL_ERRORS[name])
+    assert set(figures) == {"error_mv", "swing_low_v", "swing_high_v"}
+    assert figures["error_mv"] == pytest.approx(8, abs=1e-4)
+    assert figures["swing_low_v"] == pytest.approx(low, abs=1e-6)
+    assert figures["swing_high_v"] == pytest.approx(high, abs=1e-6)
+
+
+def test_post_supply(tmp_path):
+    result, figures = run_post("supply", case_folder(tmp_path, "supply.txt", "supply.txt"))
+    assert result.returncode == 0
+    assert figures == {}
+
+
+def test_post_supply_wrong_range_fails(tmp_path):
+    result, _ = run_post("supply", case_folder(tmp_path, "supply.txt", "supply.txt"), vdd=1.62)
+    assert result.returncode == 1
+    assert "common mode" in result.stderr
