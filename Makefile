@@ -79,3 +79,23 @@ check: tables budget layout pytest signoff pending
 
 clean:
 	rm -rf build
+
+# temperature sweeps outside CI, typical process at both ends of the supply range
+.PHONY: sweeps
+SWEEP_BENCHES = openloop loopgain follower step supply
+
+sweeps: layout
+	@mkdir -p build/sweeps
+	@failed=""; \
+	for bench in $(SWEEP_BENCHES); do \
+		command=$$($(PYTHON) -m driverail.sweeps --command $$bench) || exit 1; \
+		echo "$$command"; \
+		start=$$(date +%s); \
+		$$command > build/sweeps/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/sweeps/$$bench.log; \
+		echo "$$bench took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(PYTHON) -m driverail.sweeps build/sweeps || failed="$$failed table"; \
+	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed"; exit 1; fi
+	@echo "sweeps: every run finished, table in doc/temperature_sweeps.rst"
+

@@ -1,0 +1,171 @@
+"""Sign-off rows and their values"""
+
+import csv
+import math
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class ResultError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    about: str
+    figure: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    corners: tuple
+    stretch: bool
+    samples: int
+    statistic: str
+    config: str
+
+    @property
+    def limit_text(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"min {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"max {self.maximum:g}")
+        return ", ".join(parts)
+
+    def misses(self, value):
+        if self.minimum is not None and value < self.minimum:
+            return True
+        return self.maximum is not None and value > self.maximum
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    settings: dict = field(hash=False)
+    value: float = math.nan
+    unit: str = ""
+    netlist: str = ""
+    where: str = ""
+
+    def setting(self, name):
+        return self.settings.get(name)
+
+
+def read_config(path, root=Path(".")):
+    """Every table of a configuration, its includes first."""
+    path = Path(path)
+    try:
+        data = tomllib.loads((root / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultError(f"{path}: {error}") from error
+
+    # Follow includes
+    merged = {}
+    includes = data.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in read_config(include, root).items():
+            merged.setdefault(key, [] if isinstance(value, list) else value)
+            if isinstance(value, list):
+                merged[key] = merged[key] + value
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        else:
+            merged[key] = value
+    return merged
+
+
+def read_rows(path, root=Path(".")):
+    """The rows of a configuration by name, in the order written."""
+    config = read_config(path, root)
+    corners = tuple(corner["name"] for corner in config.get("corner", []))
+    rows = {}
+    for spec in config.get("spec", []):
+        if "figure" not in spec or "name" not in spec:
+            raise ResultError(f"{path}: a row without a name or figure: {spec}")
+        rows[spec["name"]] = Row(
+            name=spec["name"],
+            about=spec.get("about", ""),
+            figure=spec["figure"],
+            unit=spec.get("unit", ""),
+            minimum=spec.get("min"),
+            maximum=spec.get("max"),
+            corners=tuple(spec.get("corners", corners)),
+            stretch=bool(spec.get("stretch", False)),
+            samples=int(spec.get("samples", 0)),
+            statistic=spec.get("statistic", ""),
+            config=str(path),
+        )
+    if not rows:
+        raise ResultError(f"{path}: no rows")
+    return rows
+
+
+def parse_where(where):
+    """Corner and settings of a values.csv place, such as 'tt temp=-40.0 vcm=0.3'."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise ResultError(f"no corner in '{where}'")
+    settings = {}
+    for word in words[1:]:
+        name, equals, setting = word.partition("=")
+        if not equals or not name or not setting:
+            raise ResultError(f"unreadable setting '{word}' in '{where}'")
+        settings[name] = setting
+    return words[0], settings
+
+
+def read_values(path):
+    """The figures of a run's spec/values.csv."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultError(f"{path}: {error}") from error
+
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ResultError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ResultError(f"{path}:{number}: {len(fields)} fields")
+        row, where, text_value, unit, netlist = fields
+        try:
+            value = float(text_value)
+        except ValueError as error:
+            raise ResultError(f"{path}:{number}: value '{text_value}' is not a number") from error
+        if not math.isfinite(value):
+            raise ResultError(f"{path}:{number}: value {text_value}")
+        corner, settings = parse_where(where)
+        values.append(Value(row, corner, settings, value, unit, netlist, where))
+    return values
+
+
+def temperature(value):
+    text = value.setting("temp")
+    return None if text is None else float(text)
+
+
+def supply(value):
+    text = value.setting("vdd")
+    return None if text is None else float(text)
+
+
+def commit_state(paths=("ip", "bench", "layout", "signoff/*.toml")):
+    """Short commit of the work tree, and whether the circuit differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", *paths], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ResultError(f"git: {error}") from error
+    return commit, bool(changes)

@@ -1,0 +1,109 @@
+"""Sign-off values, rows and the sweep table"""
+
+from pathlib import Path
+
+import pytest
+
+from driverail import sweeps
+from driverail.results import ResultError, read_rows, read_values
+
+CASES = Path(__file__).parent / "cases"
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_values_and_places():
+    values = read_values(CASES / "values_openloop.csv")
+    print(f"read {len(values)} values")
+    assert len(values) == 5
+    rail = values[2]
+    assert (rail.row, rail.corner, rail.value, rail.unit) == ("ugf_near_rails", "tt", 3.87, "MHz")
+    assert rail.settings == {"temp": "-40.0", "vcm": "vdd-0.3", "vdd": "1.62"}
+    assert values[4].corner == "ss_cold" and values[4].settings == {}
+
+
+@pytest.mark.parametrize("text", [
+    HEADER + "dc_gain,tt vcm=vdd/2,nan,dB,schematic\n",
+    HEADER + "dc_gain,tt vcm=vdd/2,87.5dB,dB,schematic\n",
+    HEADER + "dc_gain,tt vcm=vdd/2,87.5,dB\n",
+    HEADER + "dc_gain,vcm=vdd/2,87.5,dB,schematic\n",
+    HEADER + "dc_gain,tt vcm,87.5,dB,schematic\n",
+    "row,value\n",
+    "",
+])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ResultError):
+        read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ResultError):
+        read_values(tmp_path / "values.csv")
+
+
+def test_rows_carry_locked_limits():
+    rows = read_rows("signoff/driverail.toml")
+    assert rows["dc_gain"].minimum == 75 and rows["dc_gain"].maximum is None
+    assert rows["follower_error"].maximum == 5
+    assert rows["output_current_low"].minimum == 0.5
+    assert rows["quiescent_current"].corners == ("tt",)
+    assert len(rows["settling"].corners) == 5
+
+
+def test_misses_in_both_senses():
+    rows = read_rows("signoff/driverail.toml")
+    assert rows["dc_gain"].misses(74.9) and not rows["dc_gain"].misses(75.1)
+    assert rows["follower_error"].misses(5.1) and not rows["follower_error"].misses(4.9)
+    assert rows["output_current_high"].misses(2.1) and not rows["output_current_high"].misses(0.1)
+
+
+def write_sweep(runs, skip=None, change=None):
+    """A full sweep of plain figures, less one point and with one figure replaced."""
+    names = {
+        "openloop": [("dc_gain", "vdd/2", 85.0), ("ugf_near_rails", "0.3", 2.0), ("ugf_near_rails", "vdd-0.3", 4.0)],
+        "loopgain": [("phase_margin", "vdd/2", 66.0)],
+        "follower": [("follower_error", None, 0.5)],
+        "step": [("settling", None, 0.6)],
+        "supply": [("quiescent_current", None, 200.0), ("output_current_low", None, 0.8),
+                   ("output_current_high", None, 1.01)],
+    }
+    for bench, rows in names.items():
+        lines = [HEADER.strip()]
+        for temp in sweeps.TEMPERATURES:
+            for vdd in sweeps.SUPPLIES:
+                for row, vcm, value in rows:
+                    if skip == (row, temp, vdd):
+                        continue
+                    if change and change[:3] == (row, temp, vdd):
+                        value = change[3]
+                    place = f"tt temp={float(temp)}" + (f" vcm={vcm}" if vcm else "") + f" vdd={vdd}"
+                    lines.append(f"{row},{place},{value},,schematic")
+        folder = runs / bench / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_table_marks_misses_and_gaps(tmp_path):
+    runs = tmp_path / "sweeps"
+    write_sweep(runs, skip=("settling", 125, 1.62), change=("phase_margin", 110, 1.98, 54.0))
+    figures, missing = sweeps.collect(runs)
+    assert missing == [("Settling", 125, 1.62)]
+
+    table = tmp_path / "table.rst"
+    misses = sweeps.write_table(table, figures, missing, read_rows(sweeps.CONFIG), runs)
+    text = table.read_text()
+    print(text.splitlines()[-12:])
+    assert len(misses) == 1 and "110 C and 1.98 V" in misses[0]
+    assert "**54.0 miss**" in text
+    assert "**no figure**" in text
+    assert "1 figure is missing" in text
+
+
+def test_sweep_with_a_doubled_point_fails(tmp_path):
+    runs = tmp_path / "sweeps"
+    write_sweep(runs)
+    path = runs / "step" / "spec" / "values.csv"
+    path.write_text(path.read_text() + "settling,tt temp=-40.0 vdd=1.62,0.7,us,schematic\n")
+    with pytest.raises(ResultError):
+        sweeps.collect(runs)
