@@ -99,3 +99,19 @@ sweeps: layout
 	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed"; exit 1; fi
 	@echo "sweeps: every run finished, table in doc/temperature_sweeps.rst"
 
+# datasheet plots and key-parameter table from finished sign-off runs, with extra runs at tt
+.PHONY: datasheet
+RUN ?= build/signoff/driverail
+RUN_SCHEMATIC ?= build/signoff/schematic
+RUN_CORE ?= build/signoff/core
+DATASHEET_RUNS ?= build/datasheet
+
+datasheet: layout
+	@mkdir -p $(DATASHEET_RUNS)
+	@$(PYTHON) -m driverail.datasheet --extra $(DATASHEET_RUNS) --commands > $(DATASHEET_RUNS)/commands
+	@while read -r command; do \
+		echo "$$command"; \
+		$$command < /dev/null || echo "datasheet: a row missed or a run failed above, the plots need every figure"; \
+	done < $(DATASHEET_RUNS)/commands
+	$(PYTHON) -m driverail.datasheet --run $(RUN) --schematic-run $(RUN_SCHEMATIC) --core-run $(RUN_CORE) \
+		--extra $(DATASHEET_RUNS)

@@ -52,6 +52,7 @@ class Value:
     unit: str = ""
     netlist: str = ""
     where: str = ""
+    note: str = ""
 
     def setting(self, name):
         return self.settings.get(name)
@@ -108,17 +109,28 @@ def read_rows(path, root=Path(".")):
 
 
 def parse_where(where):
-    """Corner and settings of a values.csv place, such as 'tt temp=-40.0 vcm=0.3'."""
-    words = where.split()
+    """Corner, settings and note of a values.csv place.
+
+    Places read 'tt temp=-40.0 vcm=0.3', 'tt sample 3' or 'tt vcm=0.3, sigma of 40 samples'.
+    """
+    place, _, note = where.partition(",")
+    words = place.split()
     if not words or "=" in words[0]:
         raise ResultError(f"no corner in '{where}'")
     settings = {}
-    for word in words[1:]:
+    rest = iter(words[1:])
+    for word in rest:
+        if word == "sample":
+            number = next(rest, "")
+            if not number.isdigit():
+                raise ResultError(f"no sample number in '{where}'")
+            settings["sample"] = number
+            continue
         name, equals, setting = word.partition("=")
         if not equals or not name or not setting:
             raise ResultError(f"unreadable setting '{word}' in '{where}'")
         settings[name] = setting
-    return words[0], settings
+    return words[0], settings, note.strip()
 
 
 def read_values(path):
@@ -144,8 +156,8 @@ def read_values(path):
             raise ResultError(f"{path}:{number}: value '{text_value}' is not a number") from error
         if not math.isfinite(value):
             raise ResultError(f"{path}:{number}: value {text_value}")
-        corner, settings = parse_where(where)
-        values.append(Value(row, corner, settings, value, unit, netlist, where))
+        corner, settings, note = parse_where(where)
+        values.append(Value(row, corner, settings, value, unit, netlist, where, note))
     return values
 
 

@@ -21,12 +21,23 @@ def test_values_and_places():
     assert values[4].corner == "ss_cold" and values[4].settings == {}
 
 
+def test_samples_and_statistics():
+    values = read_values(CASES / "values_samples.csv")
+    sample = values[4]
+    assert (sample.row, sample.corner, sample.settings) == ("output_current_mismatch_low", "tt", {"sample": "2"})
+    spread = values[7]
+    assert (spread.corner, spread.settings, spread.note) == ("tt", {}, "sigma/mean of 2 samples")
+    offset = values[8]
+    assert (offset.settings, offset.note, offset.value) == ({"vcm": "0.3"}, "sigma of 3 samples", 0.3352252203406986)
+
+
 @pytest.mark.parametrize("text", [
     HEADER + "dc_gain,tt vcm=vdd/2,nan,dB,schematic\n",
     HEADER + "dc_gain,tt vcm=vdd/2,87.5dB,dB,schematic\n",
     HEADER + "dc_gain,tt vcm=vdd/2,87.5,dB\n",
     HEADER + "dc_gain,vcm=vdd/2,87.5,dB,schematic\n",
     HEADER + "dc_gain,tt vcm,87.5,dB,schematic\n",
+    HEADER + "output_current_low,tt sample,0.8,,schematic\n",
     "row,value\n",
     "",
 ])

@@ -1,0 +1,391 @@
+"""Datasheet plots and key-parameter table"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from driverail.measure import MeasureError, phase_margin, read_ac, read_table, unity_gain_frequency
+from driverail.results import ResultError, commit_state, read_rows, read_values
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CONFIGS = {
+    "driverail": "signoff/driverail.toml",
+    "schematic": "signoff/schematic.toml",
+    "core": "signoff/core.toml",
+}
+TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "extracted"}
+MODEL_ROWS = ("model_phase_margin", "model_ugf")
+
+# Common modes of the extra runs at tt (VDD = 1.8 V)
+RAIL_VCM = ("0.3", "vdd-0.3")
+OPENLOOP_VCM = tuple(f"{round(0.15 * step, 2):g}" for step in range(1, 12))
+
+DPI = 72
+
+
+# Runs and their folders
+
+def run_folder(run, bench, corner, **settings):
+    """A run's folder, named as signoff names it (tt_vcm_vdd_2 for tt at vcm=vdd/2)."""
+    words = [corner] + [f"{name}_{value}" for name, value in sorted(settings.items())]
+    folder = Path(run) / "spec" / bench / "_".join(words).replace("/", "_")
+    if not folder.is_dir():
+        raise ResultError(f"no run folder {folder}")
+    return folder
+
+
+def figures(values, row, **settings):
+    """Values of one row by corner, at the settings given."""
+    found = {}
+    for value in values:
+        if value.row != row:
+            continue
+        if any(value.setting(name) != setting for name, setting in settings.items()):
+            continue
+        found.setdefault(value.corner, []).append(value.value)
+    return found
+
+
+def run_corners(values, row):
+    """The locked corners at which a run holds a row, in their usual order."""
+    found = {value.corner for value in values if value.row == row}
+    corners = [corner for corner in CORNERS if corner in found]
+    if not corners:
+        raise ResultError(f"the run holds no figure of {row}")
+    return corners
+
+
+def one_figure(values, row, corner, **settings):
+    found = figures(values, row, **settings).get(corner, [])
+    if len(found) != 1:
+        where = " ".join([corner] + [f"{name}={setting}" for name, setting in settings.items()])
+        raise ResultError(f"{len(found)} values of {row} at {where}")
+    return found[0]
+
+
+# Plots
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    print(f"wrote {path}, {path.stat().st_size // 1024} kB")
+
+
+def plot_loop_gain(run, rails_run, out):
+    curves = [("0.3 V", run_folder(rails_run, "loopgain", "tt", vcm="0.3")),
+              ("VDD/2", run_folder(run, "loopgain", "tt", vcm="vdd/2")),
+              ("VDD - 0.3 V", run_folder(rails_run, "loopgain", "tt", vcm="vdd-0.3"))]
+    fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for (label, folder), color in zip(curves, ("tab:blue", "tab:green", "tab:orange")):
+        frequency, (loop,) = read_ac(folder / "loopgain.txt")
+        crossing = unity_gain_frequency(frequency, loop)
+        margin = phase_margin(frequency, loop)
+        print(f"loop gain at {label}: {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+        phase = np.degrees(np.unwrap(np.angle(loop)))
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(loop)), color=color,
+                           label=f"common mode {label}")
+        phase_axis.semilogx(frequency, phase, color=color,
+                            label=f"{label}: {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+        phase_axis.plot([crossing, crossing], [-180, margin - 180], color=color, linewidth=2)
+        gain_axis.plot([crossing], [0], "o", color=color, markersize=4)
+
+    limit = read_rows(CONFIGS["driverail"])["phase_margin"].minimum
+    phase_axis.axhline(-180, color="black", linewidth=0.8)
+    phase_axis.axhline(limit - 180, color="black", linestyle="--", linewidth=0.8,
+                       label=f"phase margin limit, {limit:g} deg")
+    gain_axis.axhline(0, color="black", linewidth=0.8)
+    gain_axis.set_ylim(-60, 100)
+    phase_axis.set_ylim(-270, 10)
+    gain_axis.set_ylabel("Loop gain (dB)")
+    phase_axis.set_ylabel("Phase (deg)")
+    phase_axis.set_xlabel("Frequency (Hz)")
+    gain_axis.set_title("Follower loop gain at tt, 1.8 V, 27 C, rated load, core extracted", fontsize=10)
+    gain_axis.legend(fontsize=8)
+    phase_axis.legend(fontsize=8, title="Phase margin", title_fontsize=8, loc="lower left")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3, which="both")
+    save(fig, out / "loop_gain.png")
+
+
+def plot_openloop(openloop_run, out):
+    values = read_values(Path(openloop_run) / "spec" / "values.csv")
+    levels = [float(vcm) for vcm in OPENLOOP_VCM]
+    gains = [one_figure(values, "dc_gain", "tt", vcm=vcm) for vcm in OPENLOOP_VCM]
+    crossings = [one_figure(values, "ugf_near_rails", "tt", vcm=vcm) for vcm in OPENLOOP_VCM]
+    rows = read_rows(CONFIGS["driverail"])
+
+    fig, (gain_axis, ugf_axis) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    gain_axis.plot(levels, gains, "o-")
+    gain_axis.plot([0.9], [rows["dc_gain"].minimum], "v", color="black",
+                   label=f"limit at mid-supply, {rows['dc_gain'].minimum:g} dB")
+    ugf_axis.plot(levels, crossings, "o-")
+    ugf_axis.plot([0.3, 1.5], [rows["ugf_near_rails"].minimum] * 2, "v", color="black",
+                  label=f"limit at 0.3 V and VDD - 0.3 V, {rows['ugf_near_rails'].minimum:g} MHz")
+    gain_axis.set_ylabel("DC gain (dB)")
+    ugf_axis.set_ylabel("Unity-gain frequency (MHz)")
+    ugf_axis.set_xlabel("Common mode (V)")
+    ugf_axis.set_ylim(bottom=0)
+    gain_axis.set_title("Open-loop gain at tt, 1.8 V, 27 C, rated load, core extracted", fontsize=10)
+    for axis in (gain_axis, ugf_axis):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    save(fig, out / "openloop_common_mode.png")
+    for vcm, gain, crossing in zip(OPENLOOP_VCM, gains, crossings):
+        print(f"open loop at {vcm} V: {gain:.1f} dB, {crossing:.2f} MHz")
+
+
+def plot_output_current(run, values, out):
+    fig, axis = plt.subplots(figsize=(7, 4))
+    for corner in run_corners(values, "output_current_low"):
+        table = read_table(run_folder(run, "supply", corner) / "supply.txt", 2)
+        if len(table) != 16:
+            raise ResultError(f"supply.txt at {corner} has {len(table)} points, expected 16")
+        low = one_figure(values, "output_current_low", corner)
+        high = one_figure(values, "output_current_high", corner)
+        axis.plot(table[:, 0], 1e6 * table[:, 1], "o-", markersize=3,
+                  label=f"{corner}: {low:.2f} to {high:.2f} of mid-supply")
+    axis.set_xlabel("Common mode (V)")
+    axis.set_ylabel("Output quiescent current (uA)")
+    axis.set_ylim(bottom=0)
+    axis.set_title("Output device current against common mode, core extracted", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower center")
+    save(fig, out / "output_current.png")
+
+
+def plot_step(run, values, out):
+    fig, (wave_axis, error_axis) = plt.subplots(2, 1, figsize=(7, 6))
+    for corner in run_corners(values, "settling"):
+        table = read_table(run_folder(run, "step", corner) / "step.txt", 3)
+        time, source, output = table[:, 0], table[:, 1], table[:, 2]
+        settle = one_figure(values, "settling", corner)
+        final = np.interp(11.9e-6, time, output)
+        if corner == "tt":
+            wave_axis.plot(1e6 * time, source, color="black", linestyle=":", linewidth=0.8,
+                           label="source before 2 kOhm")
+        wave_axis.plot(1e6 * time, output, label=f"{corner}: settles in {settle:.2f} us")
+        error_axis.plot(1e6 * time, 1e3 * (output - final), label=corner)
+
+    limit = read_rows(CONFIGS["driverail"])["settling"].maximum
+    for band in (-1, 1):
+        error_axis.axhline(band, color="black", linestyle="--", linewidth=0.8)
+    error_axis.axvline(2 + limit, color="red", linestyle="--", linewidth=0.8, label=f"limit, {limit:g} us")
+    error_axis.set_xlim(1.9, 6)
+    error_axis.set_ylim(-5, 5)
+    wave_axis.set_ylabel("OUT (V)")
+    wave_axis.set_xlabel("Time (us)")
+    error_axis.set_ylabel("OUT - final (mV)")
+    error_axis.set_xlabel("Time (us), rising step at 2 us")
+    wave_axis.set_title("Follower step 0.4 V to 1.4 V and back, rated load, core extracted", fontsize=10)
+    wave_axis.legend(fontsize=7)
+    error_axis.legend(fontsize=7, ncol=2)
+    for axis in (wave_axis, error_axis):
+        axis.grid(alpha=0.3)
+    save(fig, out / "step_response.png")
+
+
+# Area
+
+def device_areas(path):
+    """Transistor active area (gate, source and drain), MIM plate area and resistor body area, um2."""
+    areas = {"transistors": 0.0, "mim": 0.0, "resistors": 0.0}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not words or not words[0].upper().startswith("X") or not models:
+            continue
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            if "fet" in models[0]:
+                areas["transistors"] += (float(sizes["w"]) * float(sizes["l"]) + float(sizes["ad"])
+                                         + float(sizes["as"]))
+            elif "cap_mim" in models[0]:
+                areas["mim"] += float(sizes["w"]) * float(sizes["l"])
+            elif "res_" in models[0]:
+                areas["resistors"] += float(sizes["w"]) * float(sizes["l"])
+            else:
+                raise ResultError(f"{path}: no area rule for {models[0]}")
+        except (KeyError, ValueError) as error:
+            raise ResultError(f"{path}: unreadable size in '{line}'") from error
+    return areas
+
+
+def area_lines(gds=Path("build/gds/driverail_core.gds")):
+    # Measure the drawn core
+    try:
+        library = gdstk.read_gds(str(gds))
+    except (OSError, RuntimeError) as error:
+        raise ResultError(f"{gds}: {error}") from error
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ResultError(f"{gds}: {len(tops)} top cells")
+    (left, bottom), (right, top) = tops[0].bounding_box()
+    core_area = (right - left) * (top - bottom)
+
+    # Scale the undrawn blocks by the core's layout overhead
+    core_devices = sum(device_areas(f"ip/driverail_{block}.spice")["transistors"] for block in ("input", "summing"))
+    overhead = core_area / core_devices
+    lines = [
+        "| Block | Area (um2) | Source |",
+        "|---|---|---|",
+        f"| driverail_core | {core_area:.0f} | drawn, bounding box of {gds} |",
+    ]
+    total = core_area
+    for block in ("bias", "output"):
+        areas = device_areas(f"ip/driverail_{block}.spice")
+        estimate = overhead * (areas["transistors"] + areas["resistors"]) + areas["mim"]
+        total += estimate
+        lines.append(f"| driverail_{block} | {estimate:.0f} | estimate: {overhead:.2f} x "
+                     f"{areas['transistors'] + areas['resistors']:.0f} um2 of devices + {areas['mim']:.0f} um2 of MIM |")
+    lines += [
+        f"| driverail | {total:.0f} | estimate, sum of the three |",
+        "",
+        f"The estimate scales each undrawn block's transistor active area (W x L plus source and drain areas "
+        f"from its netlist) and resistor area by the drawn core's ratio of area to the same device area "
+        f"({core_area:.0f} um2 over {core_devices:.0f} um2), and adds the MIM capacitors' plate area without "
+        f"overhead.",
+    ]
+    return lines
+
+
+# Key-parameter table
+
+def number(value):
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def table_lines(rows, values, tag_of):
+    lines = []
+    for row in rows.values():
+        found = [value.value for value in values if value.row == row.name]
+        typical = [value.value for value in values if value.row == row.name and value.corner == "tt"]
+        limit = row.limit_text + (" (stretch)" if row.stretch else "")
+        tag = tag_of(row)
+        if not found:
+            lines.append(f"| {row.name} | {row.about} | | | | {limit} | {row.unit} | {tag} | no figure |")
+            continue
+
+        # Typical is the worst tt figure where a row has several
+        if typical:
+            worst = min(typical) if row.minimum is not None else max(typical)
+            typical_text = number(worst)
+        else:
+            typical_text = "not run at tt"
+        missed = [value for value in found if row.misses(value)]
+        verdict = "met"
+        if missed:
+            verdict = f"**missed** ({len(missed)} of {len(found)})"
+        if row.stretch:
+            verdict = f"stretch, {verdict}"
+        low, high = number(min(found)), number(max(found))
+        if missed and row.minimum is not None:
+            low = f"**{low}**"
+        if missed and row.maximum is not None:
+            high = f"**{high}**"
+        lines.append(f"| {row.name} | {row.about} | {low} | {typical_text} | {high} | {limit} | "
+                     f"{row.unit} | {tag} | {verdict} |")
+    return lines
+
+
+def write_table(path, runs, extra_commands):
+    commit, changed = commit_state()
+    circuit = f"commit {commit}" + (" with uncommitted changes to the circuit" if changed else "")
+    folders = ", ".join(f"{name} `{folder}`" for name, folder in runs.items())
+    lines = [
+        f"Generated by driverail/datasheet.py (`make datasheet`) from the runs in {folders}, on {circuit}.",
+        "",
+        "| Row | Parameter | Min | Typ (tt) | Max | Limit | Unit | Netlist | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, run in runs.items():
+        rows = read_rows(CONFIGS[name])
+        values = read_values(Path(run) / "spec" / "values.csv")
+        unknown = sorted({value.row for value in values} - set(rows))
+        if unknown:
+            raise ResultError(f"{run}: rows {', '.join(unknown)} are not in {CONFIGS[name]}")
+
+        def tag_of(row, name=name):
+            return "model" if row.name in MODEL_ROWS else TAGS[name]
+
+        lines += table_lines(rows, values, tag_of)
+
+    lines += ["", "## Area", ""] + area_lines() + [
+        "",
+        "## Notes",
+        "",
+        "Min and Max are taken over every corner, common mode and sample that the run holds, and Typ "
+        "is the worst figure at tt. Netlist extracted means driverail_core extracted from its layout, "
+        "with driverail_bias and driverail_output as schematics (the core alone in the core rows). "
+        "Schematic means every block as its schematic, and model the Verilog-A model.",
+        "",
+        "The plots were made from the same runs and from these, at tt:",
+        "",
+    ]
+    lines += [f"    {command}" for command in extra_commands]
+    lines.append("")
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}")
+
+
+def extra_commands(extra):
+    return [
+        f"signoff sim signoff/driverail.toml loopgain --corner tt --samples 0 --at vcm={','.join(RAIL_VCM)} "
+        f"-j 2 --out {extra}/loopgain_rails",
+        f"signoff sim signoff/driverail.toml openloop --corner tt --samples 0 --at vcm={','.join(OPENLOOP_VCM)} "
+        f"-j 2 --out {extra}/openloop_common_mode",
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots and key-parameter table.")
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/driverail"))
+    parser.add_argument("--schematic-run", type=Path, default=Path("build/signoff/schematic"))
+    parser.add_argument("--core-run", type=Path, default=Path("build/signoff/core"))
+    parser.add_argument("--extra", type=Path, default=Path("build/datasheet"),
+                        help="folder of the extra runs at tt")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--commands", action="store_true", help="print the extra runs' commands and stop")
+    parser.add_argument("--area", action="store_true", help="print the area table and stop")
+    args = parser.parse_args()
+
+    # Print the area alone
+    if args.area:
+        try:
+            print("\n".join(area_lines()))
+        except ResultError as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    # Print the extra runs for make datasheet
+    if args.commands:
+        print("\n".join(extra_commands(args.extra)))
+        return 0
+
+    try:
+        values = read_values(args.run / "spec" / "values.csv")
+        write_table(args.out / "datasheet_table.md",
+                    {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run},
+                    extra_commands(args.extra))
+        plot_loop_gain(args.run, args.extra / "loopgain_rails", args.out)
+        plot_openloop(args.extra / "openloop_common_mode", args.out)
+        plot_output_current(args.run, values, args.out)
+        plot_step(args.run, values, args.out)
+    except (ResultError, MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
