@@ -22,6 +22,8 @@ CONFIGS = {
 }
 TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "extracted"}
 MODEL_ROWS = ("model_phase_margin", "model_ugf")
+COMPARISON_ROWS = ("model_agreement", "model_step_settling", "model_ugf_low", "model_ugf_high", "model_dc_gain",
+                   "model_follower_low", "model_follower_high")
 
 # Common modes of the extra runs at tt (VDD = 1.8 V)
 RAIL_VCM = ("0.3", "vdd-0.3")
@@ -315,7 +317,11 @@ def write_table(path, runs, extra_commands):
             raise ResultError(f"{run}: rows {', '.join(unknown)} are not in {CONFIGS[name]}")
 
         def tag_of(row, name=name):
-            return "model" if row.name in MODEL_ROWS else TAGS[name]
+            if row.name in MODEL_ROWS:
+                return "model"
+            if row.name in COMPARISON_ROWS:
+                return "model against extracted"
+            return TAGS[name]
 
         lines += table_lines(rows, values, tag_of)
 
@@ -326,7 +332,8 @@ def write_table(path, runs, extra_commands):
         "Min and Max are taken over every corner, common mode and sample that the run holds, and Typ "
         "is the worst figure at tt. Netlist extracted means driverail_core extracted from its layout, "
         "with driverail_bias and driverail_output as schematics (the core alone in the core rows). "
-        "Schematic means every block as its schematic, and model the Verilog-A model.",
+        "Schematic means every block as its schematic, and model the Verilog-A model. Model against "
+        "extracted rows compare the model with the extracted netlist at the same corner, in the model bench.",
         "",
         "The plots were made from the same runs and from these, at tt:",
         "",

@@ -83,6 +83,7 @@ netlist that made it:
 | extracted | driverail_core extracted from its layout (Magic, wire capacitance only), with driverail_bias and driverail_output as schematics. The rows of `signoff/driverail.toml` and `signoff/core.toml` |
 | schematic | every block as its schematic. The rows of `signoff/schematic.toml`, which probe devices inside the blocks |
 | model | the Verilog-A model alone. The model bench's own rows, model_phase_margin and model_ugf |
+| model against extracted | the Verilog-A model and the extracted netlist, run side by side by the model bench at the same corner. The rows model_agreement, model_step_settling, model_ugf_low, model_ugf_high, model_dc_gain, model_follower_low and model_follower_high |
 
 The rows, their limits and the corners are locked in the specification's
 sign-off limits. The corners are tt at 1.8 V and 27 C, ss at 1.62 V at -40 C
