@@ -41,8 +41,10 @@ README's results table.
        1/gm of its own output device. Phase is bought with output current,
        not with Cc.
      - Row phase_margin at every corner: 64.9 deg at ff_cold and ff_hot,
-       67.6 deg at tt. The datasheet's loop-gain plot is still open in
-       signoff/pending.
+       67.6 deg at tt. With the core extracted (CI run of commit a120c95):
+       63.7 deg at ff_cold, 66.8 deg at tt. The datasheet's loop-gain plot
+       (doc/loop_gain.png) shows tt at 0.3 V, VDD/2 and VDD - 0.3 V: 80.9,
+       66.8 and 66.6 deg.
    * - R3
      - Standard-Vt output devices leave the class-AB loop no headroom at
        ss_cold.
@@ -125,8 +127,11 @@ README's results table.
      - serious
      - The error will be 100 x abs(model - transistors) / transistors, with
        tests of a model that is too fast and one that is too slow.
-     - Not built yet. The model and its bench stand in signoff/pending, with
-       this rule in the row's description.
+     - ``measure.settle_error_pct`` takes the absolute difference, and
+       tests/test_model_bench.py holds a model at 0.5 and 1.5 times the
+       transistors' time failing and 0.85 and 1.15 times passing. Row
+       model_agreement at every corner: 7.3 % at tt at most (CI run of
+       commit a120c95).
 
 Review of the first circuit and of the layout and model plans
 -------------------------------------------------------------
@@ -179,9 +184,12 @@ the row names another run.
      - The model's own phase margin and unity-gain frequency get rows at the
        specification's limits, and the fault is aimed at one of them and at
        phase_margin on the transistors.
-     - Not built yet. The model's part (its own phase-margin and
-       unity-gain-frequency rows) stands in signoff/pending as review_L1,
-       and the fault as fault_circuit_model.
+     - Rows model_phase_margin and model_ugf, and two [[fault]] entries in
+       signoff/driverail.toml with tests/faults/miller_caps_half_area.patch.
+       In the CI run of commit a120c95 the fault gave 41.6 deg on the
+       transistors and 42.8 deg on the model at ff_cold, and both missed 55
+       deg at all five corners. model_ugf cannot catch it, because halving
+       the capacitors raises the unity-gain frequency.
    * - L2
      - A 20 mV agreement step passes a model with wrong slew, swing, offset
        or gm against common mode.
@@ -189,16 +197,23 @@ the row names another run.
      - Rows of model against transistors at every corner: large-step
        settling, unity-gain frequency near each rail, DC gain and follower
        error near each rail.
-     - Not built yet. The model bench's rows stand in signoff/pending as
-       review_L2.
+     - Rows model_step_settling, model_ugf_low, model_ugf_high,
+       model_dc_gain, model_follower_low and model_follower_high, from the
+       model bench at every corner. Worst in the CI run of commit a120c95:
+       11.4 %, 0.03 %, 0.02 %, 0.0007 dB, 0.032 mV and 0.021 mV. The
+       follower rows' 0.1 mV limit was tried against the model with its
+       swing walls removed (0.149 mV at ss_hot) and with its offsets
+       removed (0.80 mV at ff_hot), as the row's comment records.
    * - L3
      - A model command that includes an ip/ file before $SIGNOFF_NETLIST
        simulates the schematic core while the run is tagged extracted.
      - serious
      - The model bench writes its own instance lines after
        $SIGNOFF_NETLIST and includes no ip/ file.
-     - Not built yet. The model bench's deck and its test stand in
-       signoff/pending as review_L3.
+     - driverail/model_bench.py writes its decks with the header, then the
+       netlist, then its own driverail subcircuit. tests/test_model_bench.py
+       checks that no written deck includes an ip/ file and that the blocks
+       follow the netlist include.
    * - L4
      - An unmatched tail route cannot be caught as a layout fault, because
        the tail is one net and capacitance-only extraction barely sees it.
@@ -245,6 +260,9 @@ Plan changes
 * The core is judged extracted in signoff/driverail.toml, the device-probing
   rows run in signoff/schematic.toml, and signoff/core.toml holds the core's
   DRC, LVS, extraction and least-transconductance row.
+* The model carries the poles beyond the first as a coincident pair, so it
+  has three poles in all where the plan named two, because one pole
+  overshot the transistors (doc/failures/model-single-second-pole.rst).
 * The output idles at 130 uA at tt, not 110 uA, and the whole buffer draws
   208 uA (CI run of commit 272b398, core extracted). The current budget in
   ``driverail/budget.py`` carries the new figure.

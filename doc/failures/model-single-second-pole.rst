@@ -29,6 +29,7 @@ The model carries the poles beyond the first as one coincident pair
 (``fp2`` and ``fp3``, set equal). The model bench fits that pair and the
 unity-gain frequency to the transistors' open-loop response from half to
 twice the unity-gain frequency at mid-supply. The model then has three poles
-in all, where the specification names two. The fit's rms log error is
-0.007 or less at every corner, and the model agreement row reads 7.3 % or
-less at every corner.
+in all, where the specification names two. In the CI run of commit a120c95
+the model agreement row read 7.3 % at tt and less at the other corners, and
+the model's phase margin stayed within 0.6 deg of the transistors' at every
+corner.

@@ -37,29 +37,32 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-25: `.ci/run` on a
-clean clone of commit d2f0aad with an empty HOME, which runs
+clean clone of commit a120c95 with an empty HOME, which runs
 `signoff run` on each configuration in `signoff/`. The column "Netlist" says
 what was simulated. "Core extracted" means driverail_core as drawn by
 `layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
 resistance), with driverail_bias and driverail_output as their schematics,
 which are not drawn yet; signoff's own table calls such a mixed run "met on
 the schematic" because two of its three cells have no layout. The worst
-corner is given, with tt beside it.
+corner is given, with tt beside it. The column "Model" gives the Verilog-A
+model's figure at the same corner, as the model bench printed it in the same
+run beside the transistors' figure. The model has no mismatch, supply current,
+supply rejection or noise, so those rows have no model figure.
 
-| Row | Limit | Worst figure | Corner | tt | Netlist | Bench |
-|---|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 81.0 dB | ff_hot | 87.6 dB | core extracted | openloop |
-| ugf_near_rails | 1 MHz min | 1.87 MHz (0.3 V) | ss_hot | 2.27 MHz | core extracted | openloop |
-| phase_margin | 55 deg min | 63.7 deg | ff_cold | 66.8 deg | core extracted | loopgain |
-| follower_error | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | core extracted | follower |
-| offset_sigma | 3 mV max | 1.68 mV (0.3 V) | tt, 40 samples | 1.68 mV | core extracted | offset |
-| settling | 3 us max | 0.76 us | ss_cold | 0.57 us | core extracted | step |
-| quiescent_current | 330 uA max | 208.0 uA | tt only | 208.0 uA | core extracted | supply |
-| function_typical | 5 mV max | 0.22 mV | tt only | 0.22 mV | core extracted | function |
-| function | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | core extracted | function |
-| model_agreement | 20 % max | not built | | | | model |
-| psrr (stretch) | 40 dB min | 55.8 dB | ss_hot | 58.6 dB | core extracted | psrr |
-| input_noise (stretch) | 40 nV/rtHz max | 38.3 nV/rtHz | ss_hot | 30.8 nV/rtHz | core extracted | noise |
+| Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| dc_gain | 75 dB min | 81.0 dB | ff_hot | 87.6 dB | 81.0 dB | core extracted | openloop |
+| ugf_near_rails | 1 MHz min | 1.87 MHz (0.3 V) | ss_hot | 2.27 MHz | 1.87 MHz | core extracted | openloop |
+| phase_margin | 55 deg min | 63.7 deg | ff_cold | 66.8 deg | 64.2 deg | core extracted | loopgain |
+| follower_error | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | 1.10 mV (at 0.15 V) | core extracted | follower |
+| offset_sigma | 3 mV max | 1.68 mV (0.3 V) | tt, 40 samples | 1.68 mV | | core extracted | offset |
+| settling | 3 us max | 0.75 us | ss_cold | 0.57 us | 0.74 us | core extracted | step |
+| quiescent_current | 330 uA max | 208.0 uA | tt only | 208.0 uA | | core extracted | supply |
+| function_typical | 5 mV max | 0.22 mV | tt only | 0.22 mV | | core extracted | function |
+| function | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | | core extracted | function |
+| model_agreement | 20 % max | 7.3 % | tt | 7.3 % | 134 ns against 145 ns | model against core extracted | model |
+| psrr (stretch) | 40 dB min | 55.8 dB | ss_hot | 58.6 dB | | core extracted | psrr |
+| input_noise (stretch) | 40 nV/rtHz max | 38.3 nV/rtHz | ss_hot | 30.8 nV/rtHz | | core extracted | noise |
 
 quiescent_current is the current drawn from VDD. The 5 uA reference that
 enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
@@ -81,7 +84,15 @@ and without mismatch, read the supply bench's sweep of common mode from
 | output_current_mismatch_low | 0.5 min | 0.778 | ff_hot, 30 samples | core extracted | driverail |
 | output_current_mismatch_high | 2 max | 1.025 | ss_cold, 30 samples | core extracted | driverail |
 | output_current_spread | 0.12 max (sigma/mean) | 0.037 | ss_cold, 30 samples | core extracted | driverail |
-| openloop_drive_check | -40 dB max | -258.1 dB | ff_cold | core extracted | driverail |
+| openloop_drive_check | -40 dB max | -258.2 dB | ff_cold | core extracted | driverail |
+| model_step_settling | 20 % max | 11.4 % | tt | model against core extracted | driverail |
+| model_ugf_low | 20 % max | 0.03 % | ff_hot | model against core extracted | driverail |
+| model_ugf_high | 20 % max | 0.02 % | ff_hot | model against core extracted | driverail |
+| model_dc_gain | 3 dB max | 0.0007 dB | ss_hot | model against core extracted | driverail |
+| model_follower_low | 0.1 mV max | 0.032 mV | ff_hot | model against core extracted | driverail |
+| model_follower_high | 0.1 mV max | 0.021 mV | ff_cold | model against core extracted | driverail |
+| model_phase_margin | 55 deg min | 64.2 deg | ff_cold | model | driverail |
+| model_ugf | 1 MHz min | 1.87 MHz | ss_hot | model | driverail |
 | cascode_margin | 50 mV min | 65.7 mV | ff_cold | schematic | schematic |
 | stack_sources | 0 mV min | 42.2 mV | ss_cold | schematic | schematic |
 | class_ab_saturation | 0 mV min | 76.8 mV | ss_cold | schematic | schematic |
@@ -99,18 +110,48 @@ and Netgen matched its 14 devices and 12 ports to the schematic. The picture is
 
 ![driverail_core layout](doc/driverail_core_layout.png)
 
-In the same CI run `signoff run signoff/driverail.toml` ended SIGNOFF OPEN,
-with model_agreement its one failing row (the model is not built yet), and
-the other two configurations ended SIGNOFF PASS. The runs at the crossings of
-corner, supply and temperature outside the locked corners are in
-`doc/crossings.rst`, with the one miss that stands open. What is not met or
-not built yet is listed in `signoff/pending`, which CI prints.
+In the same CI run all three configurations ended SIGNOFF PASS, and each
+planted fault was caught: the P pair's well on its common source by
+follower_error (9.84 mV at ff_hot), both Miller capacitors at half area by
+phase_margin (41.6 deg at ff_cold) and by model_phase_margin (42.8 deg at
+ff_cold), and a dummy's gate left on a signal net by LVS. The run took 5 min
+46 s. The runs at the crossings of corner, supply and temperature outside the
+locked corners are in `doc/crossings.rst`, with the one miss that stands
+open in `signoff/pending`, which CI prints.
+
+The datasheet, `doc/datasheet.md`, gives every row with its least, typical
+and largest figure over the corners, the area and the main curves. The
+temperature sweeps from -40 C to 125 C at both ends of the supply range are in
+`doc/temperature_sweeps.rst`.
+
+## Model
+
+`model/driverail.va` is a Verilog-A model of the buffer for system
+simulation, compiled by OpenVAF (`make model` writes
+`build/model/driverail.osdi`). It has the ports of the transistor buffer and
+carries the input transconductance of each pair against common mode, the
+offset with both pairs on and its shift where one pair works alone, the DC
+gain, the dominant pole, the poles beyond it as a coincident pair, the slew
+rate and the output swing. Every function is smooth, so the model holds no
+event.
+
+You get its parameters for a corner from the model bench, which signoff runs
+as a command (`python3 -m driverail.model_bench`). At the corner it simulates
+the transistor buffer, with the core extracted, in an open-loop sweep of 15
+common modes, a loop-gain run, follower points near each rail and one
+transient with a 20 mV step at mid-supply and a 0.4 V to 1.4 V step. It fits
+the model to those results, writes the model card to `model.params` in its run
+folder, runs the same decks on the model and prints both sides. Its decks
+include the netlist that signoff gives it and place the blocks after it, and
+include no file from `ip/`, so they always simulate the netlist being judged.
+The poles beyond the first are a pair because one pole overshot the
+transistors (`doc/failures/model-single-second-pole.rst`).
 
 ## Configurations
 
 | File | Kind | What it judges |
 |---|---|---|
-| signoff/driverail.toml | models | every locked row and the output current rows, with the core extracted and bias and output as schematics; the planted P pair well fault |
+| signoff/driverail.toml | models | every locked row, the output current rows and the model's rows, with the core extracted and bias and output as schematics; the planted P pair well fault and the half-area Miller capacitors, aimed at phase_margin and at model_phase_margin |
 | signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch), on the schematics of all four leaf blocks; its core leaves run without wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
@@ -133,6 +174,21 @@ in `build/crossings/`):
 
     make crossings
 
+Compile the model:
+
+    make model
+
+Run the temperature sweeps (outside CI, about 12 minutes with two
+simulations at a time), which rewrite `doc/temperature_sweeps.rst` and its
+plot:
+
+    make sweeps
+
+Write the datasheet's key-parameter table and plots from finished sign-off
+runs (by default those under `build/signoff/`):
+
+    make datasheet RUN=build/signoff/driverail RUN_SCHEMATIC=build/signoff/schematic RUN_CORE=build/signoff/core
+
 Run the tests as CI does (gm/ID tables, error budget, pytest, sign-off of every
 configuration in `signoff/`, then the open items):
 
@@ -149,6 +205,7 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench and the gm/ID sweeps |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off; its last line is the verdict |
 | Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn core |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | design inputs, block scripts, the layout script and tests |
@@ -204,9 +261,10 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 |---|---|
 | ip/ | the circuit, one hand-written SPICE subcircuit a block |
 | bench/ | plain ngspice testbenches |
+| model/ | the Verilog-A model |
 | layout/ | the gdstk script that draws driverail_core, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
-| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code and the testbenches' post script |
+| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps and the datasheet's table and plots |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
-| doc/ | design review table, notes on design failures, plots |
+| doc/ | datasheet, design review table, crossings and temperature sweeps, notes on design failures, plots |

@@ -63,8 +63,28 @@ moves with common mode, as the output current plot shows.
 
 ## Key parameters
 
-The key-parameter table is `doc/datasheet_table.md`, written by
-`driverail/datasheet.py`. Its first line names the runs that made it. You can
+The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
+`driverail/datasheet.py`. Its first line names the runs that made it. The
+committed table and plots come from the CI run of commit a120c95 on
+2026-12-25 (`.ci/run` on a clean clone with an empty HOME, in which every
+configuration ended SIGNOFF PASS), read by `make datasheet` with RUN,
+RUN_SCHEMATIC and RUN_CORE pointing at that clone's `build/signoff/` folders.
+
+At a glance, from that run (least figure over the five corners where the row
+has a minimum, largest where it has a maximum):
+
+| Parameter | Figure | Corner | Limit | Netlist |
+|---|---|---|---|---|
+| Open-loop DC gain at mid-supply | 81.0 dB | ff_hot | 75 dB min | extracted |
+| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 1.87 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
+| Phase margin at mid-supply | 63.7 deg | ff_cold | 55 deg min | extracted |
+| Follower error, 0.15 V to VDD - 0.15 V | 1.07 mV | ff_hot | 5 mV max | extracted |
+| Input offset sigma, 40 samples | 1.68 mV | tt, 0.3 V | 3 mV max | extracted |
+| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.75 us | ss_cold | 3 us max | extracted |
+| Supply current | 208.0 uA | tt | 330 uA max | extracted |
+| Supply rejection at 10 kHz | 55.8 dB | ss_hot | 40 dB min (stretch) | extracted |
+| Input noise at 100 kHz | 38.3 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
+| Model against transistors, 20 mV step settling | 7.3 % | tt | 20 % max | model against extracted | You can
 regenerate it, with the plots below, after the sign-off runs:
 
     signoff run signoff/driverail.toml
@@ -143,6 +163,38 @@ between 0.5 and 2.
 The follower's response to a 0.4 V to 1.4 V step and back at each corner, and
 below it the rising edge's distance from its final value, with the 1 mV band
 and the 3 us limit.
+
+## Behavioural model
+
+`model/driverail.va` is the buffer's Verilog-A model, for system simulations
+where the transistors would take too long. Compile it with `make model` and
+load `build/model/driverail.osdi` in ngspice (`osdi` in `.spiceinit`). The
+module `driverail_model` has the ports VDD VSS IBIAS INP INN OUT. Its
+parameters for a corner are written by the model bench into `model.params` in
+its run folder, for example
+`build/signoff/driverail/spec/model/tt/model.params` after a sign-off run.
+
+| Parameter | Meaning |
+|---|---|
+| gmn, vn, wn | N pair transconductance, and the common mode and width of its turn-on |
+| gmp, vp, wp | P pair transconductance, and the distance below VDD and width of its turn-off |
+| vos, dvosp, dvosn | offset with both pairs on, and its shift where the P or the N pair works alone |
+| a0 | DC gain at mid-supply |
+| cc | internal compensation capacitance, which scales gm and the slew current alike |
+| fp2, fp3 | the poles beyond the first, fitted as a coincident pair |
+| slew_rate | slew rate, from the 20 % to 80 % slope of the 0.4 V to 1.4 V step |
+| vlow, klow, ilow, vhigh, khigh, ihigh | the output swing walls near VSS and VDD |
+| rbias | load that IBIAS sees |
+
+The model was held to the transistors, with the core extracted, at every
+corner of the CI run named above. Its 20 mV step settles within 7.3 % of the
+transistors' time, its 0.4 V to 1.4 V step within 11.4 %, its unity-gain
+frequency near each rail within 0.03 %, its DC gain within 0.001 dB and its
+follower error at 0.15 V and VDD - 0.15 V within 0.032 mV. Its own phase
+margin is 64.2 deg at ff_cold, against 63.7 deg for the transistors. The
+model does not carry mismatch, supply current, supply rejection, noise or
+behaviour outside the operating conditions, and its settling after a large
+step does not show the transistors' ringing of a few millivolts.
 
 ## Temperature sweeps
 
