@@ -47,7 +47,8 @@ the schematic" because two of its three cells have no layout. The worst
 corner is given, with tt beside it. The column "Model" gives the Verilog-A
 model's figure at the same corner, as the model bench printed it in the same
 run beside the transistors' figure. The model has no mismatch, supply current,
-supply rejection or noise, so those rows have no model figure.
+supply rejection or noise, and the function bench is not run on it, so those
+rows have no model figure.
 
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
