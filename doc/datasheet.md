@@ -203,7 +203,11 @@ step does not show the transistors' ringing of a few millivolts.
 The buffer was run at the typical process from -40 C to 125 C in steps of
 15 C, at 1.62 V and at 1.98 V, with the core extracted. The table, the command
 that made it and the date are in `doc/temperature_sweeps.rst`, which
-`make sweeps` regenerates outside CI. The run took 11.5 minutes with two
+`make sweeps` regenerates outside CI. The figures below come from one run of
+`make sweeps` on 2026-12-25 on the circuit of commit 5a937a8, which is the
+circuit signed off here, with the testbenches as they were before their
+figures moved to the post script (settling was then timed from the start of
+each 10 ns edge, 5 ns longer than now). The run took 11.5 minutes with two
 simulations at a time. Every figure met its limit.
 
 | Figure | Least | Largest | Limit |
