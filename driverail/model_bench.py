@@ -29,6 +29,8 @@ LARGE_STEP = (0.4, 1.4)
 LARGE_BAND = 1e-3
 RAIL_INPUT = 0.15
 RAIL_COMMON_MODE = 0.3
+CHECK_RAIL = 0.25
+CHECK_GAIN_SPAN = 0.45
 
 # Step waveform: the small step at mid-supply, then the large step from 0.4 V
 SMALL_START, SMALL_END = 1e-6, 3.9e-6
@@ -65,6 +67,8 @@ class Side:
     """What one buffer, model or transistors, measured at one corner."""
     ugf: dict = field(default_factory=dict)
     gain_db: float = math.nan
+    check_ugf: dict = field(default_factory=dict)
+    check_gain_db: dict = field(default_factory=dict)
     openloop: tuple = None
     loop_pm: float = math.nan
     follower_inputs: np.ndarray = None
@@ -88,13 +92,28 @@ def rail_points(vdd):
 
 
 def openloop_common_modes(vdd):
-    """Common modes of the open-loop runs; the gm fit uses them all."""
+    """Common modes of the open-loop runs that the gm fit uses."""
     points = {round(v, 6) for v in (0.2, RAIL_COMMON_MODE, vdd / 2, vdd - RAIL_COMMON_MODE, vdd - 0.2)}
     value = 0.4
     while value < vdd - 0.35:
         points.add(round(value, 6))
         value += 0.1
     return sorted(points)
+
+
+def check_common_modes(vdd):
+    """Common modes that the fit never sees, where the open-loop rows compare model and transistors.
+
+    The unity-gain frequencies are compared halfway between the fit's 0.2 V and 0.3 V points and
+    their mirror images, where one pair turns off. The gain is compared 0.45 V either side of
+    mid-supply, which falls between the fit's points at every corner's supply.
+    """
+    return {
+        "ugf_low": CHECK_RAIL,
+        "ugf_high": round(vdd - CHECK_RAIL, 6),
+        "gain_low": round(vdd / 2 - CHECK_GAIN_SPAN, 6),
+        "gain_high": round(vdd / 2 + CHECK_GAIN_SPAN, 6),
+    }
 
 
 def fixture(vdd, source, dut):
@@ -130,14 +149,15 @@ def openloop_deck(vdd, prefix):
         "CFB INN VREF 1",
         *fixture(vdd, f"VIN INS 0 dc {mid:.6g} ac 1", "XDUT VDD 0 IBIAS INP INN OUT driverail"),
     ]
+    runs = list(enumerate(openloop_common_modes(vdd))) + list(check_common_modes(vdd).items())
     steps = ["save v(out) v(inp) v(inn)"]
-    for index, common_mode in enumerate(openloop_common_modes(vdd)):
+    for name, common_mode in runs:
         steps += [
             f"alter VIN dc={common_mode:.6g}",
             f"alter VREF dc={common_mode:.6g}",
             f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
             "let gain = v(out)/(v(inp)-v(inn))",
-            f"wrdata {prefix}_{index}.txt gain",
+            f"wrdata {prefix}_{name}.txt gain",
         ]
     return lines + control(steps)
 
@@ -277,6 +297,12 @@ def measure_side(folder, side, vdd):
         if math.isclose(common_mode, mid, abs_tol=1e-6):
             result.gain_db = measure.dc_gain_db(frequency, gain)
             result.openloop = (frequency, gain)
+
+    # read the open loop where only the comparison looks
+    for name, common_mode in check_common_modes(vdd).items():
+        frequency, gain = read_response(folder / f"{side}_openloop_{name}.txt", AC_START, AC_STOP)
+        result.check_ugf[name] = measure.unity_gain_frequency(frequency, gain)
+        result.check_gain_db[name] = measure.dc_gain_db(frequency, gain)
 
     frequency, loop = read_response(folder / f"{side}_loopgain.txt", LOOP_START, LOOP_STOP)
     result.loop_pm = measure.phase_margin(frequency, loop)
@@ -497,8 +523,13 @@ def extract(transistors, vdd):
 
 def compare(transistors, model, vdd):
     low_cm, high_cm = RAIL_COMMON_MODE, vdd - RAIL_COMMON_MODE
-    ugf_t = [lookup(transistors.ugf, v) for v in (low_cm, high_cm)]
     ugf_m = [lookup(model.ugf, v) for v in (low_cm, high_cm)]
+    checks = {}
+    for name in check_common_modes(vdd):
+        if name.startswith("ugf"):
+            checks[name] = measure.settle_error_pct(model.check_ugf[name], transistors.check_ugf[name])
+        else:
+            checks[name] = abs(model.check_gain_db[name] - transistors.check_gain_db[name])
     follower = {}
     for name, point in (("low", RAIL_INPUT), ("high", vdd - RAIL_INPUT)):
         follower[name] = (transistors.follower_error(point), model.follower_error(point))
@@ -506,9 +537,9 @@ def compare(transistors, model, vdd):
     return {
         "settle_error_pct": measure.settle_error_pct(model.small_settle, transistors.small_settle),
         "step_error_pct": measure.settle_error_pct(model.large_settle, transistors.large_settle),
-        "ugf_low_error_pct": measure.settle_error_pct(ugf_m[0], ugf_t[0]),
-        "ugf_high_error_pct": measure.settle_error_pct(ugf_m[1], ugf_t[1]),
-        "gain_error_db": abs(model.gain_db - transistors.gain_db),
+        "ugf_low_error_pct": checks["ugf_low"],
+        "ugf_high_error_pct": checks["ugf_high"],
+        "gain_error_db": measure.worst([checks["gain_low"], checks["gain_high"]], "max"),
         "follower_low_error_mv": 1e3 * abs(follower["low"][1] - follower["low"][0]),
         "follower_high_error_mv": 1e3 * abs(follower["high"][1] - follower["high"][0]),
         "model_pm_deg": model.loop_pm,
@@ -526,6 +557,11 @@ def record(transistors, model, vdd):
         figures[f"ugf_high_mhz_{tag}"] = lookup(side.ugf, vdd - RAIL_COMMON_MODE) / 1e6
         figures[f"ugf_mid_mhz_{tag}"] = lookup(side.ugf, vdd / 2) / 1e6
         figures[f"gain_db_{tag}"] = side.gain_db
+        for name in check_common_modes(vdd):
+            if name.startswith("ugf"):
+                figures[f"{name}_check_mhz_{tag}"] = side.check_ugf[name] / 1e6
+            else:
+                figures[f"{name}_check_db_{tag}"] = side.check_gain_db[name]
         figures[f"pm_deg_{tag}"] = side.loop_pm
         figures[f"slew_v_us_{tag}"] = side.slew_rate / 1e6
         figures[f"follower_low_mv_{tag}"] = side.follower_error(RAIL_INPUT) * 1e3

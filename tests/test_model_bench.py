@@ -51,6 +51,8 @@ def side(small_settle=150e-9, large_settle=0.6e-6, ugf=2e6, gain_db=85.0, error=
     result = Side()
     result.ugf = {0.3: ugf, VDD / 2: 2 * ugf, VDD - 0.3: 2 * ugf}
     result.gain_db = gain_db
+    result.check_ugf = {"ugf_low": ugf, "ugf_high": 2 * ugf}
+    result.check_gain_db = {"gain_low": gain_db, "gain_high": gain_db}
     result.loop_pm = 65.0
     result.follower_inputs = np.array([0.15, VDD / 2, VDD - 0.15])
     result.follower_outputs = result.follower_inputs + error
@@ -83,6 +85,26 @@ def test_comparison_in_both_orders():
     # The model's own UGF is the lesser of its two near the rails
     assert forward["model_ugf_mhz"] == pytest.approx(2)
     assert backward["model_ugf_mhz"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_open_loop_rows_compare_points_outside_the_fit(vdd):
+    fitted = model_bench.openloop_common_modes(vdd)
+    checked = model_bench.check_common_modes(vdd)
+    print(f"VDD {vdd} V: fit at {fitted}, compared at {checked}")
+    for name, common_mode in checked.items():
+        assert min(abs(common_mode - point) for point in fitted) >= 0.03, name
+    assert checked["ugf_low"] == pytest.approx(0.25)
+    assert checked["ugf_high"] == pytest.approx(vdd - 0.25)
+
+
+def test_gain_row_takes_the_worse_check_point():
+    transistors, model = side(gain_db=85), side(gain_db=85)
+    model.check_gain_db = {"gain_low": 84, "gain_high": 88.5}
+    model.gain_db = 85
+    figure = model_bench.compare(transistors, model, VDD)["gain_error_db"]
+    print(f"gain errors 1 and 3.5 dB away from mid-supply: gain_error_db = {figure:g}")
+    assert figure == pytest.approx(3.5)
 
 
 def test_follower_rows_compare_error_magnitudes():
