@@ -47,11 +47,23 @@ RAIL_POINTS = 15
 RAIL_FIRST = 0.03
 RAIL_PITCH = 0.02
 
+# Wake-up run: awake, asleep from SLEEP_AT, woken at WAKE_AT; standby current is averaged over
+# the last STANDBY_HOLD of the sleep and the awake current over the AWAKE_HOLD before it
+SLEEP_AT = 1e-6
+WAKE_AT = 8e-6
+WAKE_STOP = 22e-6
+WAKE_MAX = 10e-9
+STANDBY_HOLD = 3e-6
+AWAKE_HOLD = 0.8e-6
+WAKE_BAND = 1e-3
+WAKE_FIT = "low"
+WAKE_CHECKS = ("high",)
+
 TRANSISTOR_BUFFER = """\
-.subckt driverail VDD VSS IBIAS INP INN OUT
-Xbias VDD VSS IBIAS NBIAS NCASC PBIAS PCASC driverail_bias
+.subckt driverail VDD VSS IBIAS INP INN OUT EN
+Xbias VDD VSS IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB driverail_bias
 Xcore VDD VSS INP INN NBIAS NCASC PBIAS PCASC SP SN GP GN driverail_core
-Xoutput VDD VSS NBIAS PBIAS SP SN GP GN OUT driverail_output
+Xoutput VDD VSS NBIAS PBIAS SP SN GP GN OUT RDY RDYB driverail_output
 .ends driverail
 """
 
@@ -60,6 +72,15 @@ FAILURE = re.compile(r"^\s*error|failed|aborted|timestep too small|not available
 
 class SimulationError(Exception):
     """An ngspice run that did not finish cleanly."""
+
+
+@dataclass
+class Wake:
+    """One wake-up run: sleep, standby, wake."""
+    wake_time: float
+    standby_current: float
+    awake_current: float
+    output: float
 
 
 @dataclass
@@ -76,6 +97,7 @@ class Side:
     small_settle: float = math.nan
     large_settle: float = math.nan
     slew_rate: float = math.nan
+    wake: dict = field(default_factory=dict)
 
     def follower_error(self, point):
         k = int(np.argmin(np.abs(self.follower_inputs - point)))
@@ -116,17 +138,24 @@ def check_common_modes(vdd):
     }
 
 
-def fixture(vdd, source, dut):
+def wake_setpoints(vdd):
+    return {"low": RAIL_INPUT, "mid": round(vdd / 2, 6), "high": round(vdd - RAIL_INPUT, 6)}
+
+
+def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u"):
     return [
         "* supply and bias reference",
         f"VDD VDD 0 {vdd:.6g}",
-        "IB VDD IBIAS 5u",
+        reference,
         "RB VDD IBIAS 10meg",
         "CB VDD IBIAS 1p",
         "",
         "* setpoint through the DAC's output resistance",
         source,
         "RIN INS INP 2k",
+        "",
+        "* enable, driven from the VDD domain through 1 kOhm",
+        enable,
         "",
         dut,
         "",
@@ -147,7 +176,7 @@ def openloop_deck(vdd, prefix):
         f"VREF VREF 0 {mid:.6g}",
         "LFB OUT INN 1e9",
         "CFB INN VREF 1",
-        *fixture(vdd, f"VIN INS 0 dc {mid:.6g} ac 1", "XDUT VDD 0 IBIAS INP INN OUT driverail"),
+        *fixture(vdd, f"VIN INS 0 dc {mid:.6g} ac 1", "XDUT VDD 0 IBIAS INP INN OUT EN driverail"),
     ]
     runs = list(enumerate(openloop_common_modes(vdd))) + list(check_common_modes(vdd).items())
     steps = ["save v(out) v(inp) v(inn)"]
@@ -167,7 +196,7 @@ def loopgain_deck(vdd, prefix):
     lines = [
         "* loop broken between OUT and INN",
         "VINJ INN OUT dc 0 ac 1",
-        *fixture(vdd, f"VIN INS 0 {mid:.6g}", "XDUT VDD 0 IBIAS INP INN OUT driverail"),
+        *fixture(vdd, f"VIN INS 0 {mid:.6g}", "XDUT VDD 0 IBIAS INP INN OUT EN driverail"),
     ]
     steps = [
         "save v(out) v(inn)",
@@ -179,7 +208,7 @@ def loopgain_deck(vdd, prefix):
 
 
 def follower_deck(vdd, prefix):
-    lines = fixture(vdd, f"VIN INS 0 {vdd / 2:.6g}", "XDUT VDD 0 IBIAS INP OUT OUT driverail")
+    lines = fixture(vdd, f"VIN INS 0 {vdd / 2:.6g}", "XDUT VDD 0 IBIAS INP OUT OUT EN driverail")
     low, mid, high = rail_points(vdd)
     steps = ["save v(inp) v(out)"]
     for name, points in (("low", low), ("mid", mid), ("high", high)):
@@ -200,7 +229,7 @@ def step_source(vdd):
 
 
 def step_deck(vdd, prefix):
-    lines = fixture(vdd, step_source(vdd), "XDUT VDD 0 IBIAS INP OUT OUT driverail")
+    lines = fixture(vdd, step_source(vdd), "XDUT VDD 0 IBIAS INP OUT OUT EN driverail")
     steps = [
         "save v(ins) v(out)",
         f"tran 1n {STEP_STOP:g} 0 {STEP_MAX:g}",
@@ -209,11 +238,38 @@ def step_deck(vdd, prefix):
     return lines + control(steps)
 
 
+def enable_source(vdd):
+    """EN low from SLEEP_AT to WAKE_AT, as a VDD-referred logic output with 10 ns edges."""
+    corners = [(0, 0), (SLEEP_AT, 0), (SLEEP_AT + EDGE, vdd), (WAKE_AT, vdd), (WAKE_AT + EDGE, 0), (WAKE_STOP, 0)]
+    return "VEN VDD ENS pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in corners) + ")\nREN ENS EN 1k"
+
+
+def wake_deck(vdd, prefix, setpoint):
+    # Feed IBIAS from ground as a mirror output that runs out of headroom near VDD, because the pin
+    # opens in power-down and an ideal 5 uA would drive it far above the supply
+    reference = "BIB 0 IBIAS i=5u*tanh((v(VDD)-v(IBIAS))/0.1)"
+    dut = "VSENSE VDD VDDI 0\nXDUT VDDI 0 IBIAS INP OUT OUT EN driverail"
+    lines = fixture(vdd, f"VIN INS 0 {setpoint:.6g}", dut, enable=enable_source(vdd), reference=reference)
+    steps = [
+        "save v(en) v(out) vsense#branch",
+        f"tran 2n {WAKE_STOP:g} 0 {WAKE_MAX:g}",
+        "let ivdd = vsense#branch",
+        f"wrdata {prefix}.txt v(en) v(out) ivdd",
+    ]
+    return lines + control(steps)
+
+
+def wake_decks():
+    return {f"wake_{name}": (lambda vdd, prefix, name=name: wake_deck(vdd, prefix, wake_setpoints(vdd)[name]))
+            for name in ("low", "mid", "high")}
+
+
 BENCHES = {
     "openloop": openloop_deck,
     "loopgain": loopgain_deck,
     "follower": follower_deck,
     "step": step_deck,
+    **wake_decks(),
 }
 
 
@@ -231,8 +287,8 @@ def model_deck(title, parameters, body):
     return [
         f"* {title}",
         model_card(parameters),
-        ".subckt driverail VDD VSS IBIAS INP INN OUT",
-        "N1 VDD VSS IBIAS INP INN OUT buffer",
+        ".subckt driverail VDD VSS IBIAS INP INN OUT EN",
+        "N1 VDD VSS IBIAS INP INN OUT EN buffer",
         ".ends driverail",
         "",
         *body,
@@ -330,7 +386,43 @@ def measure_side(folder, side, vdd):
     result.small_settle = measure.settling_time(times, output, SMALL_START, SMALL_BAND, SMALL_END)
     result.large_settle = measure.settling_time(times, output, LARGE_START, LARGE_BAND, LARGE_END)
     result.slew_rate = slew_rate(times, output, LARGE_START, LARGE_END, *LARGE_STEP)
+
+    for name, setpoint in wake_setpoints(vdd).items():
+        result.wake[name] = measure_wake(folder / f"{side}_wake_{name}.txt", setpoint)
     return result
+
+
+def measure_wake(path, setpoint):
+    """Wake time, from EN's rising 50 % crossing until OUT stays within 1 mV of its final value."""
+    table = measure.read_table(path, 4)
+    times, enable, output, current = table.T
+    if not math.isclose(times[-1], WAKE_STOP, rel_tol=1e-6):
+        raise MeasureError(f"{path}: run ends at {times[-1]:g} s")
+
+    # EN must fall once at SLEEP_AT and rise once at WAKE_AT
+    edges = measure.step_edges(times, enable)
+    expected = [(SLEEP_AT, -1), (WAKE_AT, 1)]
+    if len(edges) != 2 or any(sense != want or abs(at - near) > 2 * EDGE
+                              for (at, sense), (near, want) in zip(edges, expected)):
+        raise MeasureError(f"{path}: EN edges {edges} are not one fall at {SLEEP_AT:g} s and one rise at {WAKE_AT:g} s")
+    woken = edges[1][0]
+
+    # A buffer that never reaches its setpoint has no wake time
+    final = output[-1]
+    if abs(final - setpoint) > 20e-3:
+        raise MeasureError(f"{path}: OUT ends at {final:.4f} V, the setpoint is {setpoint:.4f} V")
+    wake_time = measure.settling_time(times, output, woken, WAKE_BAND)
+    return Wake(wake_time=wake_time,
+                standby_current=mean(times, current, WAKE_AT - STANDBY_HOLD, WAKE_AT),
+                awake_current=mean(times, current, SLEEP_AT - AWAKE_HOLD, SLEEP_AT),
+                output=final)
+
+
+def mean(times, signal, start, end):
+    """Time average of a signal from start to end."""
+    chosen = (times > start) & (times < end)
+    grid = np.concatenate([[start], times[chosen], [end]])
+    return float(np.trapezoid(np.interp(grid, times, signal), grid) / (end - start))
 
 
 def check_edges(times, source):
@@ -519,6 +611,41 @@ def extract(transistors, vdd):
     return parameters
 
 
+def extract_supply(transistors):
+    """Awake current at mid-supply, where the load takes nothing, and standby current at the fit's setpoint."""
+    standby = transistors.wake[WAKE_FIT].standby_current
+    if standby < -1e-9:
+        raise MeasureError(f"transistors return {-standby * 1e9:.2f} nA into VDD in standby")
+    return {"iq": transistors.wake["mid"].awake_current, "istandby": max(standby, 0.0)}
+
+
+def fit_wake_delay(target, wake_time_of, tolerance=0.005, tries=8):
+    """The model's wake_delay that gives the transistors' wake time, found by secant steps.
+
+    wake_time_of(delay) runs the model and returns its wake time. Past the delay, the model's
+    wake is its own slew and settling, so the wake time moves almost one for one with the delay.
+    """
+    floor = 0.01 * target
+    delay = max(0.5 * target, floor)
+    wake = wake_time_of(delay)
+    slope = 1.0
+    for _ in range(tries):
+        if abs(wake - target) <= tolerance * target:
+            return delay
+        step = (target - wake) / slope
+        following = max(delay + step, floor)
+        if following == delay:
+            raise MeasureError(f"the model wakes in {wake * 1e6:.3f} us at its least delay, the transistors in "
+                               f"{target * 1e6:.3f} us")
+        following_wake = wake_time_of(following)
+        if following_wake != wake:
+            slope = min(max((following_wake - wake) / (following - delay), 0.2), 5.0)
+        delay, wake = following, following_wake
+    if abs(wake - target) <= tolerance * target:
+        return delay
+    raise MeasureError(f"wake_delay did not converge: {wake * 1e6:.3f} us against {target * 1e6:.3f} us")
+
+
 # comparison
 
 def compare(transistors, model, vdd):
@@ -544,6 +671,10 @@ def compare(transistors, model, vdd):
         "follower_high_error_mv": 1e3 * abs(follower["high"][1] - follower["high"][0]),
         "model_pm_deg": model.loop_pm,
         "model_ugf_mhz": measure.worst(ugf_m, "min") / 1e6,
+        "wake_error_pct": measure.worst([measure.settle_error_pct(model.wake[name].wake_time,
+                                                                  transistors.wake[name].wake_time)
+                                         for name in WAKE_CHECKS], "max"),
+        "model_standby_ua": measure.worst([model.wake[name].standby_current * 1e6 for name in WAKE_CHECKS], "max"),
     }
 
 
@@ -567,7 +698,23 @@ def record(transistors, model, vdd):
         figures[f"follower_low_mv_{tag}"] = side.follower_error(RAIL_INPUT) * 1e3
         figures[f"follower_high_mv_{tag}"] = side.follower_error(vdd - RAIL_INPUT) * 1e3
         figures[f"offset_mv_{tag}"] = side.follower_error(vdd / 2) * 1e3
+        for name, run in side.wake.items():
+            figures[f"wake_{name}_us_{tag}"] = run.wake_time * 1e6
+            figures[f"standby_{name}_ua_{tag}"] = run.standby_current * 1e6
+        figures[f"awake_ua_{tag}"] = side.wake["mid"].awake_current * 1e6
     return figures
+
+
+def model_wake_time(folder, parameters, vdd):
+    """The model's wake time at the setpoint that the fit uses."""
+    prefix = f"fit_wake_{WAKE_FIT}"
+    deck = folder / f"{prefix}.sp"
+    body = wake_deck(vdd, prefix, wake_setpoints(vdd)[WAKE_FIT])
+    deck.write_text("\n".join(model_deck(f"driverail model, wake-up fit at {parameters['wake_delay']:.4g} s",
+                                         parameters, body)))
+    (folder / f"{prefix}.txt").unlink(missing_ok=True)
+    run_deck(deck)
+    return measure_wake(folder / f"{prefix}.txt", wake_setpoints(vdd)[WAKE_FIT]).wake_time
 
 
 def lookup(values, common_mode):
@@ -601,6 +748,10 @@ def main():
         transistors = simulate(folder, "transistors",
                                lambda title, body: transistor_deck(title, header, netlist, body), vdd)
         parameters = extract(transistors, vdd)
+        parameters.update(extract_supply(transistors))
+        target = transistors.wake[WAKE_FIT].wake_time
+        parameters["wake_delay"] = fit_wake_delay(
+            target, lambda delay: model_wake_time(folder, dict(parameters, wake_delay=delay), vdd))
         print("model_bench: extracted " + " ".join(f"{k}={v:.4g}" for k, v in parameters.items()), flush=True)
         (folder / "model.params").write_text(model_card(parameters) + "\n")
 

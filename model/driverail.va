@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT);
-    inout VDD, VSS, IBIAS, INP, INN, OUT;
-    electrical VDD, VSS, IBIAS, INP, INN, OUT;
-    electrical first, second, third;
+module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
+    inout VDD, VSS, IBIAS, INP, INN, OUT, EN;
+    electrical VDD, VSS, IBIAS, INP, INN, OUT, EN;
+    electrical first, second, third, awake;
 
     // input transconductance against common mode
     parameter real gmn = 60e-6 from [0:inf);
@@ -39,7 +39,23 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT);
     // bias input, a plain load on the reference
     parameter real rbias = 120e3 from (0:inf);
 
+    // supply current awake and in power-down
+    parameter real iq = 185e-6 from [0:inf);
+    parameter real istandby = 10e-9 from [0:inf);
+
+    // wake-up: the awake state reaches one half wake_delay after EN rises, and gates the
+    // buffer over wake_width of its range; it falls with sleep_time when EN falls
+    parameter real wake_delay = 5e-6 from (0:inf);
+    parameter real wake_width = 0.05 from (0:0.25];
+    parameter real sleep_time = 50e-9 from (0:inf);
+
+    // output: on-conductance, and the Miller capacitors that hang on OUT in power-down
+    parameter real gout = 1 from (0:inf);
+    parameter real cout = 8e-12 from [0:inf);
+    parameter real gpark = 1e-3 from (0:inf);
+
     real vdd, vmid, vcm, vid, on_n, on_p, gm, offset, gm_mid, imax, r1, v, clamp;
+    real enable, state, rate, gate;
 
     // softplus, written so that neither exponential can overflow
     analog function real softplus;
@@ -53,6 +69,15 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT);
     analog begin
         vdd = V(VDD, VSS);
         vmid = vdd / 2;
+
+        // EN as a logic level, then the awake state as an RC that charges slowly and discharges fast
+        enable = 1 / (1 + exp(-(V(EN, VSS) - vmid) / 0.03));
+        state = V(awake, VSS);
+        rate = ln(2) / wake_delay + (1 / sleep_time - ln(2) / wake_delay) / (1 + exp((enable - state) / 0.01));
+        I(awake, VSS) <+ (state - enable) * rate * 1e-6 + ddt(1e-6 * state);
+
+        // The gate carries the state as a factor, so that it is off to within exp(-25) in power-down
+        gate = state / (1 + exp(-(state - 0.5) / wake_width));
         vcm = (V(INP, VSS) + V(INN, VSS)) / 2;
         vid = V(INP, INN);
 
@@ -68,7 +93,10 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT);
         imax = slew_rate * cc;
 
         // input stage, limited to the slew current, so that the slew rate is imax / cc
-        I(first, VSS) <+ -imax * tanh(gm * (vid + offset) / imax);
+        I(first, VSS) <+ -gate * imax * tanh(gm * (vid + offset) / imax);
+
+        // Park the first node at OUT while asleep, so that the output wakes from where the load left it
+        I(first, VSS) <+ (1 - gate) * gpark * V(first, OUT);
 
         // first pole, and the swing walls as leaks that take the whole stage current near the rails.
         // Inside, a wall leaks i k / (distance to the wall), and past it the leak grows exponentially. The floor
@@ -82,9 +110,13 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT);
         I(second, VSS) <+ V(second, first) + ddt(V(second, VSS)) / (2 * `M_PI * fp2);
         I(third, VSS) <+ V(third, second) + ddt(V(third, VSS)) / (2 * `M_PI * fp3);
 
-        // output driven stiffly
-        V(OUT, VSS) <+ V(third, VSS);
+        // output stage, with the Miller capacitors from OUT to the clamped gates
+        I(OUT, VSS) <+ gate * gout * V(OUT, third);
+        I(OUT, VSS) <+ ddt(cout / 2 * V(OUT, VSS));
+        I(OUT, VDD) <+ ddt(cout / 2 * V(OUT, VDD));
 
-        I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
+        // bias input and supply, both cut in power-down
+        I(IBIAS, VSS) <+ state * V(IBIAS, VSS) / rbias;
+        I(VDD, VSS) <+ istandby + state * (iq - istandby);
     end
 endmodule

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from driverail import measure, model_bench
-from driverail.model_bench import Side
+from driverail.model_bench import Side, Wake
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -46,7 +46,7 @@ MODEL = {
 }
 
 
-def side(small_settle=150e-9, large_settle=0.6e-6, ugf=2e6, gain_db=85.0, error=0.2e-3):
+def side(small_settle=150e-9, large_settle=0.6e-6, ugf=2e6, gain_db=85.0, error=0.2e-3, wake=5e-6, standby=10e-9):
     """A made-up result of one buffer, enough for the comparison."""
     result = Side()
     result.ugf = {0.3: ugf, VDD / 2: 2 * ugf, VDD - 0.3: 2 * ugf}
@@ -59,6 +59,8 @@ def side(small_settle=150e-9, large_settle=0.6e-6, ugf=2e6, gain_db=85.0, error=
     result.small_settle = small_settle
     result.large_settle = large_settle
     result.slew_rate = 2e6
+    result.wake = {name: Wake(wake_time=wake, standby_current=standby, awake_current=185e-6, output=setpoint)
+                   for name, setpoint in model_bench.wake_setpoints(VDD).items()}
     return result
 
 
