@@ -205,6 +205,54 @@ def settle_error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
+# power-down
+
+def _window(time, signal, start, end, name):
+    time, signal = _check_pair(time, signal, name)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: time must rise")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"{name}: window {start:g} to {end:g} s lies outside the result")
+    return time, signal
+
+
+def mean_over(time, signal, start, end):
+    time, signal = _window(time, signal, start, end, "mean_over")
+
+    # integrate the samples inside, with both ends interpolated
+    inside = (time > start) & (time < end)
+    times = np.concatenate([[start], time[inside], [end]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
+def band_excursion(time, signal, start, end, low, high):
+    time, signal = _window(time, signal, start, end, "band_excursion")
+    if low > high:
+        raise MeasureError("band_excursion: band's low end above its high end")
+    window = signal[(time >= start) & (time <= end)]
+    beyond = np.maximum(window - high, low - window)
+    return max(0.0, float(np.max(beyond)))
+
+
+def time_under(time, signal, start, limit, end=None):
+    if end is None:
+        end = np.asarray(time, dtype=float)[-1]
+    time, signal = _window(time, signal, start, end, "time_under")
+
+    # find the last sample above the limit, then the crossing after it
+    window = (time >= start) & (time <= end)
+    times, values = time[window], signal[window]
+    above = np.nonzero(values > limit)[0]
+    if len(above) == 0:
+        return 0.0
+    k = above[-1]
+    if k == len(times) - 1:
+        raise MeasureError("time_under: signal still above the limit at the end of the window")
+    fraction = (values[k] - limit) / (values[k] - values[k + 1])
+    return times[k] + fraction * (times[k + 1] - times[k]) - start
+
+
 # follower error and swing
 
 def largest_error(inputs, outputs):

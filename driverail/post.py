@@ -4,11 +4,14 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from driverail import measure
 
 SETTLE_BAND = 1e-3
 SWING_BOUND = 5e-3
 SUPPLY_POINTS = 16
+SHUTDOWN_CURRENT = 10e-6
 
 
 def openloop(folder):
@@ -59,12 +62,41 @@ def supply(folder):
     return {}
 
 
+def powerdown(folder):
+    table = measure.read_table(folder / "powerdown.txt", 4)
+    time, enable, output, supply_current = table.T
+    edges = measure.step_edges(time, enable)
+    senses = [sense for _, sense in edges]
+    if senses != [1, -1, 1]:
+        raise measure.MeasureError(f"powerdown.txt: EN edge senses {senses}, expected [1, -1, 1] (wake, shut down, wake)")
+    (wake, _), (shutdown, _), (rewake, _) = edges
+
+    # Settle each wake against its final value, taken 1% of the plateau before the next edge
+    wakes, excursions = [], []
+    for start, end in ((wake, shutdown - 0.01 * (shutdown - wake)), (rewake, time[-1])):
+        wakes.append(measure.settling_time(time, output, start, SETTLE_BAND, end))
+        resting, final = np.interp([start, end], time, output)
+        excursions.append(measure.band_excursion(time, output, start, end, min(resting, final), max(resting, final)))
+
+    # Average the standby current over the second half of the hold, clear of the next edge
+    hold = rewake - shutdown
+    hold_end = rewake - 0.01 * hold
+    standby = measure.mean_over(time, supply_current, shutdown + hold / 2, hold_end)
+    return {
+        "wake_us": 1e6 * measure.worst(wakes, "max"),
+        "wake_excursion_mv": 1e3 * measure.worst(excursions, "max"),
+        "shutdown_us": 1e6 * measure.time_under(time, supply_current, shutdown, SHUTDOWN_CURRENT, hold_end),
+        "standby_ua": 1e6 * standby,
+    }
+
+
 BENCHES = {
     "openloop": openloop,
     "loopgain": loopgain,
     "step": step,
     "follower": follower,
     "supply": supply,
+    "powerdown": powerdown,
 }
 
 

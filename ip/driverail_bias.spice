@@ -1,11 +1,11 @@
 * driverail bias distribution
 
-.subckt driverail_bias VDD VSS IBIAS NBIAS NCASC PBIAS PCASC
+.subckt driverail_bias VDD VSS IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB
 
 * reference diode and NMOS unit, 5 uA at gm/ID 16 (0.33 uA/um) for a low VDsat
-XMN0 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN0 IREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * gate filter, no DC current, keeps the reference's noise off the tails and sources
-XRNB IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRNB IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PMOS unit, 5 uA at gm/ID 14 (0.083 uA/um)
@@ -25,11 +25,54 @@ XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=4 nf=2 ad=5.22 as=10.44 p
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
+* EN buffer, lvt so that it holds its state from the first few hundred mV of a supply ramp
+* ENB powers up high and ENI low, each held by a small MIM to the rail it rests on
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCENB ENB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMEIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEIN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCENI ENI VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* reference switch, W/L of 5 because its VGS at ss_cold is only about 0.9 V
+XMSW IBIAS ENI IREF VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* clamps released by EN: NBIAS to VSS, PBIAS to VDD, sized to empty PBIAS's 19 pF well within 1 us
+XMCNB NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPB PBIAS ENI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamps released by ready: NCASC to VSS against XMP3, PCASC to VDD against XMN2
+XMCNC NCASC RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPC PCASC RDY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bias ready: a PMOS unit on PBIAS against half an NMOS unit on NBIAS. DET rises once
+* PBIAS is within about 25 mV of its level (half the unit current), and is reset while EN is low.
+XMPD DET PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMND DET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNR DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready buffer, lvt like the EN buffer, RDYB powers up high and RDY low
+XMRBP RDYB DET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRBN RDYB DET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRDB RDYB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMRDP RDY RDYB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRDN RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCRDY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Wake-up aid: three more NMOS units pull PBIAS down until ready, so its 19 pF
+* slews on 20 uA instead of 5 uA. Ready fires at half the unit current, above PBIAS's
+* final level, so the aid never drags PBIAS past it.
+XMNA PAID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=4 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMSA PBIAS RDYB PAID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * estimated wire loads
 cw_nbias NBIAS VSS 80f
 cw_pbias PBIAS VSS 120f
 cw_ncasc NCASC VSS 30f
 cw_pcasc PCASC VSS 40f
 cw_ibias IBIAS VSS 10f
+cw_en EN VSS 20f
+cw_rdy RDY VSS 40f
+cw_rdyb RDYB VSS 40f
 
 .ends driverail_bias

@@ -1,6 +1,6 @@
 * driverail class-AB output stage
 
-.subckt driverail_output VDD VSS NBIAS PBIAS SP SN GP GN OUT
+.subckt driverail_output VDD VSS NBIAS PBIAS SP SN GP GN OUT RDY RDYB
 
 * floating current source, a copy of the class-AB control so both branches sit alike
 * PMOS wells tied to their own sources here and in the control, because body effect starved the P stack at ss_cold
@@ -31,11 +31,30 @@ XCMP ZP OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRZN GN ZN VSS sky130_fd_pr__res_high_po w=1 l=1.5
 XCMN ZN OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
+* Power-down clamps, on until ready. GP and GN are lvt like the output pair, so they hold
+* the gates during a supply ramp before MOP or MON can conduct. Their off-leakage with
+* ready high is a few nA at ff_hot, about 10 uV at the input.
+XMCGP GP RDY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCGN GN RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCSP SP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCSN SN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VABP and VABN hold against the stack sink and source, one unit each
+XMCVP VABP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Release ramps: about 5 pF on each control line, so the 5 uA stack sink and source move
+* VABP and VABN at under 1 V/us and the output pair turns on evenly. Each MOS capacitor
+* is returned to the rail that keeps it inverted over its line's whole swing.
+XMKP VSS VABP VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=8 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMKN VDD VABN VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=8 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+
 * estimated wire loads
 cw_vabp VABP VSS 10f
 cw_vabn VABN VSS 10f
 cw_gp GP VSS 40f
 cw_gn GN VSS 40f
 cw_out OUT VSS 80f
+cw_rdy RDY VSS 40f
+cw_rdyb RDYB VSS 40f
 
 .ends driverail_output
