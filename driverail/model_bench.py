@@ -57,7 +57,7 @@ STANDBY_HOLD = 3e-6
 AWAKE_HOLD = 0.8e-6
 WAKE_BAND = 1e-3
 WAKE_FIT = "low"
-WAKE_CHECKS = ("high",)
+WAKE_CHECKS = ("high", "step_low", "step_high")
 
 TRANSISTOR_BUFFER = """\
 .subckt driverail VDD VSS IBIAS INP INN OUT EN
@@ -139,7 +139,9 @@ def check_common_modes(vdd):
 
 
 def wake_setpoints(vdd):
-    return {"low": RAIL_INPUT, "mid": round(vdd / 2, 6), "high": round(vdd - RAIL_INPUT, 6)}
+    """Setpoints of the wake-up runs, near each rail, at mid-supply and at the step's levels."""
+    return {"low": RAIL_INPUT, "mid": round(vdd / 2, 6), "high": round(vdd - RAIL_INPUT, 6),
+            "step_low": LARGE_STEP[0], "step_high": LARGE_STEP[1]}
 
 
 def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u"):
@@ -246,10 +248,14 @@ def enable_source(vdd):
 
 def wake_deck(vdd, prefix, setpoint):
     # Feed IBIAS from ground as a mirror output that runs out of headroom near VDD, because the pin
-    # opens in power-down and an ideal 5 uA would drive it far above the supply
+    # opens in power-down and an ideal 5 uA would drive it far above the supply. The mirror is
+    # behavioural, so that the model's deck needs no kit device.
     reference = "BIB 0 IBIAS i=5u*tanh((v(VDD)-v(IBIAS))/0.1)"
     dut = "VSENSE VDD VDDI 0\nXDUT VDDI 0 IBIAS INP OUT OUT EN driverail"
     lines = fixture(vdd, f"VIN INS 0 {setpoint:.6g}", dut, enable=enable_source(vdd), reference=reference)
+
+    # Integrate by Gear, because trapezoidal ringing in the supply current would hide the standby current
+    lines += ["", ".options method=gear"]
     steps = [
         "save v(en) v(out) vsense#branch",
         f"tran 2n {WAKE_STOP:g} 0 {WAKE_MAX:g}",
@@ -261,7 +267,7 @@ def wake_deck(vdd, prefix, setpoint):
 
 def wake_decks():
     return {f"wake_{name}": (lambda vdd, prefix, name=name: wake_deck(vdd, prefix, wake_setpoints(vdd)[name]))
-            for name in ("low", "mid", "high")}
+            for name in ("low", "mid", "high", "step_low", "step_high")}
 
 
 BENCHES = {

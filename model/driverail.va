@@ -44,9 +44,10 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
     parameter real istandby = 10e-9 from [0:inf);
 
     // wake-up: the awake state reaches one half wake_delay after EN rises, and gates the
-    // buffer over wake_width of its range; it falls with sleep_time when EN falls
+    // buffer over wake_width of its range; it falls with sleep_time when EN falls. The
+    // width is kept small, so that the gate is off to within exp(-0.5 / wake_width).
     parameter real wake_delay = 5e-6 from (0:inf);
-    parameter real wake_width = 0.05 from (0:0.25];
+    parameter real wake_width = 0.02 from (0:0.025];
     parameter real sleep_time = 50e-9 from (0:inf);
 
     // output: on-conductance, and the Miller capacitors that hang on OUT in power-down
@@ -76,8 +77,7 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
         rate = ln(2) / wake_delay + (1 / sleep_time - ln(2) / wake_delay) / (1 + exp((enable - state) / 0.01));
         I(awake, VSS) <+ (state - enable) * rate * 1e-6 + ddt(1e-6 * state);
 
-        // The gate carries the state as a factor, so that it is off to within exp(-25) in power-down
-        gate = state / (1 + exp(-(state - 0.5) / wake_width));
+        gate = 1 / (1 + exp(-(state - 0.5) / wake_width));
         vcm = (V(INP, VSS) + V(INN, VSS)) / 2;
         vid = V(INP, INN);
 
