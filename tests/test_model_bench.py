@@ -43,6 +43,7 @@ MODEL = {
     "vos": 0.2e-3, "dvosp": -0.1e-3, "dvosn": 0.05e-3,
     "a0": 20e3, "cc": 8e-12, "fp2": 20e6, "fp3": 20e6, "slew_rate": 2e6,
     "vlow": 0.03, "klow": 0.02, "ilow": 20e-9, "vhigh": 0.03, "khigh": 0.02, "ihigh": 10e-9,
+    "iq": 190e-6, "istandby": 4e-9, "wake_delay": 1.5e-6,
 }
 
 
@@ -147,6 +148,128 @@ def test_transconductance_fit_recovers_pairs():
             model_bench.transconductance(MODEL, v, VDD), rel=1e-3)
 
 
+# Known wake-up: OUT leaves VDD/2 DELAY after EN rises and settles to the setpoint with TAU
+DELAY = 1.2e-6
+TAU = 0.15e-6
+STANDBY = 3e-9
+AWAKE = 200e-6
+
+
+def wake_waveform(setpoint, delay=DELAY, enable_rises=True):
+    """EN, OUT and the supply current of a buffer that sleeps, then wakes after a known delay."""
+    bench = model_bench
+    times = np.unique(np.concatenate([np.arange(0, bench.WAKE_STOP, 5e-9), [bench.WAKE_STOP]]))
+    levels = [1.8, 1.8, 0, 0, 1.8 if enable_rises else 0, 1.8 if enable_rises else 0]
+    corners = [0, bench.SLEEP_AT, bench.SLEEP_AT + bench.EDGE, bench.WAKE_AT, bench.WAKE_AT + bench.EDGE,
+               bench.WAKE_STOP]
+    enable = np.interp(times, corners, levels)
+
+    # asleep the load pulls OUT to VDD/2 with 0.3 us, awake it settles to the setpoint
+    output = np.full_like(times, setpoint)
+    asleep = times >= bench.SLEEP_AT
+    output[asleep] = VDD / 2 + (setpoint - VDD / 2) * np.exp(-(times[asleep] - bench.SLEEP_AT) / 0.3e-6)
+    released = bench.WAKE_AT + bench.EDGE / 2 + delay
+    waking = times >= released
+    start = np.interp(released, times, output)
+    output[waking] = setpoint + (start - setpoint) * np.exp(-(times[waking] - released) / TAU)
+    current = np.where((times > bench.SLEEP_AT + bench.EDGE) & ~waking, STANDBY, AWAKE)
+    return times, enable, output, current
+
+
+def write_wake(path, columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("time v(en) v(out) ivdd\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_known_wake_waveform_gives_known_wake_time(tmp_path):
+    setpoint = 0.15
+    path = write_wake(tmp_path / "wake.txt", wake_waveform(setpoint))
+    run = model_bench.measure_wake(path, setpoint)
+
+    # OUT enters the 1 mV band TAU ln(move / 1 mV) after its release, the release DELAY after EN
+    move = abs(VDD / 2 - setpoint)
+    expected = DELAY + TAU * math.log(move / model_bench.WAKE_BAND)
+    print(f"wake {run.wake_time * 1e6:.4f} us against {expected * 1e6:.4f} us, "
+          f"standby {run.standby_current * 1e9:.3f} nA, awake {run.awake_current * 1e6:.1f} uA")
+    assert run.wake_time == pytest.approx(expected, abs=10e-9)
+    assert run.standby_current == pytest.approx(STANDBY, rel=1e-6)
+    assert run.awake_current == pytest.approx(AWAKE, rel=1e-6)
+
+
+def test_wake_fit_recovers_known_delay():
+    # the model's own slew and settling add 0.6 us, and a gate that widens with the delay adds 10 %
+    def model_wake(delay):
+        return 1.1 * delay + 0.6e-6
+
+    target = model_wake(DELAY)
+    calls = []
+    delay = model_bench.fit_wake_delay(target, lambda d: calls.append(d) or model_wake(d))
+    print(f"delay {delay * 1e6:.4f} us after {len(calls)} model runs, known {DELAY * 1e6:.4f} us")
+    assert model_wake(delay) == pytest.approx(target, rel=0.005)
+    assert delay == pytest.approx(DELAY, rel=0.01)
+
+
+def test_wake_fit_refuses_a_model_too_slow_to_match():
+    with pytest.raises(measure.MeasureError):
+        model_bench.fit_wake_delay(1e-6, lambda delay: delay + 2e-6)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "no such result file"),
+    ("garbled", "could not convert"),
+    ("short", "fields"),
+    ("asleep", "EN edges"),
+    ("stuck", "setpoint is"),
+])
+def test_broken_wake_file_fails(tmp_path, fault, message):
+    setpoint = 0.15
+    path = tmp_path / "wake.txt"
+    if fault != "missing":
+        columns = wake_waveform(setpoint, enable_rises=fault != "asleep")
+        if fault == "stuck":
+            columns = (columns[0], columns[1], np.full_like(columns[2], VDD / 2), columns[3])
+        write_wake(path, columns)
+        lines = path.read_text().splitlines()
+        if fault == "garbled":
+            lines[500] = lines[500].replace("e-0", "e-O", 1)
+        if fault == "short":
+            lines[500] = " ".join(lines[500].split()[:3])
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError) as error:
+        model_bench.measure_wake(path, setpoint)
+    print(f"{fault}: {error.value}")
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("factor, passes", [(0.7, False), (1.3, False), (0.85, True), (1.15, True)])
+def test_wake_error_catches_a_model_too_fast_or_too_slow(factor, passes):
+    transistors = side(wake=2e-6)
+    model = side(wake=2e-6 * factor)
+    figure = model_bench.compare(transistors, model, VDD)["wake_error_pct"]
+    print(f"model waking in {factor} x the transistors' time: wake_error_pct = {figure:.1f}")
+    assert figure == pytest.approx(100 * abs(factor - 1))
+    assert (figure <= AGREEMENT_LIMIT) == passes
+
+
+def test_wake_error_takes_the_worst_setpoint_and_leaves_out_the_fit():
+    transistors, model = side(wake=2e-6), side(wake=2e-6)
+    model.wake["step_low"].wake_time = 2.5e-6
+    model.wake[model_bench.WAKE_FIT].wake_time = 10e-6
+    figure = model_bench.compare(transistors, model, VDD)["wake_error_pct"]
+    print(f"one compared setpoint 25 % slow, the fit's setpoint 400 % slow: wake_error_pct = {figure:.1f}")
+    assert figure == pytest.approx(25)
+    assert model_bench.WAKE_FIT not in model_bench.WAKE_CHECKS
+
+
+def test_standby_row_reads_the_model_own_runs():
+    transistors, model = side(standby=3e-9), side(standby=3e-9)
+    model.wake["high"].standby_current = 0.5e-6
+    figures = model_bench.compare(transistors, model, VDD)
+    print(f"model leaking 0.5 uA at VDD - 0.15 V: model_standby_ua = {figures['model_standby_ua']:.3f}")
+    assert figures["model_standby_ua"] == pytest.approx(0.5)
+
+
 def fake_run(tmp_path, monkeypatch, mode):
     """Run the bench's main with a stand-in ngspice."""
     tools = tmp_path / "tools"
@@ -212,6 +335,14 @@ def test_model_decks_include_nothing():
         assert not any(line.lower().startswith(".include") for line in lines), bench
         assert sum(line.startswith("N1 ") for line in lines) == 1
 
+        # EN is driven from VDD through 1 kOhm, tied high except in the wake-up runs
+        text = "\n".join(lines)
+        if bench.startswith("wake"):
+            assert re.search(r"^VEN VDD ENS pwl\(.*\)\nREN ENS EN 1k$", text, re.MULTILINE), bench
+        else:
+            assert "\nREN VDD EN 1k\n" in text, bench
+        assert re.search(r"^XDUT \S+ 0 IBIAS INP \S+ OUT EN driverail$", text, re.MULTILINE), bench
+
 
 @pytest.fixture(scope="module")
 def compiled_model():
@@ -269,12 +400,22 @@ def test_extraction_recovers_a_known_model(tmp_path, compiled_model):
     assert model_bench.follower_error(extracted, VDD / 2, VDD) == pytest.approx(
         model_bench.follower_error(MODEL, VDD / 2, VDD), abs=1e-6)
 
+    # fit the supply currents and the wake delay, starting from another delay
+    extracted.update(model_bench.extract_supply(known))
+    extracted["wake_delay"] = model_bench.fit_wake_delay(
+        known.wake[model_bench.WAKE_FIT].wake_time,
+        lambda delay: model_bench.model_wake_time(folder, dict(extracted, wake_delay=delay), VDD))
+    for name in ("iq", "istandby", "wake_delay"):
+        print(f"{name}: {extracted[name]:.5g} against {MODEL[name]:.5g}")
+        assert extracted[name] == pytest.approx(MODEL[name], rel=0.02), name
+
     # The extracted model must then agree with the known one on every row
     model = model_bench.simulate(folder, "model", lambda title, body: model_bench.model_deck(title, extracted, body), VDD)
     figures = model_bench.compare(known, model, VDD)
     print(", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
-    for name in ("settle_error_pct", "step_error_pct", "ugf_low_error_pct", "ugf_high_error_pct"):
+    for name in ("settle_error_pct", "step_error_pct", "ugf_low_error_pct", "ugf_high_error_pct", "wake_error_pct"):
         assert figures[name] < 2, name
+    assert figures["model_standby_ua"] == pytest.approx(MODEL["istandby"] * 1e6, rel=0.02)
     assert figures["gain_error_db"] < 0.1
     assert figures["follower_low_error_mv"] < 0.01
     assert figures["follower_high_error_mv"] < 0.01
