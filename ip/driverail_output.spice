@@ -31,22 +31,40 @@ XCMP ZP OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRZN GN ZN VSS sky130_fd_pr__res_high_po w=1 l=1.5
 XCMN ZN OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* Power-down clamps, on until ready. GP and GN are lvt like the output pair, so they hold
-* the gates during a supply ramp before MOP or MON can conduct. Their off-leakage with
-* ready high is a few nA at ff_hot, about 10 uV at the input.
-XMCGP GP RDY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCGN GN RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Power-down clamps. GP and GN are lvt like the output pair, so they hold the gates
+* during a supply ramp before MOP or MON can conduct. Their off-leakage in operation
+* is a few nA at ff_hot, about 10 uV at the input.
+XMCGP GP GDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCGN GN GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCSP SP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCSN SN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VABP and VABN hold against the stack sink and source, one unit each
 XMCVP VABP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Release ramps: about 5 pF on each control line, so the 5 uA stack sink and source move
-* VABP and VABN at under 1 V/us and the output pair turns on evenly. Each MOS capacitor
-* is returned to the rail that keeps it inverted over its line's whole swing.
-XMKP VSS VABP VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=8 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMKN VDD VABN VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=8 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+* Gate release. GP and GN stay clamped after ready until both VABP and VABN have passed
+* the thresholds of lvt copies of MABP and MABN, then leave their rails together, so their
+* steps cancel on OUT through CMP and CMN. SN is freed at ready instead, so the bottom mirror
+* takes the P pair's current first. Freed with it, GN would rise on that current through
+* the bottom cascodes and kick OUT.
+XMDP GDP VABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDPS GDP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMDPR GDP RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGDP GDP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMDN GDN VABN DBOTH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB DBOTH GDP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDNS GDN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMDNR GDN RDY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGDN GDN VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMGBP GDNB GDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGBN GDNB GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGDNB GDNB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Release ramps: 5 pF of MIM on each control line, so the 5 uA stack sink and source move
+* VABP and VABN at 1 V/us. MIM rather than MOS, because a MOS capacitor's value changes
+* over the line's swing and the two ramps then reach their thresholds at different times.
+XCKP VABP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCKN VABN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire loads
 cw_vabp VABP VSS 10f
