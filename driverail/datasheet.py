@@ -21,9 +21,9 @@ CONFIGS = {
     "core": "signoff/core.toml",
 }
 TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "extracted"}
-MODEL_ROWS = ("model_phase_margin", "model_ugf")
+MODEL_ROWS = ("model_phase_margin", "model_ugf", "model_standby_current_typical", "model_standby_current")
 COMPARISON_ROWS = ("model_agreement", "model_step_settling", "model_ugf_low", "model_ugf_high", "model_dc_gain",
-                   "model_follower_low", "model_follower_high")
+                   "model_follower_low", "model_follower_high", "model_wake_time")
 
 # Common modes of the extra runs at tt (VDD = 1.8 V)
 RAIL_VCM = ("0.3", "vdd-0.3")

@@ -129,24 +129,52 @@ temperature sweeps from -40 C to 125 C at both ends of the supply range are in
 
 `model/driverail.va` is a Verilog-A model of the buffer for system
 simulation, compiled by OpenVAF (`make model` writes
-`build/model/driverail.osdi`). It has the ports of the transistor buffer and
-carries the input transconductance of each pair against common mode, the
-offset with both pairs on and its shift where one pair works alone, the DC
-gain, the dominant pole, the poles beyond it as a coincident pair, the slew
-rate and the output swing. Every function is smooth, so the model holds no
-event.
+`build/model/driverail.osdi`). It has the ports of the transistor buffer, EN
+included, and carries the input transconductance of each pair against common
+mode, the offset with both pairs on and its shift where one pair works alone,
+the DC gain, the dominant pole, the poles beyond it as a coincident pair, the
+slew rate, the output swing, the supply current and the power-down mode. Every
+function is smooth, so the model holds no event.
+
+EN drives an internal awake state through an RC that charges in `wake_delay`
+to half way and discharges in `sleep_time`. A steep logistic of that state
+gates the input stage, the output stage and the supply current, which runs
+from `istandby` asleep to `iq` awake. Asleep, OUT is a high impedance with the
+two 4 pF Miller capacitors on it, half to each rail as the clamped gates hang
+them, and the first node is held at OUT. On waking, the model therefore waits
+about `wake_delay`, then slews and settles as the buffer does. It does not
+carry the transistors' release disturbance: with the setpoint at VDD/2, where
+the load already holds OUT, the model is settled at once, whereas the
+transistors take about 1.6 us at tt to settle from a few tens of millivolts.
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
 the transistor buffer, with the core extracted, in an open-loop sweep of 15
-common modes, a loop-gain run, follower points near each rail and one
-transient with a 20 mV step at mid-supply and a 0.4 V to 1.4 V step. It fits
-the model to those results, writes the model card to `model.params` in its run
-folder, runs the same decks on the model and prints both sides. Its decks
-include the netlist that signoff gives it and place the blocks after it, and
-include no file from `ip/`, so they always simulate the netlist being judged.
-The poles beyond the first are a pair because one pole overshot the
-transistors (`doc/failures/model-single-second-pole.rst`).
+common modes plus four that only the comparison reads, a loop-gain run,
+follower points near each rail, one transient with a 20 mV step at mid-supply
+and a 0.4 V to 1.4 V step, and five wake-up runs. Each wake-up run sleeps the
+buffer for 7 us and wakes it with EN driven from VDD through 1 kOhm with 10 ns
+edges, at a setpoint of 0.15 V, 0.4 V, VDD/2, 1.4 V or VDD - 0.15 V. The bench
+fits the model to those results, writes the model card to `model.params` in
+its run folder, runs the same decks on the model and prints both sides. Every
+other deck ties EN high through 1 kOhm from VDD. The decks include the netlist
+that signoff gives it and place the blocks after it, and include no file from
+`ip/`, so they always simulate the netlist being judged. The poles beyond the
+first are a pair because one pole overshot the transistors
+(`doc/failures/model-single-second-pole.rst`).
+
+The comparison rows look where the fit does not, as far as they can:
+
+| Row | Fit uses | Compared at |
+|---|---|---|
+| model_ugf_low, model_ugf_high | gm at 0.2 V, 0.3 V, every 0.1 V from 0.4 V to VDD - 0.35 V, VDD/2, VDD - 0.3 V and VDD - 0.2 V | 0.25 V and VDD - 0.25 V |
+| model_dc_gain | the gain at VDD/2 | VDD/2 - 0.45 V and VDD/2 + 0.45 V |
+| model_wake_time | the wake time at 0.15 V | VDD - 0.15 V, 0.4 V and 1.4 V |
+| model_standby_current_typical, model_standby_current | the standby current at 0.15 V, iq at VDD/2 | the model's own standby current at VDD - 0.15 V, 0.4 V and 1.4 V |
+
+The wake-up runs feed IBIAS from a behavioural mirror output that loses its
+current as the pin nears VDD, because the pin opens in power-down and the
+other decks' ideal 5 uA would drive it far above the supply.
 
 ## Configurations
 
