@@ -567,8 +567,9 @@ def fit_rail(parameters, inputs, errors, vdd, side):
     def residual(x):
         return (follower_error(trial(x), points, vdd) - measured) / scale
 
+    # A wall sharper than 5 mV stalls the model's operating point, as at ff_cold with a high rail error under 0.07 mV
     start = [math.log(20e-6), 0.0, math.log(0.02), 0.0]
-    bounds = ([math.log(1e-9), -0.3, math.log(1e-3), -5e-3], [math.log(1.0), 0.2, math.log(0.3), 5e-3])
+    bounds = ([math.log(1e-9), -0.3, math.log(5e-3), -5e-3], [math.log(1.0), 0.2, math.log(0.3), 5e-3])
     fit = least_squares(residual, start, bounds=bounds, x_scale=[1, 0.01, 1, 1e-4])
     if not fit.success:
         raise MeasureError(f"{side} swing fit failed: {fit.message}")

@@ -47,7 +47,7 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
     // buffer over wake_width of its range; it falls with sleep_time when EN falls. The
     // width is kept small, so that the gate is off to within exp(-0.5 / wake_width).
     parameter real wake_delay = 5e-6 from (0:inf);
-    parameter real wake_width = 0.02 from (0:0.025];
+    parameter real wake_width = 0.005 from (0:0.025];
     parameter real sleep_time = 50e-9 from (0:inf);
 
     // output: on-conductance, and the Miller capacitors that hang on OUT in power-down
