@@ -8,6 +8,10 @@ IB VDD IBIAS 5u
 RB VDD IBIAS 10meg
 CB VDD IBIAS 1p
 
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
+
 * drive half the signal through the DAC's output resistance
 VIN INS 0 dc {vdd/2} ac 0.5
 RIN INS INP 2k
@@ -29,8 +33,8 @@ CGP GP 0 1
 CGN GN 0 1
 
 * bias and output stage
-Xbias VDD 0 IBIAS NBIAS NCASC PBIAS PCASC driverail_bias
-Xoutput VDD 0 NBIAS PBIAS SP SN GP GN OUT driverail_output
+Xbias VDD 0 IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB driverail_bias
+Xoutput VDD 0 NBIAS PBIAS SP SN GP GN OUT RDY RDYB driverail_output
 
 * rated load
 RL OUT VMID 10k

@@ -13,7 +13,11 @@ VIN INS 0 pwl(0 0 10u {vhalf} 20u {vhalf} 20.01u 0.15 30u 0.15 30.01u {vtop}
 + 40u {vtop} 40.01u 0.4 50u 0.4 50.01u 1.4 60u 1.4)
 RIN INS INP 2k
 
-XDUT VDD 0 IBIAS INP OUT OUT driverail
+XDUT VDD 0 IBIAS INP OUT OUT EN driverail
+
+* EN tied high by the chip's logic through 1 kOhm, so it ramps with the supply
+VEN ENS VDD 0
+REN ENS EN 1k
 
 * rated load, its return ramps with the supply
 RL OUT VMID 10k

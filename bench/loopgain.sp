@@ -15,7 +15,11 @@ RIN INS INP 2k
 * loop broken between OUT and INN; INN is a gate, so the voltage injection alone is accurate
 VINJ INN OUT dc 0 ac 1
 
-XDUT VDD 0 IBIAS INP INN OUT driverail
+XDUT VDD 0 IBIAS INP INN OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
 
 * rated load
 RL OUT VMID 10k

@@ -12,7 +12,11 @@ CB VDD IBIAS 1p
 VIN INS 0 dc {vdd/2} ac 1
 RIN INS INP 2k noisy=0
 
-XDUT VDD 0 IBIAS INP OUT OUT driverail
+XDUT VDD 0 IBIAS INP OUT OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k noisy=0
 
 * rated load, silent for the same reason
 RL OUT VMID 10k noisy=0

@@ -17,7 +17,11 @@ LFB OUT INN 1e9
 CFB INN VREF 1
 VREF VREF 0 {vcm}
 
-XDUT VDD 0 IBIAS INP INN OUT driverail
+XDUT VDD 0 IBIAS INP INN OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
 
 * rated load
 RL OUT VMID 10k

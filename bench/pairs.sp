@@ -10,6 +10,10 @@ IB VDD IBIAS 5u
 RB VDD IBIAS 10meg
 CB VDD IBIAS 1p
 
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
+
 * common mode, with INN held there and half the differential drive
 VCM CM 0 {vdd/2}
 VINN INN 0 dc {vdd/2} ac 0.5 180
@@ -22,14 +26,14 @@ VAC VAC 0 dc 0 ac 0.5
 RIN INS INP 2k
 
 * blocks, with ammeters between the pairs' drains and the summing stage
-Xbias VDD 0 IBIAS NBIAS NCASC PBIAS PCASC driverail_bias
+Xbias VDD 0 IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB driverail_bias
 Xinput VDD 0 INP INN NBIAS PBIAS ND1 ND2 PD1 PD2 driverail_input
 VN1 SND1 ND1 0
 VN2 SND2 ND2 0
 VP1 PD1 SPD1 0
 VP2 PD2 SPD2 0
 Xsumming VDD 0 NBIAS NCASC PBIAS PCASC SND1 SND2 SPD1 SPD2 SP SN GP GN driverail_summing
-Xoutput VDD 0 NBIAS PBIAS SP SN GP GN OUT driverail_output
+Xoutput VDD 0 NBIAS PBIAS SP SN GP GN OUT RDY RDYB driverail_output
 
 * rated load
 RL OUT VMID 10k

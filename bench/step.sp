@@ -11,7 +11,11 @@ CB VDD IBIAS 1p
 VIN INS 0 pwl(0 0.4 2u 0.4 2.01u 1.4 12u 1.4 12.01u 0.4 22u 0.4)
 RIN INS INP 2k
 
-XDUT VDD 0 IBIAS INP OUT OUT driverail
+XDUT VDD 0 IBIAS INP OUT OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
 
 * rated load
 RL OUT VMID 10k

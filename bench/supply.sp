@@ -12,7 +12,11 @@ CB VSUP IBIAS 1p
 VIN INS 0 {vdd/2}
 RIN INS INP 2k
 
-XDUT VDD 0 IBIAS INP OUT OUT driverail
+XDUT VDD 0 IBIAS INP OUT OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VSUP 0
+REN ENS EN 1k
 
 * rated load
 RL OUT VMID 10k

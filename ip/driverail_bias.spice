@@ -25,12 +25,14 @@ XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=4 nf=2 ad=5.22 as=10.44 p
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* EN buffer, lvt so that it holds its state from the first few hundred mV of a supply ramp
-* ENB powers up high and ENI low, each held by a small MIM to the rail it rests on
+* EN buffer. The device that holds each power-down level is lvt, so the buffer holds its
+* state from the first few hundred mV of a supply ramp; the device that is off in power-down
+* is standard-Vt, because an lvt one leaks about 0.3 uA at ff_hot. ENB powers up high and
+* ENI low, each held by a small MIM to the rail it rests on.
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCENB ENB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMEIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEIN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCENI ENI VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -51,11 +53,11 @@ XMPD DET PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=6
 XMND DET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMNR DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready buffer, lvt like the EN buffer, RDYB powers up high and RDY low
+* ready buffer, built like the EN buffer, RDYB powers up high and RDY low
 XMRBP RDYB DET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRBN RDYB DET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRBN RDYB DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRDB RDYB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMRDP RDY RDYB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRDP RDY RDYB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRDN RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCRDY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 

@@ -43,20 +43,21 @@ XMCVP VABP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate release. GP and GN stay clamped after ready until copies of MABP and MABN both
-* conduct a quarter unit, then follow the ramps from their rails together, so their
-* moves cancel on OUT through CMP and CMN. SN is freed at ready instead, so the bottom mirror
-* takes the P pair's current first. Freed with it, GN would rise on that current through
-* the bottom cascodes and kick OUT.
+* conduct a quarter unit (XMDB in series makes it both), then follow the ramps from their
+* rails together, so their moves cancel on OUT through CMP and CMN. SN is freed at ready
+* instead, so the bottom mirror takes the P pair's current first; freed with GN, it would
+* let GN rise on that current through the bottom cascodes and kick OUT.
+* GDP has no power-down reset, because GDN's own reset holds the clamps and a reset on
+* GDP would put the whole supply across XMDP, 0.3 uA at ff_hot.
 XMDP GDP VABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XMDPS GDP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XMDPR GDP RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCGDP GDP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMDN GDN VABN DBOTH VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDB DBOTH GDP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDNS GDN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMDNR GDN RDY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGDN GDN VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMGBP GDNB GDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* GDNB inverter, built like the EN buffer
+XMGBP GDNB GDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGBN GDNB GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGDNB GDNB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
