@@ -62,13 +62,11 @@ def supply(folder):
     return {}
 
 
-def powerdown(folder):
-    table = measure.read_table(folder / "powerdown.txt", 4)
-    time, enable, output, supply_current = table.T
+def powerdown_figures(time, enable, output, supply_current):
     edges = measure.step_edges(time, enable)
     senses = [sense for _, sense in edges]
     if senses != [1, -1, 1]:
-        raise measure.MeasureError(f"powerdown.txt: EN edge senses {senses}, expected [1, -1, 1] (wake, shut down, wake)")
+        raise measure.MeasureError(f"powerdown: EN edge senses {senses}, expected [1, -1, 1] (wake, shut down, wake)")
     (wake, _), (shutdown, _), (rewake, _) = edges
 
     # Settle each wake against its final value, taken 1% of the plateau before the next edge
@@ -88,6 +86,11 @@ def powerdown(folder):
         "shutdown_us": 1e6 * measure.time_under(time, supply_current, shutdown, SHUTDOWN_CURRENT, hold_end),
         "standby_ua": 1e6 * standby,
     }
+
+
+def powerdown(folder):
+    table = measure.read_table(folder / "powerdown.txt", 4)
+    return powerdown_figures(*table.T)
 
 
 BENCHES = {

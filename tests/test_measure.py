@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from driverail import measure
+from driverail import measure, post
 from driverail.measure import MeasureError
 
 ROOT = Path(__file__).parent.parent
@@ -410,3 +410,140 @@ def test_post_supply_wrong_range_fails(tmp_path):
     result, _ = run_post("supply", case_folder(tmp_path, "supply.txt", "supply.txt"), vdd=1.62)
     assert result.returncode == 1
     assert "common mode" in result.stderr
+
+
+# power-down
+
+def powerdown_case(name):
+    table = measure.read_table(CASES / name, 4)
+    return table.T
+
+
+def wake_time(tau, dip=None):
+    if dip is None:
+        return cases.WAKE_DELAY + tau * math.log((cases.RESTING - cases.SETPOINT) / 1e-3)
+    return cases.WAKE_DELAY + 15 * tau + cases.BUMP_HALF * (1 - 1e-3 / dip)
+
+
+def expected_powerdown(name):
+    (first_tau, bump), (second_tau, dip) = cases.POWERDOWN_WAKES[name]
+    return {
+        "wake_us": 1e6 * max(wake_time(first_tau), wake_time(second_tau, dip)),
+        "wake_excursion_mv": 1e3 * max(bump, dip),
+        "shutdown_us": 1e6 * cases.SHUT_TAU * math.log(cases.ACTIVE_CURRENT / (10e-6 - cases.STANDBY_CURRENT)),
+        "standby_ua": 1e6 * cases.STANDBY_CURRENT,
+    }
+
+
+@pytest.mark.parametrize("name", sorted(cases.POWERDOWN_WAKES))
+def test_powerdown_figures(name):
+    figures = post.powerdown_figures(*powerdown_case(name))
+    expected = expected_powerdown(name)
+    print(f"{name}: {figures} against {expected}")
+    assert figures["wake_us"] == pytest.approx(expected["wake_us"], rel=SETTLE_TOLERANCE)
+    assert figures["wake_excursion_mv"] == pytest.approx(expected["wake_excursion_mv"], abs=1e-3)
+    assert figures["shutdown_us"] == pytest.approx(expected["shutdown_us"], rel=SETTLE_TOLERANCE)
+    assert figures["standby_ua"] == pytest.approx(expected["standby_ua"], rel=1e-6)
+
+
+def test_powerdown_worst_wake_in_both_orders():
+    first = post.powerdown_figures(*powerdown_case("powerdown_first_worst.txt"))
+    second = post.powerdown_figures(*powerdown_case("powerdown_second_worst.txt"))
+    print(f"first wake worse: {first['wake_us']:.4f} us, second wake worse: {second['wake_us']:.4f} us")
+    (slow, _), (fast, dip) = cases.POWERDOWN_WAKES["powerdown_first_worst.txt"]
+    assert first["wake_us"] == pytest.approx(1e6 * wake_time(slow), rel=SETTLE_TOLERANCE)
+    (fast, _), (slow, dip) = cases.POWERDOWN_WAKES["powerdown_second_worst.txt"]
+    assert second["wake_us"] == pytest.approx(1e6 * wake_time(slow, dip), rel=SETTLE_TOLERANCE)
+
+
+def test_powerdown_doubled_time_shows():
+    time, enable, output, current = powerdown_case("powerdown_first_worst.txt")
+    figures = post.powerdown_figures(2 * time, enable, output, current)
+    expected = expected_powerdown("powerdown_first_worst.txt")
+    print(f"doubled time: {figures}")
+    assert figures["wake_us"] == pytest.approx(2 * expected["wake_us"], rel=SETTLE_TOLERANCE)
+    assert figures["shutdown_us"] == pytest.approx(2 * expected["shutdown_us"], rel=SETTLE_TOLERANCE)
+    assert abs(figures["wake_us"] / expected["wake_us"] - 1) > 100 * SETTLE_TOLERANCE
+
+
+def test_powerdown_doubled_current_shows():
+    time, enable, output, current = powerdown_case("powerdown_first_worst.txt")
+    figures = post.powerdown_figures(time, enable, output, 2 * current)
+    print(f"doubled current: standby {figures['standby_ua']:.4f} uA, shutdown {figures['shutdown_us']:.4f} us")
+    assert figures["standby_ua"] == pytest.approx(2 * 1e6 * cases.STANDBY_CURRENT, rel=1e-6)
+    expected = 1e6 * cases.SHUT_TAU * math.log(2 * cases.ACTIVE_CURRENT / (10e-6 - 2 * cases.STANDBY_CURRENT))
+    assert figures["shutdown_us"] == pytest.approx(expected, rel=SETTLE_TOLERANCE)
+
+
+def test_powerdown_swapped_edges_refused():
+    time, enable, output, current = powerdown_case("powerdown_first_worst.txt")
+    inverted = cases.VDD - enable
+    print(f"inverted EN edges: {[sense for _, sense in measure.step_edges(time, inverted)]}")
+    with pytest.raises(MeasureError, match="EN edge senses"):
+        post.powerdown_figures(time, inverted, output, current)
+
+
+def test_post_powerdown(tmp_path):
+    _, figures = run_post("powerdown", case_folder(tmp_path, "powerdown_second_worst.txt", "powerdown.txt"))
+    expected = expected_powerdown("powerdown_second_worst.txt")
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=SETTLE_TOLERANCE)
+
+
+def test_missing_file_fails_post_powerdown(tmp_path):
+    result, _ = run_post("powerdown", tmp_path)
+    assert result.returncode == 1
+    assert "no such result file" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["loop_short_row.txt", "two_pole_loop.txt", "empty.txt"])
+def test_garbled_file_fails_post_powerdown(tmp_path, case):
+    result, _ = run_post("powerdown", case_folder(tmp_path, case, "powerdown.txt"))
+    assert result.returncode == 1
+    assert "powerdown.txt" in result.stderr
+
+
+def test_mean_over_ramp():
+    time = np.linspace(0, 10e-6, 101)
+    signal = 1e-6 * time / 10e-6
+    value = measure.mean_over(time, signal, 2.05e-6, 6.05e-6)
+    print(f"ramp mean from 2.05 to 6.05 us: {value:.6e}")
+    assert value == pytest.approx(1e-6 * 4.05 / 10, rel=1e-9)
+
+
+@pytest.mark.parametrize("above, below", [(3e-3, 5e-3), (5e-3, 3e-3)])
+def test_band_excursion_both_sides(above, below):
+    time, signal = bumps(above, 0)
+    signal = signal - triangle_dip(time, below)
+    value = measure.band_excursion(time, signal, 2e-6, 9e-6, 0.999, 1.0)
+    print(f"bump {above * 1e3:.0f} mV above, dip {below * 1e3:.0f} mV below: {value * 1e3:.4f} mV")
+    assert value == pytest.approx(max(above, below - 1e-3), abs=1e-9)
+
+
+def triangle_dip(time, depth):
+    return depth * np.clip(1 - abs(time - 8e-6) / 0.1e-6, 0, None)
+
+
+def test_band_excursion_inside_is_zero():
+    time, signal = bumps(0, 0)
+    assert measure.band_excursion(time, signal, 2e-6, 9e-6, 0.99, 1.01) == 0.0
+
+
+@pytest.mark.parametrize("first, last", [(5e-6, 20e-6), (20e-6, 5e-6)])
+def test_time_under_takes_last_exit(first, last):
+    time = np.linspace(0, 10e-6, 10001)
+    current = 1e-6 + first * np.clip(1 - abs(time - 3e-6) / 0.1e-6, 0, None)
+    current += last * np.clip(1 - abs(time - 6e-6) / 0.1e-6, 0, None)
+    value = measure.time_under(time, current, 1e-6, 10e-6)
+    peak = max(first, last)
+    centre = 6e-6 if last > 9e-6 else 3e-6
+    expected = centre + 0.1e-6 * (1 - 9e-6 / peak) - 1e-6
+    print(f"pulses of {first * 1e6:.0f} then {last * 1e6:.0f} uA: under 10 uA after {value * 1e6:.4f} us")
+    assert value == pytest.approx(expected, abs=1e-9)
+
+
+def test_time_under_still_above_raises():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="still above"):
+        measure.time_under(time, np.full_like(time, 20e-6), 1e-6, 10e-6)

@@ -30,6 +30,22 @@ RAIL_ERRORS = {"follower_low_worst.txt": (8e-3, 6e-3), "follower_high_worst.txt"
 LOW_LENGTH = 0.03
 HIGH_LENGTH = 0.02
 
+# power-down: EN rises at 15 us, falls at 35 us and rises again at 50 us, 10 ns edges
+WAKE, SHUTDOWN, REWAKE = 15e-6, 35e-6, 50e-6
+POWERDOWN_STOP = 70e-6
+RESTING = VDD / 2
+SETPOINT = 0.4
+WAKE_DELAY = 0.5e-6
+BUMP_AT = 0.3e-6
+BUMP_HALF = 50e-9
+SHUT_TAU = 50e-9
+ACTIVE_CURRENT = 200e-6
+STANDBY_CURRENT = 1e-6
+# Each wake settles with its time constant, the first with a bump above the resting value
+# and the second with a dip below the setpoint 15 time constants after it starts
+POWERDOWN_WAKES = {"powerdown_first_worst.txt": ((0.3e-6, 30e-3), (0.1e-6, 20e-3)),
+                   "powerdown_second_worst.txt": ((0.1e-6, 20e-3), (0.3e-6, 30e-3))}
+
 
 def two_pole(frequency, gain=GAIN):
     return gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
@@ -74,6 +90,56 @@ def follower_sweep(low_error, high_error):
 def supply_sweep():
     common_mode = 0.15 + np.arange(16) * (VDD - 0.3) / 15
     return common_mode, 110e-6 * (1 + 0.2 * (common_mode - VDD / 2))
+
+
+def triangle(time, centre, half, height):
+    return height * np.clip(1 - abs(time - centre) / half, 0, None)
+
+
+def powerdown_time(wakes):
+    # Sample every 10 ns for 5.5 us after each wake and 1 us after the shutdown, and every 100 ns elsewhere
+    fine = [np.arange(edge, edge + length, 10e-9)
+            for edge, length in ((WAKE, 5.5e-6), (SHUTDOWN, 1e-6), (REWAKE, 5.5e-6))]
+    coarse = np.arange(0, POWERDOWN_STOP + 1e-12, 100e-9)
+    corners = []
+    for edge, (tau, _) in zip((WAKE, REWAKE), wakes):
+        start = edge + EDGE / 2 + WAKE_DELAY
+        corners += [edge + EDGE, start, edge + EDGE / 2 + BUMP_AT + np.array([-1, 0, 1]) * BUMP_HALF,
+                    start + 15 * tau + np.array([-1, 0, 1]) * BUMP_HALF]
+    corners += [SHUTDOWN + EDGE, REWAKE + EDGE]
+    corners = np.concatenate([np.atleast_1d(corner) for corner in corners])
+    return np.unique(np.round(np.concatenate(fine + [coarse, corners]) / 1e-12) * 1e-12)
+
+
+def powerdown_enable(time):
+    return np.interp(time, [0, WAKE, WAKE + EDGE, SHUTDOWN, SHUTDOWN + EDGE, REWAKE, REWAKE + EDGE, POWERDOWN_STOP],
+                     [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+
+
+def powerdown_output(time, wakes):
+    output = np.full_like(time, RESTING)
+    (first_tau, bump), (second_tau, dip) = wakes
+    for edge, end, tau in ((WAKE, SHUTDOWN, first_tau), (REWAKE, POWERDOWN_STOP, second_tau)):
+        start = edge + EDGE / 2 + WAKE_DELAY
+        moving = (time >= start) & (time <= end)
+        output[moving] = SETPOINT + (RESTING - SETPOINT) * np.exp(-(time[moving] - start) / tau)
+    output += triangle(time, WAKE + EDGE / 2 + BUMP_AT, BUMP_HALF, bump)
+    output -= triangle(time, REWAKE + EDGE / 2 + WAKE_DELAY + 15 * second_tau, BUMP_HALF, dip)
+
+    # Return to the resting value after the shutdown, quickly enough to stay clear of the figures
+    after = (time > SHUTDOWN) & (time < REWAKE)
+    output[after] = RESTING + (SETPOINT - RESTING) * np.exp(-(time[after] - SHUTDOWN) / 0.2e-6)
+    return output
+
+
+def powerdown_current(time):
+    current = np.full_like(time, STANDBY_CURRENT)
+    middle = [edge + EDGE / 2 for edge in (WAKE, SHUTDOWN, REWAKE)]
+    current[(time >= middle[0]) & (time < middle[1])] = STANDBY_CURRENT + ACTIVE_CURRENT
+    falling = (time >= middle[1]) & (time < middle[2])
+    current[falling] += ACTIVE_CURRENT * np.exp(-(time[falling] - middle[1]) / SHUT_TAU)
+    current[time >= middle[2]] = STANDBY_CURRENT + ACTIVE_CURRENT
+    return current
 
 
 # Lay out names and values as ngspice's wrdata does with wr_vecnames and wr_singlescale
@@ -121,6 +187,12 @@ def cases():
 
     # supply sweep
     files["supply.txt"] = table_text(["common_mode", "output_current"], supply_sweep())
+
+    # power-down, wake, standby and wake again
+    for name, wakes in POWERDOWN_WAKES.items():
+        time = powerdown_time(wakes)
+        files[name] = table_text(["time", "v(en)", "v(out)", "ivdd"],
+                                 [time, powerdown_enable(time), powerdown_output(time, wakes), powerdown_current(time)])
 
     # garbled loop gain results, ten rows each with one fault in the sixth or the last
     header = [NOTE, header_text(["frequency", "loop", "loop"])]
