@@ -56,6 +56,7 @@ WAKE_MAX = 10e-9
 STANDBY_HOLD = 3e-6
 AWAKE_HOLD = 0.8e-6
 WAKE_BAND = 1e-3
+WAKE_RUNS = ("low", "mid", "high", "step_low", "step_high")
 WAKE_FIT = "low"
 WAKE_CHECKS = ("high", "step_low", "step_high")
 
@@ -140,8 +141,8 @@ def check_common_modes(vdd):
 
 def wake_setpoints(vdd):
     """Setpoints of the wake-up runs, near each rail, at mid-supply and at the step's levels."""
-    return {"low": RAIL_INPUT, "mid": round(vdd / 2, 6), "high": round(vdd - RAIL_INPUT, 6),
-            "step_low": LARGE_STEP[0], "step_high": LARGE_STEP[1]}
+    values = (RAIL_INPUT, vdd / 2, vdd - RAIL_INPUT, *LARGE_STEP)
+    return {name: round(value, 6) for name, value in zip(WAKE_RUNS, values)}
 
 
 def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u"):
@@ -267,7 +268,7 @@ def wake_deck(vdd, prefix, setpoint):
 
 def wake_decks():
     return {f"wake_{name}": (lambda vdd, prefix, name=name: wake_deck(vdd, prefix, wake_setpoints(vdd)[name]))
-            for name in ("low", "mid", "high", "step_low", "step_high")}
+            for name in WAKE_RUNS}
 
 
 BENCHES = {
