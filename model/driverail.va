@@ -46,7 +46,7 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
     // wake-up: the awake state reaches one half wake_delay after EN rises, and gates the
     // buffer over wake_width of its range; it falls with sleep_time when EN falls. The
     // width is kept small, so that the gate is off to within exp(-0.5 / wake_width).
-    parameter real wake_delay = 5e-6 from (0:inf);
+    parameter real wake_delay = 2e-6 from (0:inf);
     parameter real wake_width = 0.005 from (0:0.025];
     parameter real sleep_time = 50e-9 from (0:inf);
 
@@ -71,13 +71,16 @@ module driverail_model(VDD, VSS, IBIAS, INP, INN, OUT, EN);
         vdd = V(VDD, VSS);
         vmid = vdd / 2;
 
-        // EN as a logic level, then the awake state as an RC that charges slowly and discharges fast
+        // EN as a logic level, then the awake state as an RC that charges slowly and discharges fast.
+        // The state node carries 1 uF, so that its conductance stays between 0.1 S and 20 S.
         enable = 1 / (1 + exp(-(V(EN, VSS) - vmid) / 0.03));
         state = V(awake, VSS);
         rate = ln(2) / wake_delay + (1 / sleep_time - ln(2) / wake_delay) / (1 + exp((enable - state) / 0.01));
         I(awake, VSS) <+ (state - enable) * rate * 1e-6 + ddt(1e-6 * state);
 
+        // gate the buffer once the state passes half way
         gate = 1 / (1 + exp(-(state - 0.5) / wake_width));
+
         vcm = (V(INP, VSS) + V(INN, VSS)) / 2;
         vid = V(INP, INN);
 

@@ -145,7 +145,10 @@ them, and the first node is held at OUT. On waking, the model therefore waits
 about `wake_delay`, then slews and settles as the buffer does. It does not
 carry the transistors' release disturbance: with the setpoint at VDD/2, where
 the load already holds OUT, the model is settled at once, whereas the
-transistors take about 1.6 us at tt to settle from a few tens of millivolts.
+transistors' OUT moves by 15 mV to 90 mV as the output stage is released and
+settles within 1 mV 1.9 us to 2.5 us after EN rises (model bench at every
+corner, commit 3c7bdf9, `signoff sim signoff/driverail.toml model --corner
+CORNER`).
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
