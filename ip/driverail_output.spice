@@ -32,10 +32,10 @@ XRZN GN ZN VSS sky130_fd_pr__res_high_po w=1 l=1.5
 XCMN ZN OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * Power-down clamps. GP and GN are lvt like the output pair, so they hold the gates
-* during a supply ramp before MOP or MON can conduct. Their off-leakage in operation
-* is a few nA at ff_hot, about 10 uV at the input.
-XMCGP GP GDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCGN GN GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* during a supply ramp before MOP or MON can conduct. They are 2 um long, because at
+* 0.5 um their off-state output conductance on GP and GN cost 2 dB of DC gain at ff_hot.
+XMCGP GP GDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCGN GN GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCSP SP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCSN SN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VABP and VABN hold against the stack sink and source, one unit each
