@@ -145,10 +145,10 @@ them, and the first node is held at OUT. On waking, the model therefore waits
 about `wake_delay`, then slews and settles as the buffer does. It does not
 carry the transistors' release disturbance: with the setpoint at VDD/2, where
 the load already holds OUT, the model is settled at once, whereas the
-transistors' OUT moves by 15 mV to 90 mV as the output stage is released and
-settles within 1 mV 1.9 us to 2.5 us after EN rises (model bench at every
-corner, commit 3c7bdf9, `signoff sim signoff/driverail.toml model --corner
-CORNER`).
+transistors' OUT moves by 17 mV (tt) to 92 mV (ss_cold) as the output stage is
+released, and settles within 1 mV 1.9 us to 2.5 us after EN rises (model bench
+at every corner on commit 557221c, `signoff sim signoff/driverail.toml model
+--corner CORNER`).
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
@@ -164,7 +164,9 @@ other deck ties EN high through 1 kOhm from VDD. The decks include the netlist
 that signoff gives it and place the blocks after it, and include no file from
 `ip/`, so they always simulate the netlist being judged. The poles beyond the
 first are a pair because one pole overshot the transistors
-(`doc/failures/model-single-second-pole.rst`).
+(`doc/failures/model-single-second-pole.rst`), and the fit keeps the swing
+walls 5 mV wide or wider because a sharper wall lost the model's operating
+point at ff_cold (`doc/failures/model-sharp-swing-wall.rst`).
 
 The comparison rows look where the fit does not, as far as they can:
 
