@@ -1,28 +1,45 @@
 # driverail build and checks
 
-PYTHON ?= python3
 CORNER ?= tt
+
+# Run Python from the project's venv, built from requirements.txt when missing.
+# PATH puts it first, so that the post scripts and the model command that signoff starts find it too.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLBACKEND = Agg
 BENCHES = openloop loopgain follower offset step supply function psrr noise model
 SCHEMATIC_BENCHES = bias pairs pair_mismatch
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid tables budget layout layout-plot model results crossings pytest signoff pending check clean
+.PHONY: all venv gmid tables budget layout layout-plot model results crossings pytest signoff pending check clean
 
 all: check
 
+# Python packages
+venv: $(VENV)/bin/python
+
+# Remove a half-built venv, so that the next make starts it afresh
+$(VENV)/bin/python:
+	rm -rf $(VENV)
+	@echo "make: building $(VENV) from requirements.txt"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip || { rm -rf $(VENV); exit 1; }
+	$(VENV)/bin/python -m pip install -q -r requirements.txt || { rm -rf $(VENV); exit 1; }
+
 # gm/ID tables under build/gmid and the plot in doc/
-gmid:
+gmid: venv
 	$(PYTHON) -m driverail.gmid --plot
 
-tables:
+tables: venv
 	$(PYTHON) -m driverail.gmid
 
-budget:
+budget: venv
 	$(PYTHON) -m driverail.budget
 
 # drawn core into build/gds, and its picture in doc/
-layout:
+layout: venv
 	$(PYTHON) layout/driverail_core.py
 
 layout-plot: layout
@@ -65,7 +82,7 @@ crossings: layout
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 	@echo "crossings: every run finished, logs in build/crossings"
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; only SIGNOFF PASS is signed off

@@ -195,9 +195,12 @@ configuration in `signoff/`, then the open items):
 
     make check
 
-CI runs `.ci/run`, which installs the Python packages into `build/venv` and
-then calls `make check`. `make check` prints how long each configuration's
-sign-off took.
+Every target that runs Python first builds `build/venv` from
+`requirements.txt` when it is missing, and runs Python from it. The Makefile
+puts `build/venv/bin` first on PATH, so the post scripts and the model command
+that signoff starts use the same packages. Nothing needs to be installed beyond
+the tools below. CI runs `.ci/run`, which checks the tools and then calls
+`make check`. `make check` prints how long each configuration's sign-off took.
 
 ## Tools
 
@@ -209,7 +212,7 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off; its last line is the verdict |
 | Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn core |
-| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | design inputs, block scripts, the layout script and tests |
+| Python 3.11 | design inputs, block scripts, the layout script and tests, in `build/venv` with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and gdstk) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout picture (`make layout-plot`) |
 
 `signoff run signoff/driverail.toml` runs every bench at the five locked
