@@ -197,6 +197,54 @@ def step_settling(time, source, output, band, senses=(1, -1)):
     return times
 
 
+def edge_slew(time, output, start, end, sense, low=0.2, high=0.8):
+    """Slope of one edge between the low and high fractions of its swing, V/s, positive."""
+    time, output = _check_pair(time, output, "edge_slew")
+    if not 0 <= low < high <= 1:
+        raise MeasureError(f"edge_slew: fractions {low:g} and {high:g} must rise within 0 to 1")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"edge_slew: window {start:g} to {end:g} s lies outside the result")
+    initial = np.interp(start, time, output)
+    final = np.interp(end, time, output)
+    swing = final - initial
+    if swing * sense <= 0:
+        direction = "rises" if swing > 0 else "falls" if swing < 0 else "stays"
+        raise MeasureError(f"edge_slew: output {direction} on the edge at {start:g} s, expected it to "
+                           f"{'rise' if sense > 0 else 'fall'}")
+
+    # Time the first crossing of each level after the edge, on the edge's own sense
+    window = (time >= start) & (time <= end)
+    times, moved = time[window], (output[window] - initial) / swing
+    crossings = []
+    for fraction in (low, high):
+        beyond = np.nonzero(moved >= fraction)[0]
+        if len(beyond) == 0 or beyond[0] == 0:
+            raise MeasureError(f"edge_slew: output never crosses {100 * fraction:g} % of the edge at {start:g} s")
+        k = beyond[0]
+        share = (fraction - moved[k - 1]) / (moved[k] - moved[k - 1])
+        crossings.append(times[k - 1] + share * (times[k] - times[k - 1]))
+    return (high - low) * abs(swing) / (crossings[1] - crossings[0])
+
+
+def step_slew(time, source, output, senses=(1, -1), low=0.2, high=0.8):
+    """Slew rate of every edge of a step, V/s, from the low to the high fraction of its swing."""
+    time, source = _check_pair(time, source, "step_slew")
+    time, output = _check_pair(time, output, "step_slew")
+    edges = step_edges(time, source)
+    found = tuple(sense for _, sense in edges)
+    if found != tuple(senses):
+        raise MeasureError(f"step_slew: edge senses {list(found)}, expected {list(senses)} (1 rising, -1 falling)")
+
+    # End each edge's window as settling does, 1% of the plateau before the next edge
+    rates = []
+    for k, (start, sense) in enumerate(edges):
+        end = time[-1]
+        if k + 1 < len(edges):
+            end = edges[k + 1][0] - 0.01 * (edges[k + 1][0] - start)
+        rates.append(edge_slew(time, output, start, end, sense, low, high))
+    return rates
+
+
 def settle_error_pct(model, transistors):
     if not (math.isfinite(model) and math.isfinite(transistors)):
         raise MeasureError("settle_error_pct: value not finite")

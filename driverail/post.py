@@ -31,8 +31,16 @@ def loopgain(folder):
 
 def step(folder):
     table = measure.read_table(folder / "step.txt", 3)
-    rise, fall = measure.step_settling(table[:, 0], table[:, 1], table[:, 2], SETTLE_BAND)
-    return {"settle_us": 1e6 * rise, "settle_fall_us": 1e6 * fall}
+    time, source, output = table[:, 0], table[:, 1], table[:, 2]
+    rise, fall = measure.step_settling(time, source, output, SETTLE_BAND)
+    slew_rise, slew_fall = measure.step_slew(time, source, output)
+    return {
+        "settle_us": 1e6 * rise,
+        "settle_fall_us": 1e6 * fall,
+        "slew_rise_v_us": 1e-6 * slew_rise,
+        "slew_fall_v_us": 1e-6 * slew_fall,
+        "slew_v_us": 1e-6 * measure.worst([slew_rise, slew_fall], "min"),
+    }
 
 
 def follower(folder):

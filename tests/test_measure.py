@@ -294,6 +294,85 @@ def test_settling_band_edge(scale, expected):
     assert settled == pytest.approx(expected, abs=1e-9)
 
 
+# slew rate
+
+SLEW_TOLERANCE = 1e-6
+
+
+def slew_case(name):
+    table = measure.read_table(CASES / name, 3)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+@pytest.mark.parametrize("name", sorted(cases.SLEW_CASES))
+def test_slew_known_answer(name):
+    rise, fall = measure.step_slew(*slew_case(name))
+    expected = cases.SLEW_CASES[name]
+    print(f"{name}: rise {rise / 1e6:.6f} V/us, fall {fall / 1e6:.6f} V/us, "
+          f"expected {expected[0] / 1e6:g} and {expected[1] / 1e6:g}")
+    assert (rise, fall) == pytest.approx(expected, rel=SLEW_TOLERANCE)
+
+
+def test_slew_doubled_time_shows():
+    time, source, output = slew_case("slew_rise_slower.txt")
+    rise, fall = measure.step_slew(2 * time, source, output)
+    print(f"doubled time: rise {rise / 1e6:.4f} V/us, fall {fall / 1e6:.4f} V/us")
+    assert rise == pytest.approx(cases.SLOW_SLEW / 2, rel=SLEW_TOLERANCE)
+    assert fall == pytest.approx(cases.FAST_SLEW / 2, rel=SLEW_TOLERANCE)
+
+
+def test_slew_doubled_swing_shows():
+    time, source, output = slew_case("slew_rise_slower.txt")
+    rise, _ = measure.step_slew(time, 2 * source, 2 * output)
+    print(f"doubled swing: rise {rise / 1e6:.4f} V/us")
+    assert rise == pytest.approx(2 * cases.SLOW_SLEW, rel=SLEW_TOLERANCE)
+
+
+def test_slew_of_first_order_step():
+    # A first-order edge passes 20 % and 80 % of its swing tau x ln(4) apart
+    time, source, output = step_case()
+    keep = (time < cases.RISE + 1.5e-6) | (time >= cases.FALL)
+    rise, fall = measure.step_slew(time[keep], source[keep], output[keep])
+    print(f"first-order step: rise {rise / 1e6:.3f} V/us, fall {fall / 1e6:.3f} V/us")
+    assert rise == pytest.approx(0.6 * (cases.HIGH - cases.LOW) / (cases.RISE_TAU * math.log(4)), rel=0.05)
+    assert fall == pytest.approx(0.6 * (cases.HIGH - cases.LOW) / (cases.FALL_TAU * math.log(4)), rel=0.05)
+
+
+def test_slew_output_against_edge_refused():
+    time, source, output = slew_case("slew_rise_slower.txt")
+    with pytest.raises(MeasureError, match="output falls on the edge"):
+        measure.step_slew(time, source, cases.LOW + cases.HIGH - output)
+
+
+def test_slew_swapped_edges_refused():
+    time, source, output = slew_case("slew_rise_slower.txt")
+    inverted = cases.LOW + cases.HIGH - source
+    with pytest.raises(MeasureError, match="edge senses"):
+        measure.step_slew(time, inverted, cases.LOW + cases.HIGH - output)
+
+
+def test_slew_still_output_refused():
+    time, source, _ = slew_case("slew_rise_slower.txt")
+    with pytest.raises(MeasureError, match="output stays on the edge"):
+        measure.step_slew(time, source, np.full_like(time, cases.LOW))
+
+
+@pytest.mark.parametrize("name", sorted(cases.SLEW_CASES))
+def test_post_slew_worst(tmp_path, name):
+    _, figures = run_post("step", case_folder(tmp_path, name, "step.txt"))
+    rise, fall = cases.SLEW_CASES[name]
+    print(f"{name}: worst {figures['slew_v_us']:.4f} V/us")
+    assert figures["slew_rise_v_us"] == pytest.approx(rise / 1e6, rel=SLEW_TOLERANCE)
+    assert figures["slew_fall_v_us"] == pytest.approx(fall / 1e6, rel=SLEW_TOLERANCE)
+    assert figures["slew_v_us"] == pytest.approx(cases.SLOW_SLEW / 1e6, rel=SLEW_TOLERANCE)
+
+
+def test_post_step_garbled_fails(tmp_path):
+    result, _ = run_post("step", case_folder(tmp_path, "loop_word.txt", "step.txt"))
+    assert result.returncode == 1
+    assert "could not convert" in result.stderr
+
+
 # worst values in both orders
 
 @pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 2.0, 1.0], [1.0, 2.0, 3.0]])
@@ -385,7 +464,7 @@ def test_post_loopgain(tmp_path):
 
 def test_post_step(tmp_path):
     _, figures = run_post("step", case_folder(tmp_path, "step.txt", "step.txt"))
-    assert set(figures) == {"settle_us", "settle_fall_us"}
+    assert set(figures) == {"settle_us", "settle_fall_us", "slew_rise_v_us", "slew_fall_v_us", "slew_v_us"}
     assert figures["settle_us"] == pytest.approx(RISE_SETTLE * 1e6, rel=SETTLE_TOLERANCE)
     assert figures["settle_fall_us"] == pytest.approx(FALL_SETTLE * 1e6, rel=SETTLE_TOLERANCE)
 

@@ -23,6 +23,11 @@ STOP = 22e-6
 RISE_TAU = 80e-9
 FALL_TAU = 100e-9
 
+# the same step slewing linearly, each edge in turn the slower one
+SLOW_SLEW = 1.0e6
+FAST_SLEW = 2.5e6
+SLEW_CASES = {"slew_rise_slower.txt": (SLOW_SLEW, FAST_SLEW), "slew_fall_slower.txt": (FAST_SLEW, SLOW_SLEW)}
+
 # follower sweep at 1.8 V, error growing towards each rail
 VDD = 1.8
 SWEEP_STEP = 0.01
@@ -63,6 +68,15 @@ def step_output(time):
     falling = time >= fall_start
     output[falling] = LOW + (reached - LOW) * np.exp(-(time[falling] - fall_start) / FALL_TAU)
     return output
+
+
+def slew_output(time, rise_slew, fall_slew):
+    # Ramp from each edge's midpoint at a constant rate, then hold
+    rise_start = RISE + EDGE / 2
+    fall_start = FALL + EDGE / 2
+    rising = np.clip(LOW + rise_slew * (time - rise_start), LOW, HIGH)
+    falling = np.clip(HIGH - fall_slew * (time - fall_start), LOW, HIGH)
+    return np.where(time < fall_start, rising, falling)
 
 
 def follower_sweep(low_error, high_error):
@@ -114,6 +128,11 @@ def cases():
     # settling
     time = step_time()
     files["step.txt"] = table_text(["time", "v(ins)", "v(out)"], [time, step_source(time), step_output(time)])
+
+    # slew rate
+    for name, (rise_slew, fall_slew) in SLEW_CASES.items():
+        files[name] = table_text(["time", "v(ins)", "v(out)"],
+                                 [time, step_source(time), slew_output(time, rise_slew, fall_slew)])
 
     # follower error and swing
     for name, (low_error, high_error) in RAIL_ERRORS.items():
