@@ -181,3 +181,30 @@ def commit_state(paths=("ip", "bench", "layout", "signoff/*.toml")):
     except (OSError, subprocess.CalledProcessError) as error:
         raise ResultError(f"git: {error}") from error
     return commit, bool(changes)
+
+
+def run_commit(folder, paths=("ip", "bench", "layout", "signoff/*.toml")):
+    """Short commit of the work tree that holds a run folder, and whether its circuit differed from it."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ResultError(f"no run folder {folder}")
+    try:
+        commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--", *[
+            f":(top){path}" for path in paths]], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ResultError(f"{folder} is in no git work tree, so its commit is unknown: {error}") from error
+    return commit, bool(changes)
+
+
+def run_command(folder, config):
+    """The signoff command that made a run folder, from the folder's name as signoff gives it."""
+    name = Path(folder).resolve().name
+    stem = Path(config).stem
+    if name == stem:
+        return f"signoff run {config}"
+    prefix = f"{stem}.sim."
+    if name.startswith(prefix):
+        return f"signoff sim {config} {name[len(prefix):]}"
+    raise ResultError(f"{folder}: not a folder that signoff names after {config}")
