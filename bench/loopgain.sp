@@ -1,6 +1,7 @@
 * driverail follower loop gain, Middlebrook voltage injection at INN
 .include ../ip/driverail.spice
-.param vcm={vdd/2}
+* rated load by default; rl far above 10 kOhm stands for no resistor
+.param vcm={vdd/2} cl=20p rl=10k
 
 * supply and bias reference
 VDD VDD 0 {vdd}
@@ -17,9 +18,9 @@ VINJ INN OUT dc 0 ac 1
 
 XDUT VDD 0 IBIAS INP INN OUT driverail
 
-* rated load
-RL OUT VMID 10k
-CL OUT 0 20p
+* load
+RL OUT VMID {rl}
+CL OUT 0 {cl}
 VMID VMID 0 {vdd/2}
 
 .control
