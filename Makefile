@@ -139,3 +139,14 @@ datasheet: layout
 	done < $(DATASHEET_RUNS)/commands
 	$(PYTHON) -m driverail.datasheet --run $(RUN) --schematic-run $(RUN_SCHEMATIC) --core-run $(RUN_CORE) \
 		--extra $(DATASHEET_RUNS)
+
+# phase margin against load capacitance outside CI, at tt and the corner of least margin
+.PHONY: loadcap
+
+# Go on past signoff's verdict, because loads beyond the rated one may miss the row; the script fails on a point without a figure
+loadcap: layout model
+	@command=$$($(PYTHON) -m driverail.loadcap --command build/loadcap) || exit 1; \
+	echo "$$command"; \
+	$$command > build/loadcap.log 2>&1; \
+	cat build/loadcap.log
+	$(PYTHON) -m driverail.loadcap build/loadcap
