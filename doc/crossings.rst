@@ -166,8 +166,8 @@ VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
    * - ff_hot_low_supply
      - core, extracted
      - core_gm
-     - least gm 61.9 uS at 0 V
-     - **misses core_gm_min (72 uS)**, listed
+     - least gm 61.9 uS at 0 V, 74.0 uS after the third attempt below
+     - missed core_gm_min (72 uS), holds it after the third attempt
    * - ff_hot_low_supply
      - output stage
      - supply
@@ -243,17 +243,28 @@ VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
        us)
      - holds phase_margin and settling
 
-Every block works at every crossing. One row is missed: the core's least
-transconductance at ff_hot_low_supply, 61.9 uS at 0 V common mode against the
-72 uS of core_gm_min. At 1.62 V and 125 C the P pair's common source sits
-lowest above an input at VSS, because body effect lifts it least, and the
-bottom folding nodes cannot follow it down without taking the mirror out of
-saturation, so the pair runs with little VSD and loses gm. From 0.15 V up the
-pair keeps its gm (85.3 uS over the follower's range). Lowering the folding
-nodes by a further 10 mV (NCASC generator at 42 um) raised the figure to
-64.4 uS on the schematic, so the case is not mended. It stands in
-``signoff/pending`` as crossing_core_gm_low_supply, with its cause in
+Every block works at every crossing. One row was missed in that run: the
+core's least transconductance at ff_hot_low_supply, 61.9 uS at 0 V common
+mode against the 72 uS of core_gm_min. At 1.62 V and 125 C the P pair's
+common source sits lowest above an input at VSS, because body effect lifts it
+least, and the bottom folding nodes cannot follow it down without taking the
+mirror out of saturation, so the pair runs with little VSD and loses gm. From
+0.15 V up the pair keeps its gm (85.3 uS over the follower's range). The
+cause and the three attempts are in
 ``doc/failures/core-gm-near-vss-at-low-supply.rst``.
+
+The third attempt mended it. The PMOS unit of driverail_bias carries 6 uA
+instead of 5 uA (XMP0 at 50 um), which gives the P pair 20 % more tail current
+and so more gm and VSG at VSS, and NCASC is lowered further (XMN3 at 48 um).
+The PCASC replica XMP1 went to 60 um, 1.2 times the new unit, to hold the top
+sources' margin. With it, ``signoff sim crossings/core.toml core_gm --corner
+ff_hot_low_supply`` gave 74.0 uS. The other crossing runs in the table were
+not repeated on this circuit. At the five locked corners the bias, pairs,
+follower, openloop, loopgain, supply and step testbenches and the core's
+core_gm were run on it with ``signoff sim`` (without mismatch samples), and
+every row held: cascode_margin 54.3 mV at ss_cold, core_gm_min 90.6 uS at
+ff_hot, dc_gain 78.6 dB at ff_hot, phase_margin 63.6 deg at ff_cold,
+follower_error 1.48 mV at ff_hot and quiescent_current 223.8 uA at tt.
 
 The P stack's reserve at ss_cold_low_passives is the same -57.6 mV as at
 ss_cold, because the passives carry no DC current. The row stack_sources holds

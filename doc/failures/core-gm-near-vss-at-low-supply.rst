@@ -31,13 +31,19 @@ Attempts
    ff_hot.
 2. At 42 um on a scratch copy: 64.4 uS, with the cascode margin at ff_cold
    down to 61.5 mV against its 50 mV row. The gain does not reach 72 uS
-   before the mirror's margin runs out.
+   before the mirror's margin runs out. Lowering NCASC alone levels off
+   below the row: with XMN3 at 80 um the figure was 67.7 uS, and at 200 um,
+   with NREP almost at VSS, 69.3 uS.
+3. The PMOS unit's diode XMP0 went from 60 um to 50 um, so every PMOS unit
+   and the P tail carry 6 uA instead of 5 uA, with XMN3 at 48 um and the
+   PCASC replica XMP1 at 60 um (1.2 times the new unit, as before). The P
+   pair's larger current raises both its gm and its VSG, so its drains have
+   more room. The figure is 74.0 uS at this crossing and 90.6 uS at ff_hot.
+   Without the smaller replica the top sources' cascode margin fell to
+   33 mV at ss_cold. The supply current at tt rises from 208 uA to 224 uA.
 
 Status
 ------
 
-Not mended. A fix needs more gate drive on the P pair at VSS (a smaller pair,
-which the offset row p_pair_sigma does not allow) or a bottom mirror that
-saturates below 0.1 V. The case is listed in ``signoff/pending`` as
-crossing_core_gm_low_supply. No locked row is affected: the follower's input
-range starts at 0.15 V, and the unity-gain frequency is judged at 0.3 V.
+Mended by the third attempt. The case stays a row of the crossing runs,
+``signoff sim crossings/core.toml core_gm --corner ff_hot_low_supply``.

@@ -117,8 +117,9 @@ follower_error (9.84 mV at ff_hot), both Miller capacitors at half area by
 phase_margin (41.6 deg at ff_cold) and by model_phase_margin (42.8 deg at
 ff_cold), and a dummy's gate left on a signal net by LVS. The run took 5 min
 46 s. The runs at the crossings of corner, supply and temperature outside the
-locked corners are in `doc/crossings.rst`, with the one miss that stands
-open in `signoff/pending`, which CI prints.
+locked corners are in `doc/crossings.rst`. Their one miss, the core's gm near
+VSS at ff, 1.62 V and 125 C, was mended afterwards in driverail_bias and is no
+longer in `signoff/pending`, which CI prints.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
