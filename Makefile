@@ -106,7 +106,7 @@ clean:
 
 # temperature sweeps outside CI, typical process at both ends of the supply range
 .PHONY: sweeps
-SWEEP_BENCHES = openloop loopgain follower step supply
+SWEEP_BENCHES = openloop loopgain follower step supply powerdown
 
 sweeps: layout
 	@mkdir -p build/sweeps

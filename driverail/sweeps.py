@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 from driverail.results import ResultError, commit_state, read_rows, read_values, supply, temperature
 
 CONFIG = "signoff/driverail.toml"
-BENCHES = ("openloop", "loopgain", "follower", "step", "supply")
+BENCHES = ("openloop", "loopgain", "follower", "step", "supply", "powerdown")
 TEMPERATURES = tuple(range(-40, 126, 15))
 SUPPLIES = (1.62, 1.98)
 
@@ -22,29 +22,40 @@ SUPPLIES = (1.62, 1.98)
 @dataclass(frozen=True)
 class Column:
     row: str
-    vcm: str | None
+    setting: tuple | None
     title: str
     unit: str
-    digits: int
+    digits: int | None
+
+    def text(self, value):
+        # Give three significant figures where a column spans decades
+        if self.digits is None:
+            return f"{value:.3g}"
+        return f"{value:.{self.digits}f}"
 
 
 COLUMNS = (
-    Column("dc_gain", "vdd/2", "DC gain", "dB", 1),
-    Column("ugf_near_rails", "0.3", "UGF at 0.3 V", "MHz", 2),
-    Column("ugf_near_rails", "vdd-0.3", "UGF at VDD - 0.3 V", "MHz", 2),
-    Column("phase_margin", "vdd/2", "Phase margin", "deg", 1),
+    Column("dc_gain", ("vcm", "vdd/2"), "DC gain", "dB", 1),
+    Column("ugf_near_rails", ("vcm", "0.3"), "UGF at 0.3 V", "MHz", 2),
+    Column("ugf_near_rails", ("vcm", "vdd-0.3"), "UGF at VDD - 0.3 V", "MHz", 2),
+    Column("phase_margin", ("vcm", "vdd/2"), "Phase margin", "deg", 1),
     Column("follower_error", None, "Follower error", "mV", 2),
     Column("settling", None, "Settling", "us", 2),
     Column("quiescent_current", None, "Quiescent current", "uA", 1),
     Column("output_current_low", None, "Output current ratio min", "", 3),
     Column("output_current_high", None, "Output current ratio max", "", 3),
+    Column("standby_current", ("vset", "vdd/2"), "Standby current", "uA", None),
+    Column("wake_time", ("vset", "vdd/2"), "Wake-up time", "us", 2),
 )
+
+# Settings that a bench's sweep holds fixed
+FIXED = {"powerdown": "--at vset=vdd/2 "}
 
 
 def command_line(bench, out):
     temps = ",".join(str(temp) for temp in TEMPERATURES)
     supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
-    return (f"signoff sim {CONFIG} {bench} --corner tt --samples 0 --at temp={temps} "
+    return (f"signoff sim {CONFIG} {bench} --corner tt --samples 0 {FIXED.get(bench, '')}--at temp={temps} "
             f"--at vdd={supplies} -j 2 --out {out}/{bench}")
 
 
@@ -63,7 +74,7 @@ def collect(runs):
             for index, column in enumerate(COLUMNS):
                 if column.row != value.row:
                     continue
-                if column.vcm is not None and value.setting("vcm") != column.vcm:
+                if column.setting is not None and value.setting(column.setting[0]) != column.setting[1]:
                     continue
                 key = (index, round(temp), round(vdd, 3))
                 if key in figures:
@@ -85,7 +96,7 @@ def cell(figures, rows, index, temp, vdd):
     value = figures.get((index, temp, round(vdd, 3)))
     if value is None:
         return "**no figure**", False
-    text = f"{value:.{column.digits}f}"
+    text = column.text(value)
     if rows[column.row].misses(value):
         return f"**{text} miss**", True
     return text, False
@@ -121,7 +132,8 @@ def write_table(path, figures, missing, rows, out):
         "",
         f"    {command_line('BENCH', out)}",
         "",
-        f"with BENCH one of {', '.join(BENCHES)}, and then",
+        f"with BENCH one of {', '.join(BENCHES)}, the powerdown testbench with",
+        "``--at vset=vdd/2`` added, and then",
         f"``python3 -m driverail.sweeps {out}``. The runs are outside CI. Each",
         f"testbench's printout is in ``{out}/BENCH.log`` and its decks and",
         f"ngspice logs in ``{out}/BENCH/spec/``. The mismatch rows are left out",
@@ -169,7 +181,9 @@ def write_table(path, figures, missing, rows, out):
         "current over common mode from 0.15 V to VDD - 0.15 V, as a share of the",
         "same run's value at mid-supply. The UGF columns are the open-loop",
         "unity-gain frequency at those common modes, and the DC gain and phase",
-        "margin are at mid-supply.",
+        "margin are at mid-supply. Standby current is the current from VDD with",
+        "EN low, and the wake-up time runs from EN's rising edge until OUT stays",
+        "within 1 mV of the setpoint, both with the setpoint at VDD/2.",
         "",
     ]
     path.write_text("\n".join(lines))
@@ -178,7 +192,7 @@ def write_table(path, figures, missing, rows, out):
 
 
 def write_plot(path, figures, rows):
-    fig, axes = plt.subplots(3, 3, figsize=(9, 7.5), sharex=True)
+    fig, axes = plt.subplots(3, 4, figsize=(11, 7.5), sharex=True)
     colors = {1.62: "tab:blue", 1.98: "tab:orange"}
     for index, (axis, column) in enumerate(zip(axes.flat, COLUMNS)):
         row = rows[column.row]
@@ -195,10 +209,14 @@ def write_plot(path, figures, rows):
         for limit in (row.minimum, row.maximum):
             if limit is not None:
                 axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+        if column.digits is None:
+            axis.set_yscale("log")
         unit = f" ({column.unit})" if column.unit else ""
         axis.set_title(f"{column.title}{unit}", fontsize=9)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
+    for axis in axes.flat[len(COLUMNS):]:
+        axis.set_visible(False)
     for axis in axes[-1]:
         axis.set_xlabel("Temperature (C)", fontsize=8)
     axes.flat[0].legend(fontsize=7)
