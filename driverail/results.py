@@ -2,6 +2,7 @@
 
 import csv
 import math
+import os
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
@@ -186,15 +187,22 @@ def commit_state(paths=("ip", "bench", "layout", "signoff/*.toml")):
 def run_commit(folder, paths=("ip", "bench", "layout", "signoff/*.toml")):
     """Short commit of the work tree that holds a run folder, and whether its circuit differed from it."""
     folder = Path(folder)
-    if not folder.is_dir():
-        raise ResultError(f"no run folder {folder}")
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        raise ResultError(f"no finished run in {folder}")
     try:
         commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
+        committed = subprocess.run(["git", "-C", str(folder), "log", "-1", "--format=%ct"], capture_output=True,
+                                   text=True, check=True).stdout.strip()
         changes = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--", *[
             f":(top){path}" for path in paths]], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ResultError(f"{folder} is in no git work tree, so its commit is unknown: {error}") from error
+
+    # Refuse a run older than the commit, since the tree has moved on and its commit is not the run's
+    if int(committed) > values.stat().st_mtime:
+        raise ResultError(f"{folder} is older than commit {commit} of its work tree, so the commit it ran is unknown")
     return commit, bool(changes)
 
 
@@ -208,3 +216,12 @@ def run_command(folder, config):
     if name.startswith(prefix):
         return f"signoff sim {config} {name[len(prefix):]}"
     raise ResultError(f"{folder}: not a folder that signoff names after {config}")
+
+
+def shown_path(path):
+    """A folder as a document may name it: relative to the work tree, or by its own name outside it."""
+    path = Path(path).resolve()
+    here = Path.cwd().resolve()
+    if path.is_relative_to(here):
+        return os.path.relpath(path, here)
+    return path.name
