@@ -11,8 +11,8 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from driverail.measure import MeasureError, phase_margin, read_ac, read_table, unity_gain_frequency
-from driverail.results import ResultError, commit_state, read_rows, read_values
+from driverail.measure import MeasureError, phase_margin, read_ac, read_table, step_slew, unity_gain_frequency
+from driverail.results import ResultError, read_rows, read_values, run_command, run_commit, shown_path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CONFIGS = {
@@ -24,6 +24,9 @@ TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "extracted"}
 MODEL_ROWS = ("model_phase_margin", "model_ugf")
 COMPARISON_ROWS = ("model_agreement", "model_step_settling", "model_ugf_low", "model_ugf_high", "model_dc_gain",
                    "model_follower_low", "model_follower_high")
+
+POWERDOWN_ROWS = ("standby_current", "standby_ibias", "output_leakage", "wake_time", "shutdown_time")
+SETPOINTS = ("0.15", "vdd/2", "vdd-0.15")
 
 # Common modes of the extra runs at tt (VDD = 1.8 V)
 RAIL_VCM = ("0.3", "vdd-0.3")
@@ -194,6 +197,28 @@ def plot_step(run, values, out):
     save(fig, out / "step_response.png")
 
 
+def plot_wake(run, out):
+    fig, (out_axis, current_axis) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    labels = {"0.15": "0.15 V", "vdd/2": "VDD/2", "vdd-0.15": "VDD - 0.15 V"}
+    for setpoint, color in zip(SETPOINTS, ("tab:blue", "tab:green", "tab:orange")):
+        table = read_table(run_folder(run, "powerdown", "tt", vset=setpoint) / "powerdown.txt", 4)
+        time, enable, output, current = (table[:, k] for k in range(4))
+        if setpoint == "vdd/2":
+            out_axis.plot(1e6 * time, enable, color="black", linestyle=":", linewidth=0.8, label="EN")
+        out_axis.plot(1e6 * time, output, color=color, label=f"OUT, setpoint {labels[setpoint]}")
+        current_axis.semilogy(1e6 * time, np.maximum(1e6 * np.abs(current), 1e-4), color=color,
+                              label=labels[setpoint])
+    out_axis.set_ylabel("Voltage (V)")
+    current_axis.set_ylabel("Current from VDD (uA)")
+    current_axis.set_xlabel("Time (us)")
+    out_axis.set_title("Supply ramp with EN low, wake, shutdown and wake again, tt, rated load", fontsize=10)
+    out_axis.legend(fontsize=7)
+    current_axis.legend(fontsize=7)
+    for axis in (out_axis, current_axis):
+        axis.grid(alpha=0.3, which="both")
+    save(fig, out / "wake_up.png")
+
+
 # Area
 
 def device_areas(path):
@@ -299,12 +324,56 @@ def table_lines(rows, values, tag_of):
     return lines
 
 
-def write_table(path, runs, extra_commands):
-    commit, changed = commit_state()
-    circuit = f"commit {commit}" + (" with uncommitted changes to the circuit" if changed else "")
-    folders = ", ".join(f"{name} `{folder}`" for name, folder in runs.items())
+def worst_over(values, row, corner, sense):
+    found = figures(values, row).get(corner, [])
+    if not found:
+        raise ResultError(f"no value of {row} at {corner}")
+    return max(found) if sense == "max" else min(found)
+
+
+def corner_lines(run, values, rows):
+    """Figures that a user checks first, one line a corner."""
+    columns = [("Slew rate, rising (V/us)", None), ("Slew rate, falling (V/us)", None),
+               ("Short to VSS, sourced (mA)", "short_circuit_source"),
+               ("Short to VDD, sunk (mA)", "short_circuit_sink")]
+    powerdown = all(name in rows for name in POWERDOWN_ROWS)
+    if powerdown:
+        columns += [("Standby current (uA)", "standby_current"), ("IBIAS in standby (nA)", "standby_ibias"),
+                    ("Output leakage (uA)", "output_leakage"), ("Wake-up time, worst setpoint (us)", "wake_time"),
+                    ("Shutdown time (us)", "shutdown_time")]
+    lines = ["| Corner | " + " | ".join(title for title, _ in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for corner in run_corners(values, "settling"):
+        table = read_table(run_folder(run, "step", corner) / "step.txt", 3)
+        rise, fall = step_slew(table[:, 0], table[:, 1], table[:, 2])
+        cells = [f"{rise / 1e6:.2f}", f"{fall / 1e6:.2f}"]
+        cells += [number(worst_over(values, row, corner, "max")) for _, row in columns[2:]]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def origin_text(runs):
+    """The runs named by command and commit."""
+    origins = {}
+    for name, run in runs.items():
+        commit, changed = run_commit(run)
+        circuit = f"commit {commit}" + (" with uncommitted changes to the circuit" if changed else "")
+        origins.setdefault(circuit, []).append(f"`{run_command(run, CONFIGS[name])}`")
+    parts = [f"{', '.join(commands)} on {circuit}" for circuit, commands in origins.items()]
+    return "; ".join(parts)
+
+
+def extra_origin(extra):
+    circuits = set()
+    for folder in ("loopgain_rails", "openloop_common_mode"):
+        commit, changed = run_commit(Path(extra) / folder)
+        circuits.add(f"commit {commit}" + (" with uncommitted changes to the circuit" if changed else ""))
+    return " and ".join(sorted(circuits))
+
+
+def write_table(path, runs, extra):
     lines = [
-        f"Generated by driverail/datasheet.py (`make datasheet`) from the runs in {folders}, on {circuit}.",
+        f"Generated by driverail/datasheet.py (`make datasheet`) from the runs of {origin_text(runs)}.",
         "",
         "| Row | Parameter | Min | Typ (tt) | Max | Limit | Unit | Netlist | Verdict |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -325,6 +394,12 @@ def write_table(path, runs, extra_commands):
 
         lines += table_lines(rows, values, tag_of)
 
+    run = runs["driverail"]
+    values = read_values(Path(run) / "spec" / "values.csv")
+    lines += ["", "## By corner", "", f"From the same run of `{run_command(run, CONFIGS['driverail'])}`. "
+              "The slew rates are measured on the step testbench's waveform by driverail/measure.py, between "
+              "20 % and 80 % of each edge, and the worst of each power-down row is given.", ""]
+    lines += corner_lines(run, values, read_rows(CONFIGS["driverail"]))
     lines += ["", "## Area", ""] + area_lines() + [
         "",
         "## Notes",
@@ -335,10 +410,10 @@ def write_table(path, runs, extra_commands):
         "Schematic means every block as its schematic, and model the Verilog-A model. Model against "
         "extracted rows compare the model with the extracted netlist at the same corner, in the model bench.",
         "",
-        "The plots were made from the same runs and from these, at tt:",
+        f"The plots were made from the same runs and from these, at tt, on {extra_origin(extra)}:",
         "",
     ]
-    lines += [f"    {command}" for command in extra_commands]
+    lines += [f"    {command}" for command in extra_commands(Path(shown_path(extra)))]
     lines.append("")
     path.write_text("\n".join(lines))
     print(f"wrote {path}")
@@ -382,12 +457,13 @@ def main():
     try:
         values = read_values(args.run / "spec" / "values.csv")
         write_table(args.out / "datasheet_table.md",
-                    {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run},
-                    extra_commands(args.extra))
+                    {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run}, args.extra)
         plot_loop_gain(args.run, args.extra / "loopgain_rails", args.out)
         plot_openloop(args.extra / "openloop_common_mode", args.out)
         plot_output_current(args.run, values, args.out)
         plot_step(args.run, values, args.out)
+        if all(name in read_rows(CONFIGS["driverail"]) for name in POWERDOWN_ROWS):
+            plot_wake(args.run, args.out)
     except (ResultError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
