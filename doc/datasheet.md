@@ -11,8 +11,8 @@ capacitors with nulling resistors compensate the loop.
 The IP contains three blocks. driverail_bias turns the 5 uA reference into the
 cascode bias voltages, driverail_core holds the input pairs and the summing
 stage and is the drawn part, and driverail_output holds the class-AB control,
-the output pair and the compensation. Offset is not trimmed, and the buffer
-has no power-down pin.
+the output pair and the compensation. Offset is not trimmed. A power-down pin
+(EN) turns every current off and leaves OUT at high impedance.
 
 ## Ports
 
@@ -24,9 +24,10 @@ has no power-down pin.
 | INP | input | setpoint, anywhere from VSS to VDD |
 | INN | input | feedback sense, tied to OUT at the load for unity gain |
 | OUT | output | drives the rated load |
+| EN | input | high: on, low: power-down, CMOS levels of VDD |
 
 The subcircuit is `driverail` in `ip/driverail.spice`, with its ports in the
-order VDD VSS IBIAS INP INN OUT.
+order VDD VSS IBIAS INP INN OUT EN.
 
 ## Operating conditions
 
@@ -54,21 +55,96 @@ output route is inside the loop. INN is a separate port for that reason, and
 because it lets a testbench break the loop there.
 
 The buffer is stable and meets every row with the rated load of 20 pF in
-parallel with 10 kOhm to VDD/2. Other loads were not simulated.
+parallel with 10 kOhm to VDD/2. The phase margin falls as the load
+capacitance grows, and a little faster without the 10 kOhm.
+[load_capacitance.md](load_capacitance.md) gives it from 5 pF to 200 pF at
+tt and at ff_cold, the corner of least margin, with the largest capacitance
+that still leaves the specification's 55 deg. Keep the load on OUT below that
+figure. The table and its plot are written by `make loadcap`, outside CI, and
+name the run that made them.
+
+![Phase margin against load capacitance](load_capacitance.png)
+
+## Output drive and short circuit
+
+The output pair has no current limit. If OUT is shorted to a rail, the loop
+drives the output device towards that rail's opposite fully on, and the
+current is set only by that device and the corner. The short_circuit rows of
+the key-parameter table give it at every corner, with OUT held at VSS while
+the setpoint asks for VDD (sourced) and OUT held at VDD while the setpoint
+asks for VSS (sunk). The largest of them, at ff_cold, is the current that
+the OUT route and the VDD and VSS routes to the buffer must carry. The rows
+hold it under 20 mA, the current that the output block's own metal will be
+sized for. The IP does not protect itself against a lasting short, so the
+chip must.
+
+The slew rate is the slope of the 0.4 V to 1.4 V follower step between 20 %
+and 80 % of each edge, with the rated load. The table's slew_rate row gives
+the lesser of the two edges, and its section By corner gives the rising and
+falling edge at each corner.
 
 The supply current at the typical corner is the quiescent_current row of the
 key-parameter table. It is the current from VDD alone, and the 5 uA reference
 that enters at IBIAS comes on top of it. The output pair's quiescent current
 moves with common mode, as the output current plot shows.
 
+## Power-down
+
+EN is a CMOS input of the VDD domain, driven by the chip's logic. Drive it
+high to run the buffer and low to power it down. EN has no default, so it
+must never be left floating. In power-down the bias lines and every gate of
+the core and output stage are clamped to their off rails, the output pair is
+off and OUT is left at high impedance, where the load holds it. The IBIAS
+path is opened by a series switch, so the chip's reference can stay on, and
+the pin then sinks at most the standby_ibias row's limit.
+
+| Figure | Row | Condition |
+|---|---|---|
+| Standby current from VDD | standby_current, standby_current_typical | EN low, reference fed |
+| Current into IBIAS | standby_ibias | EN low, reference fed |
+| Output leakage | output_leakage | EN low, OUT forced to VSS and to VDD, no load |
+| Wake-up time | wake_time | EN's rising 50 % point until OUT stays within 1 mV of its final value, setpoint at 0.15 V, VDD/2 and VDD - 0.15 V |
+| Wake-up excursion | wake_excursion | how far OUT goes beyond its power-down value and the setpoint while waking |
+| Power-up excursion | powerup_excursion | abs(OUT - VDD/2) while VDD ramps from 0 V with EN low |
+| Shutdown time | shutdown_time | EN's falling 50 % point until the current from VDD stays under 10 uA |
+
+The figures are in the key-parameter table, and each corner's worst is in its
+section By corner. Standby current and output leakage are set by the lvt
+output and class-AB devices, so they grow steeply with temperature and are
+largest at ff_hot. The temperature sweeps give the standby current and the
+wake-up time at VDD/2 from -40 C to 125 C.
+
+On waking, only the bias lines are released at first. The cascodes, the
+output stage's gates and the class-AB control stay clamped until the bias is
+ready, and the class-AB control is then released slowly, so OUT moves from
+its power-down value to the setpoint without a kick. Do not rely on OUT
+before the wake-up time has passed.
+
+![Wake-up](wake_up.png)
+
+The plot shows the power-down testbench at tt for the three setpoints, with
+the rated load: VDD ramps from 0 V with EN low, then EN wakes the buffer,
+shuts it down and wakes it again. Below is the current drawn from VDD, on a
+log scale to show the standby current.
+
+In power-down OUT is not free of the IP. The two 4 pF Miller capacitors
+connect it to the clamped gates of the output stage, so OUT carries about
+8 pF to AC ground, and the output leakage above. If OUT is a node that
+another driver takes over while the buffer is powered down, that driver must
+allow for the 8 pF and the leakage.
+
 ## Key parameters
 
 The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
-`driverail/datasheet.py`. Its first line names the runs that made it. The
-committed table and plots come from the CI run of commit a120c95 on
-2026-12-25 (`.ci/run` on a clean clone with an empty HOME, in which every
-configuration ended SIGNOFF PASS), read by `make datasheet` with RUN,
-RUN_SCHEMATIC and RUN_CORE pointing at that clone's `build/signoff/` folders.
+`driverail/datasheet.py`. Its first line names the sign-off runs that made it
+by their command and commit, and its section By corner gives the slew rates,
+short-circuit currents and power-down figures at each corner. The committed
+table and plots come from the CI run of commit a120c95 on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME, in which every configuration
+ended SIGNOFF PASS), read by `make datasheet` with RUN, RUN_SCHEMATIC and
+RUN_CORE pointing at that clone's `build/signoff/` folders. They predate the
+slew rate, short-circuit and power-down rows and the 6 uA PMOS unit, and are
+rewritten from the next CI run.
 
 At a glance, from that run (least figure over the five corners where the row
 has a minimum, largest where it has a maximum):
@@ -169,7 +245,7 @@ and the 3 us limit.
 `model/driverail.va` is the buffer's Verilog-A model, for system simulations
 where the transistors would take too long. Compile it with `make model` and
 load `build/model/driverail.osdi` in ngspice (`osdi` in `.spiceinit`). The
-module `driverail_model` has the ports VDD VSS IBIAS INP INN OUT. Its
+module `driverail_model` has the ports VDD VSS IBIAS INP INN OUT EN. Its
 parameters for a corner are written by the model bench into `model.params` in
 its run folder, for example
 `build/signoff/driverail/spec/model/tt/model.params` after a sign-off run.
@@ -200,31 +276,13 @@ step does not show the transistors' ringing of a few millivolts.
 
 ![Temperature sweeps](temperature_sweeps.png)
 
-The buffer was run at the typical process from -40 C to 125 C in steps of
-15 C, at 1.62 V and at 1.98 V, with the core extracted. The table, the command
-that made it and the date are in `doc/temperature_sweeps.rst`, which
-`make sweeps` regenerates outside CI. The figures below come from one run of
-`make sweeps` on 2026-12-25 on the circuit of commit 5a937a8, which is the
-circuit signed off here, with the testbenches as they were before their
-figures moved to the post script (settling was then timed from the start of
-each 10 ns edge, 5 ns longer than now). The run took 11.5 minutes with two
-simulations at a time. Every figure met its limit.
-
-| Figure | Least | Largest | Limit |
-|---|---|---|---|
-| DC gain at mid-supply | 83.4 dB (125 C, 1.62 V) | 89.1 dB (-40 C, 1.98 V) | 75 dB min |
-| Unity-gain frequency at 0.3 V | 2.07 MHz (80 C, 1.62 V) | 2.47 MHz (-40 C, 1.98 V) | 1 MHz min |
-| Unity-gain frequency at VDD - 0.3 V | 3.34 MHz (-40 C, 1.98 V) | 4.44 MHz (5 C, 1.98 V) | 1 MHz min |
-| Phase margin at mid-supply | 64.3 deg (-10 C, 1.62 V) | 69.7 deg (-25 C, 1.98 V) | 55 deg min |
-| Follower error | 0.09 mV (-40 C, 1.62 V) | 0.95 mV (125 C, 1.98 V) | 5 mV max |
-| Settling, 0.4 V to 1.4 V | 0.52 us (125 C, 1.62 V) | 0.61 us (-10 C, 1.98 V) | 3 us max |
-| Supply current | 195.0 uA (-40 C, 1.62 V) | 218.4 uA (125 C, 1.98 V) | 330 uA max, at tt only |
-| Output current ratio | 0.785 (125 C, 1.62 V) | 1.015 (-40 C, 1.98 V) | 0.5 to 2 |
-
-The specification sets the supply current row at the typical corner alone, so
-the swept figures are shown against the same limit for reference. The follower
-error grows with temperature and the DC gain falls, as expected. Note that at
-1.98 V the loop's unity-gain crossing at mid-supply drops to 3.73 MHz at
--25 C, against 4.69 MHz at -40 C and 4.21 MHz at -10 C, which raises the phase
-margin there to 69.7 deg. The unity-gain frequency near VDD also moves
-unevenly below 5 C at 1.98 V. The cause has not been looked into.
+The buffer is run at the typical process from -40 C to 125 C in steps of
+15 C, at 1.62 V and at 1.98 V, with the core extracted. The table, with the
+command, commit and date of the run that made it, is in
+`doc/temperature_sweeps.rst`, which `make sweeps` regenerates outside CI
+together with the plot. It holds the open-loop and loop figures, the follower
+error, settling, supply current and output current ratios, and the standby
+current and wake-up time with the setpoint at VDD/2. Every figure is held to
+the limit of its sign-off row, and the specification sets the supply current
+row at the typical corner alone, so the swept supply current is shown against
+the same limit for reference only.
