@@ -54,6 +54,11 @@ Tie INN to OUT at the load, not at the buffer, so that the drop along the
 output route is inside the loop. INN is a separate port for that reason, and
 because it lets a testbench break the loop there.
 
+The supply current at the typical corner is the quiescent_current row of the
+key-parameter table. It is the current from VDD alone, and the 5 uA reference
+that enters at IBIAS comes on top of it. The output pair's quiescent current
+moves with common mode, as the output current plot shows.
+
 The buffer is stable and meets every row with the rated load of 20 pF in
 parallel with 10 kOhm to VDD/2. The phase margin falls as the load
 capacitance grows, and a little faster without the 10 kOhm.
@@ -67,9 +72,10 @@ name the run that made them.
 
 ## Output drive and short circuit
 
-The output pair has no current limit. If OUT is shorted to a rail, the loop
-drives the output device towards that rail's opposite fully on, and the
-current is set only by that device and the corner. The short_circuit rows of
+The output pair has no current limit. If OUT is shorted to VSS while the
+setpoint is above it, the loop turns the output PMOS fully on, and if OUT is
+shorted to VDD, the output NMOS. The current is then set only by that device
+at its corner. The short_circuit rows of
 the key-parameter table give it at every corner, with OUT held at VSS while
 the setpoint asks for VDD (sourced) and OUT held at VDD while the setpoint
 asks for VSS (sunk). The largest of them, at ff_cold, is the current that
@@ -82,11 +88,6 @@ The slew rate is the slope of the 0.4 V to 1.4 V follower step between 20 %
 and 80 % of each edge, with the rated load. The table's slew_rate row gives
 the lesser of the two edges, and its section By corner gives the rising and
 falling edge at each corner.
-
-The supply current at the typical corner is the quiescent_current row of the
-key-parameter table. It is the current from VDD alone, and the 5 uA reference
-that enters at IBIAS comes on top of it. The output pair's quiescent current
-moves with common mode, as the output current plot shows.
 
 ## Power-down
 
