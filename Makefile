@@ -106,12 +106,12 @@ clean:
 
 # temperature sweeps outside CI, typical process at both ends of the supply range
 .PHONY: sweeps
-SWEEP_BENCHES = openloop loopgain follower step supply powerdown
 
 sweeps: layout
 	@mkdir -p build/sweeps
-	@failed=""; \
-	for bench in $(SWEEP_BENCHES); do \
+	@benches=$$($(PYTHON) -m driverail.sweeps --benches) || exit 1; \
+	failed=""; \
+	for bench in $$benches; do \
 		command=$$($(PYTHON) -m driverail.sweeps --command $$bench) || exit 1; \
 		echo "$$command"; \
 		start=$$(date +%s); \

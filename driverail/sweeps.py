@@ -14,7 +14,6 @@ import matplotlib.pyplot as plt
 from driverail.results import ResultError, commit_state, read_rows, read_values, supply, temperature
 
 CONFIG = "signoff/driverail.toml"
-BENCHES = ("openloop", "loopgain", "follower", "step", "supply", "powerdown")
 TEMPERATURES = tuple(range(-40, 126, 15))
 SUPPLIES = (1.62, 1.98)
 
@@ -52,6 +51,21 @@ COLUMNS = (
 FIXED = {"powerdown": "--at vset=vdd/2 "}
 
 
+def swept(rows):
+    """Indices of the columns whose rows the configuration holds."""
+    return [index for index, column in enumerate(COLUMNS) if column.row in rows]
+
+
+def swept_benches(rows):
+    """The testbenches that those columns read, in the order of the columns."""
+    benches = []
+    for index in swept(rows):
+        bench = rows[COLUMNS[index].row].figure.split(".")[0]
+        if bench not in benches:
+            benches.append(bench)
+    return benches
+
+
 def command_line(bench, out):
     temps = ",".join(str(temp) for temp in TEMPERATURES)
     supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
@@ -59,10 +73,12 @@ def command_line(bench, out):
             f"--at vdd={supplies} -j 2 --out {out}/{bench}")
 
 
-def collect(runs):
+def collect(runs, rows=None):
     """Figures by column, temperature and supply, and the runs that gave none."""
+    rows = read_rows(CONFIG) if rows is None else rows
+    indices = swept(rows)
     figures = {}
-    for bench in BENCHES:
+    for bench in swept_benches(rows):
         path = runs / bench / "spec" / "values.csv"
         print(f"reading {path}")
         for value in read_values(path):
@@ -71,7 +87,8 @@ def collect(runs):
             temp, vdd = temperature(value), supply(value)
             if temp is None or vdd is None:
                 raise ResultError(f"{path}: '{value.where}' has no temperature or supply")
-            for index, column in enumerate(COLUMNS):
+            for index in indices:
+                column = COLUMNS[index]
                 if column.row != value.row:
                     continue
                 if column.setting is not None and value.setting(column.setting[0]) != column.setting[1]:
@@ -82,7 +99,7 @@ def collect(runs):
                 figures[key] = value.value
 
     missing = [(COLUMNS[index].title, temp, vdd)
-               for index in range(len(COLUMNS)) for temp in TEMPERATURES for vdd in SUPPLIES
+               for index in indices for temp in TEMPERATURES for vdd in SUPPLIES
                if (index, temp, round(vdd, 3)) not in figures]
     return figures, missing
 
@@ -105,8 +122,10 @@ def cell(figures, rows, index, temp, vdd):
 def write_table(path, figures, missing, rows, out):
     commit, changed = commit_state()
     day = min(datetime.date.fromtimestamp((out / bench / "spec" / "values.csv").stat().st_mtime)
-              for bench in BENCHES)
+              for bench in swept_benches(rows))
     circuit = f"the circuit of commit {commit}" + (" with uncommitted changes" if changed else "")
+    benches = swept_benches(rows)
+    fixed = "".join(f", with ``{FIXED[bench].strip()}`` added for {bench}" for bench in benches if bench in FIXED)
     lines = [
         "Temperature sweeps",
         "==================",
@@ -132,8 +151,7 @@ def write_table(path, figures, missing, rows, out):
         "",
         f"    {command_line('BENCH', out)}",
         "",
-        f"with BENCH one of {', '.join(BENCHES)}, the powerdown testbench with",
-        "``--at vset=vdd/2`` added, and then",
+        f"with BENCH one of {', '.join(benches)}{fixed}, and then",
         f"``python3 -m driverail.sweeps {out}``. The runs are outside CI. Each",
         f"testbench's printout is in ``{out}/BENCH.log`` and its decks and",
         f"ngspice logs in ``{out}/BENCH/spec/``. The mismatch rows are left out",
@@ -148,9 +166,9 @@ def write_table(path, figures, missing, rows, out):
         "   * - Temperature",
         "     - VDD",
     ]
-    lines += [f"     - {column.title}" for column in COLUMNS]
+    lines += [f"     - {COLUMNS[index].title}" for index in swept(rows)]
     lines += ["   * - C", "     - V"]
-    for column in COLUMNS:
+    for column in (COLUMNS[index] for index in swept(rows)):
         unit = f" {column.unit}" if column.unit else ""
         lines.append(f"     - {rows[column.row].limit_text}{unit}")
 
@@ -158,7 +176,8 @@ def write_table(path, figures, missing, rows, out):
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:
             lines += [f"   * - {temp}", f"     - {vdd:.2f}"]
-            for index, column in enumerate(COLUMNS):
+            for index in swept(rows):
+                column = COLUMNS[index]
                 text, missed = cell(figures, rows, index, temp, vdd)
                 lines.append(f"     - {text}")
                 if missed:
@@ -192,9 +211,12 @@ def write_table(path, figures, missing, rows, out):
 
 
 def write_plot(path, figures, rows):
-    fig, axes = plt.subplots(3, 4, figsize=(11, 7.5), sharex=True)
+    indices = swept(rows)
+    across = 3 if len(indices) <= 9 else 4
+    fig, axes = plt.subplots(3, across, figsize=(3 + 2.7 * across, 7.5), sharex=True)
     colors = {1.62: "tab:blue", 1.98: "tab:orange"}
-    for index, (axis, column) in enumerate(zip(axes.flat, COLUMNS)):
+    for axis, index in zip(axes.flat, indices):
+        column = COLUMNS[index]
         row = rows[column.row]
         for vdd in SUPPLIES:
             points = [(temp, figures[(index, temp, round(vdd, 3))]) for temp in TEMPERATURES
@@ -215,7 +237,7 @@ def write_plot(path, figures, rows):
         axis.set_title(f"{column.title}{unit}", fontsize=9)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
-    for axis in axes.flat[len(COLUMNS):]:
+    for axis in axes.flat[len(indices):]:
         axis.set_visible(False)
     for axis in axes[-1]:
         axis.set_xlabel("Temperature (C)", fontsize=8)
@@ -233,19 +255,29 @@ def main():
     parser.add_argument("--table", type=Path, default=Path("doc/temperature_sweeps.rst"))
     parser.add_argument("--plot", type=Path, default=Path("doc/temperature_sweeps.png"))
     parser.add_argument("--command", metavar="BENCH", help="print the sweep's command for BENCH and stop")
+    parser.add_argument("--benches", action="store_true", help="print the swept benches and stop")
     args = parser.parse_args()
 
     # Print one bench's command for make sweeps
+    try:
+        rows = read_rows(CONFIG)
+    except ResultError as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 1
+
+    # Print the swept benches, or one bench's command, for make sweeps
+    if args.benches:
+        print(" ".join(swept_benches(rows)))
+        return 0
     if args.command:
-        if args.command not in BENCHES:
+        if args.command not in swept_benches(rows):
             print(f"sweeps: {args.command} is not swept", file=sys.stderr)
             return 1
         print(command_line(args.command, args.runs))
         return 0
 
     try:
-        rows = read_rows(CONFIG)
-        figures, missing = collect(args.runs)
+        figures, missing = collect(args.runs, rows)
         misses = write_table(args.table, figures, missing, rows, args.runs)
     except ResultError as error:
         print(f"sweeps: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Sign-off values, rows and the sweep table"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -69,7 +70,7 @@ def test_misses_in_both_senses():
     assert rows["output_current_high"].misses(2.1) and not rows["output_current_high"].misses(0.1)
 
 
-def write_sweep(runs, skip=None, change=None):
+def write_sweep(runs, skip=None, change=None, powerdown=False):
     """A full sweep of plain figures, less one point and with one figure replaced."""
     names = {
         "openloop": [("dc_gain", "vdd/2", 85.0), ("ugf_near_rails", "0.3", 2.0), ("ugf_near_rails", "vdd-0.3", 4.0)],
@@ -79,6 +80,9 @@ def write_sweep(runs, skip=None, change=None):
         "supply": [("quiescent_current", None, 200.0), ("output_current_low", None, 0.8),
                    ("output_current_high", None, 1.01)],
     }
+    if powerdown:
+        names["powerdown"] = [("standby_current", "vdd/2", 0.012), ("wake_time", "vdd/2", 6.5),
+                              ("standby_current_typical", "vdd/2", 0.012)]
     for bench, rows in names.items():
         lines = [HEADER.strip()]
         for temp in sweeps.TEMPERATURES:
@@ -88,7 +92,8 @@ def write_sweep(runs, skip=None, change=None):
                         continue
                     if change and change[:3] == (row, temp, vdd):
                         value = change[3]
-                    place = f"tt temp={float(temp)}" + (f" vcm={vcm}" if vcm else "") + f" vdd={vdd}"
+                    setting = "vset" if bench == "powerdown" else "vcm"
+                    place = f"tt temp={float(temp)}" + (f" {setting}={vcm}" if vcm else "") + f" vdd={vdd}"
                     lines.append(f"{row},{place},{value},,schematic")
         folder = runs / bench / "spec"
         folder.mkdir(parents=True)
@@ -118,3 +123,41 @@ def test_sweep_with_a_doubled_point_fails(tmp_path):
     path.write_text(path.read_text() + "settling,tt temp=-40.0 vdd=1.62,0.7,us,schematic\n")
     with pytest.raises(ResultError):
         sweeps.collect(runs)
+
+
+def with_powerdown_rows(rows):
+    # Add the power-down rows as the configuration gives them once the buffer has EN
+    quiescent = rows["quiescent_current"]
+    added = {
+        "standby_current": dataclasses.replace(quiescent, name="standby_current", figure="powerdown.standby_ua",
+                                               maximum=2, unit="uA"),
+        "wake_time": dataclasses.replace(quiescent, name="wake_time", figure="powerdown.wake_us", maximum=10,
+                                         unit="us"),
+    }
+    return {**rows, **{name: row for name, row in added.items() if name not in rows}}
+
+
+def test_sweep_reads_powerdown_where_rows_hold_it(tmp_path):
+    runs = tmp_path / "sweeps"
+    write_sweep(runs, change=("wake_time", 125, 1.62, 10.5), powerdown=True)
+    rows = with_powerdown_rows(read_rows(sweeps.CONFIG))
+    print(f"swept benches: {sweeps.swept_benches(rows)}")
+    assert sweeps.swept_benches(rows)[-1] == "powerdown"
+    assert "--at vset=vdd/2" in sweeps.command_line("powerdown", runs)
+    figures, missing = sweeps.collect(runs, rows)
+    assert missing == []
+
+    table = tmp_path / "table.rst"
+    misses = sweeps.write_table(table, figures, missing, rows, runs)
+    text = table.read_text()
+    assert "- Standby current" in text and "- Wake-up time" in text
+    assert "- 0.012" in text
+    assert len(misses) == 1 and "Wake-up time at 125 C and 1.62 V" in misses[0]
+    sweeps.write_plot(tmp_path / "sweeps.png", figures, rows)
+
+
+def test_sweep_missing_powerdown_run_fails(tmp_path):
+    runs = tmp_path / "sweeps"
+    write_sweep(runs)
+    with pytest.raises(ResultError, match="powerdown"):
+        sweeps.collect(runs, with_powerdown_rows(read_rows(sweeps.CONFIG)))
