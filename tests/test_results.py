@@ -70,8 +70,11 @@ def test_misses_in_both_senses():
     assert rows["output_current_high"].misses(2.1) and not rows["output_current_high"].misses(0.1)
 
 
-def write_sweep(runs, skip=None, change=None, powerdown=False):
+def write_sweep(runs, skip=None, change=None, powerdown=None):
     """A full sweep of plain figures, less one point and with one figure replaced."""
+    # Write the power-down figures where the configuration holds their rows, unless told
+    if powerdown is None:
+        powerdown = "standby_current" in read_rows(sweeps.CONFIG)
     names = {
         "openloop": [("dc_gain", "vdd/2", 85.0), ("ugf_near_rails", "0.3", 2.0), ("ugf_near_rails", "vdd-0.3", 4.0)],
         "loopgain": [("phase_margin", "vdd/2", 66.0)],
@@ -158,6 +161,6 @@ def test_sweep_reads_powerdown_where_rows_hold_it(tmp_path):
 
 def test_sweep_missing_powerdown_run_fails(tmp_path):
     runs = tmp_path / "sweeps"
-    write_sweep(runs)
+    write_sweep(runs, powerdown=False)
     with pytest.raises(ResultError, match="powerdown"):
         sweeps.collect(runs, with_powerdown_rows(read_rows(sweeps.CONFIG)))
