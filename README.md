@@ -181,10 +181,16 @@ Compile the model:
     make model
 
 Run the temperature sweeps (outside CI, about 12 minutes with two
-simulations at a time), which rewrite `doc/temperature_sweeps.rst` and its
-plot:
+simulations at a time before the powerdown testbench was added), which
+rewrite `doc/temperature_sweeps.rst` and its plot:
 
     make sweeps
+
+Sweep the load capacitance from 5 pF to 200 pF, with and without the 10 kOhm,
+at tt and ff_cold (outside CI), which rewrites `doc/load_capacitance.md` and
+its plot:
+
+    make loadcap
 
 Write the datasheet's key-parameter table and plots from finished sign-off
 runs (by default those under `build/signoff/`):
@@ -244,13 +250,15 @@ its post script only checks the sweep that it writes.
 |---|---|---|---|
 | openloop | openloop.txt | frequency, v(OUT)/(v(INP) - v(INN)) and v(INN)/v(INP), each as real and imaginary part | gain_db at 0.01 Hz, ugf_mhz, inn_share_db at the unity-gain frequency |
 | loopgain | loopgain.txt | frequency, -v(OUT)/v(INN) as real and imaginary part | pm_deg, f_loop_mhz |
-| step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us |
+| step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us, slew_rise_v_us and slew_fall_v_us, and slew_v_us, the lesser of the two |
 | follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
 | supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
 
 Settling is timed from the 50% point of each edge of v(INS) until OUT stays
 within 1 mV of its final value. The final value is taken 1% of the plateau
-before the next edge, or at the end of the run after the last edge. The
+before the next edge, or at the end of the run after the last edge. The slew
+rate of each edge is the slope of OUT between 20 % and 80 % of its move from
+the edge's 50% point to that final value. The
 swing is the range of OUT around the middle of the sweep where abs(OUT - INP)
 stays within 5 mV. Note that the follower sweep stops 0.15 V from each rail.
 In `signoff sim signoff/driverail.toml follower --corner tt,ss_cold,ff_hot`
