@@ -180,9 +180,9 @@ Compile the model:
 
     make model
 
-Run the temperature sweeps (outside CI, about 12 minutes with two
-simulations at a time before the powerdown testbench was added), which
-rewrite `doc/temperature_sweeps.rst` and its plot:
+Run the temperature sweeps outside CI, which rewrite
+`doc/temperature_sweeps.rst` and its plot. The last run, before the powerdown
+testbench was added, took about 12 minutes with two simulations at a time.
 
     make sweeps
 
@@ -278,6 +278,6 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 | layout/ | the gdstk script that draws driverail_core, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
-| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps and the datasheet's table and plots |
+| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps, the load-capacitance sweep and the datasheet's table and plots |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, design review table, crossings and temperature sweeps, notes on design failures, plots |
