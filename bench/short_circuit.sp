@@ -11,7 +11,11 @@ CB VDD IBIAS 1p
 VIN INS 0 {vdd}
 RIN INS INP 2k
 
-XDUT VDD 0 IBIAS INP OUT OUT driverail
+XDUT VDD 0 IBIAS INP OUT OUT EN driverail
+
+* EN held high by the chip's logic through 1 kOhm
+VEN ENS VDD 0
+REN ENS EN 1k
 
 * short at the pin, at first to VSS
 VSHORT OUT 0 0
