@@ -109,13 +109,13 @@ Results
 -------
 
 The figures below were made on 2026-12-25 by one run of ``make crossings`` on
-the circuit as committed in "Hold the output current under mismatch, add the
-crossing runs, and lower NCASC a little more for the core's gm near VSS". Each
-line is one ``signoff sim crossings/driverail.toml BENCH --corner NAME``, or
-``signoff sim crossings/core.toml core_gm --corner NAME`` for the core, which
-is simulated extracted from its layout there. The verdict names the row that
-holds the figure. The P stack reserve has no row. It is the stack's room below
-VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
+commit 936ddf6, whose driverail_bias has the 6 uA PMOS unit of the third
+attempt described below. Each line is one ``signoff sim crossings/driverail.toml
+BENCH --corner NAME``, or ``signoff sim crossings/core.toml core_gm --corner
+NAME`` for the core, which is simulated extracted from its layout there. The
+verdict names the row that holds the figure. The P stack reserve has no row.
+It is the stack's room below VDD - 0.1 V that the Headroom section of the
+driverail architecture asks for.
 
 .. list-table::
    :header-rows: 1
@@ -129,75 +129,75 @@ VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
    * - ss_cold_high_supply
      - bias
      - bias
-     - stack sources 394 mV, class-AB 420 mV, P pair 592 mV, P stack
-       reserve 294 mV, cascode margin 68.1 mV (XMPS1)
+     - stack sources 394 mV, class-AB 401 mV, P pair 595 mV, P stack
+       reserve 294 mV, cascode margin 53.5 mV (XMPS1)
      - holds
    * - ss_cold_high_supply
      - input pairs
      - pairs
-     - least gm 137.6 uS in range, 134.6 uS at 0 V
+     - least gm 154.0 uS in range, 154.0 uS at 1.81 V
      - holds pair_gm_range
    * - ss_cold_high_supply
      - core, extracted
      - core_gm
-     - least gm 130.7 uS at 0.03 V
+     - least gm 141.6 uS at 1.98 V
      - holds core_gm_min
    * - ss_cold_high_supply
      - output stage
      - supply
-     - 210.3 uA from VDD, 134.1 uA output, ratio 0.80 to 1.02
+     - 228.6 uA from VDD, 140.5 uA output, ratio 0.80 to 1.03
      - holds the window of 0.5 to 2
    * - ss_cold_high_supply
      - buffer
      - follower
-     - error 0.27 mV
+     - error 0.38 mV
      - holds follower_error
    * - ff_hot_low_supply
      - bias
      - bias
-     - stack sources 379 mV, class-AB 535 mV, P pair 52.2 mV, P stack
-       reserve 744 mV, cascode margin 71.5 mV (XMNB2)
+     - stack sources 338 mV, class-AB 511 mV, P pair 56.4 mV, P stack
+       reserve 744 mV, cascode margin 66.3 mV (XMNB2)
      - holds, P pair is row p_pair_headroom_low_supply
    * - ff_hot_low_supply
      - input pairs
      - pairs
-     - least gm 85.3 uS in range, 41.0 uS at 0 V
+     - least gm 100.2 uS in range, 51.7 uS at 0 V
      - holds pair_gm_range
    * - ff_hot_low_supply
      - core, extracted
      - core_gm
-     - least gm 61.9 uS at 0 V, 74.0 uS after the third attempt below
-     - missed core_gm_min (72 uS), holds it after the third attempt
+     - least gm 74.0 uS at 0 V
+     - holds core_gm_min
    * - ff_hot_low_supply
      - output stage
      - supply
-     - 205.8 uA from VDD, 129.4 uA output, ratio 0.79 to 1.00
+     - 219.7 uA from VDD, 131.4 uA output, ratio 0.80 to 1.00
      - holds the window of 0.5 to 2
    * - ff_hot_low_supply
      - buffer
      - follower
-     - error 0.86 mV
+     - error 1.08 mV
      - holds follower_error
    * - ss_cold_low_passives
      - bias
      - bias
-     - stack sources 42.2 mV, class-AB 76.8 mV, P pair 554 mV, P stack
-       reserve -57.6 mV, cascode margin 68.9 mV (XMPS1)
+     - stack sources 42.2 mV, class-AB 57.5 mV, P pair 557 mV, P stack
+       reserve -57.6 mV, cascode margin 54.3 mV (XMPS1)
      - rows hold, reserve missed as at ss_cold
    * - ss_cold_low_passives
      - input pairs
      - pairs
-     - least gm 130.8 uS in range, 127.7 uS at 0 V
+     - least gm 148.3 uS in range, 148.3 uS at 1.44 V
      - holds pair_gm_range
    * - ss_cold_low_passives
      - core, extracted
      - core_gm
-     - least gm 124.3 uS at 0 V
+     - least gm 136.7 uS at 1.62 V
      - holds core_gm_min
    * - ss_cold_low_passives
      - output stage
      - supply
-     - 188.1 uA from VDD, 114.5 uA output, ratio 0.80 to 1.02
+     - 205.0 uA from VDD, 119.9 uA output, ratio 0.81 to 1.02
      - holds the window of 0.5 to 2
    * - ss_cold_low_passives
      - buffer
@@ -207,71 +207,67 @@ VDD - 0.1 V that the Headroom section of the driverail architecture asks for.
    * - ss_cold_low_passives
      - compensation
      - loopgain, step
-     - phase margin 63.8 deg at 5.38 MHz, settling 0.56 us (falling 0.55
+     - phase margin 64.1 deg at 5.82 MHz, settling 0.54 us (falling 0.47
        us)
      - holds phase_margin and settling
    * - ff_hot_high_passives
      - bias
      - bias
-     - stack sources 733 mV, class-AB 884 mV, P pair 87.2 mV, P stack
-       reserve 1100 mV, cascode margin 72.8 mV (XMNB2)
+     - stack sources 692 mV, class-AB 860 mV, P pair 91.6 mV, P stack
+       reserve 1100 mV, cascode margin 67.5 mV (XMNB2)
      - holds
    * - ff_hot_high_passives
      - input pairs
      - pairs
-     - least gm 95.6 uS in range, 66.4 uS at 0 V
+     - least gm 111.5 uS in range, 79.1 uS at 0 V
      - holds pair_gm_range
    * - ff_hot_high_passives
      - core, extracted
      - core_gm
-     - least gm 76.0 uS at 0 V
+     - least gm 90.6 uS at 0 V
      - holds core_gm_min
    * - ff_hot_high_passives
      - output stage
      - supply
-     - 217.7 uA from VDD, 139.6 uA output, ratio 0.79 to 1.00
+     - 232.0 uA from VDD, 141.7 uA output, ratio 0.80 to 1.01
      - holds the window of 0.5 to 2
    * - ff_hot_high_passives
      - buffer
      - follower
-     - error 0.90 mV
+     - error 1.30 mV
      - holds follower_error
    * - ff_hot_high_passives
      - compensation
      - loopgain, step
-     - phase margin 72.4 deg at 3.24 MHz, settling 0.64 us (falling 0.64
+     - phase margin 72.0 deg at 3.50 MHz, settling 0.58 us (falling 0.57
        us)
      - holds phase_margin and settling
 
-Every block works at every crossing. One row was missed in that run: the
-core's least transconductance at ff_hot_low_supply, 61.9 uS at 0 V common
-mode against the 72 uS of core_gm_min. At 1.62 V and 125 C the P pair's
-common source sits lowest above an input at VSS, because body effect lifts it
-least, and the bottom folding nodes cannot follow it down without taking the
-mirror out of saturation, so the pair runs with little VSD and loses gm. From
-0.15 V up the pair keeps its gm (85.3 uS over the follower's range). The
-cause and the three attempts are in
-``doc/failures/core-gm-near-vss-at-low-supply.rst``.
+Every block works at every crossing, and every row holds. An earlier run, on
+the 5 uA PMOS unit, missed one row: the core's least transconductance at
+ff_hot_low_supply, 61.9 uS at 0 V common mode against the 72 uS of
+core_gm_min. At 1.62 V and 125 C the P pair's common source sits lowest above
+an input at VSS, because body effect lifts it least, and the bottom folding
+nodes cannot follow it down without taking the mirror out of saturation, so
+the pair runs with little VSD and loses gm. The third attempt mended it. The
+PMOS unit of driverail_bias carries 6 uA instead of 5 uA (XMP0 at 50 um),
+which gives the P pair 20 % more tail current and so more gm and VSG at VSS,
+and NCASC is lowered further (XMN3 at 48 um). The PCASC replica XMP1 went to
+60 um, 1.2 times the new unit, to hold the top sources' margin. The cause and
+the three attempts are in ``doc/failures/core-gm-near-vss-at-low-supply.rst``.
 
-The third attempt mended it. The PMOS unit of driverail_bias carries 6 uA
-instead of 5 uA (XMP0 at 50 um), which gives the P pair 20 % more tail current
-and so more gm and VSG at VSS, and NCASC is lowered further (XMN3 at 48 um).
-The PCASC replica XMP1 went to 60 um, 1.2 times the new unit, to hold the top
-sources' margin. With it, ``signoff sim crossings/core.toml core_gm --corner
-ff_hot_low_supply`` gave 74.0 uS. The other crossing runs in the table were
-not repeated on this circuit. At the five locked corners the bias, pairs,
-follower, openloop, loopgain, supply and step testbenches and the core's
-core_gm were run on it with ``signoff sim`` (without mismatch samples), and
-every row held: cascode_margin 54.3 mV at ss_cold, core_gm_min 90.6 uS at
-ff_hot, dc_gain 78.6 dB at ff_hot, phase_margin 63.6 deg at ff_cold,
-follower_error 1.48 mV at ff_hot and quiescent_current 223.8 uA at tt.
+At the five locked corners the bias, pairs, follower, openloop, loopgain,
+supply and step testbenches and the core's core_gm were run on the same
+circuit with ``signoff sim`` (without mismatch samples), and every row held:
+cascode_margin 54.3 mV at ss_cold, core_gm_min 90.6 uS at ff_hot, dc_gain
+78.6 dB at ff_hot, phase_margin 63.6 deg at ff_cold, follower_error 1.48 mV at
+ff_hot and quiescent_current 223.8 uA at tt.
 
 The P stack's reserve at ss_cold_low_passives is the same -57.6 mV as at
 ss_cold, because the passives carry no DC current. The row stack_sources holds
-the sink in saturation there (42.2 mV). The phase margin of 63.8 deg at
-ss_cold_low_passives is below the least of the five locked corners, because
-low capacitors raise the unity-gain frequency. The least pair gm over 0 V to
-VDD falls at 0 V at every crossing, so there is no dead band at the crossover.
+the sink in saturation there (42.2 mV). The least pair gm over 0 V to VDD
+falls near a rail at every crossing, at 0 V when hot and near VDD when cold,
+and never at the crossover, so there is no dead band.
 
 Not run
 -------
