@@ -117,8 +117,9 @@ follower_error (9.84 mV at ff_hot), both Miller capacitors at half area by
 phase_margin (41.6 deg at ff_cold) and by model_phase_margin (42.8 deg at
 ff_cold), and a dummy's gate left on a signal net by LVS. The run took 5 min
 46 s. The runs at the crossings of corner, supply and temperature outside the
-locked corners are in `doc/crossings.rst`, with the one miss that stands
-open in `signoff/pending`, which CI prints.
+locked corners are in `doc/crossings.rst`. Their one miss, the core's gm near
+VSS at ff, 1.62 V and 125 C, was mended afterwards in driverail_bias and is no
+longer in `signoff/pending`, which CI prints.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
@@ -212,11 +213,17 @@ Compile the model:
 
     make model
 
-Run the temperature sweeps (outside CI, about 12 minutes with two
-simulations at a time), which rewrite `doc/temperature_sweeps.rst` and its
-plot:
+Run the temperature sweeps outside CI, which rewrite
+`doc/temperature_sweeps.rst` and its plot. The last run, before the powerdown
+testbench was added, took about 12 minutes with two simulations at a time.
 
     make sweeps
+
+Sweep the load capacitance from 5 pF to 200 pF, with and without the 10 kOhm,
+at tt and ff_cold (outside CI), which rewrites `doc/load_capacitance.md` and
+its plot:
+
+    make loadcap
 
 Write the datasheet's key-parameter table and plots from finished sign-off
 runs (by default those under `build/signoff/`):
@@ -228,9 +235,12 @@ configuration in `signoff/`, then the open items):
 
     make check
 
-CI runs `.ci/run`, which installs the Python packages into `build/venv` and
-then calls `make check`. `make check` prints how long each configuration's
-sign-off took.
+Every target that runs Python first builds `build/venv` from
+`requirements.txt` when it is missing, and runs Python from it. The Makefile
+puts `build/venv/bin` first on PATH, so the post scripts and the model command
+that signoff starts use the same packages. Nothing needs to be installed beyond
+the tools below. CI runs `.ci/run`, which checks the tools and then calls
+`make check`. `make check` prints how long each configuration's sign-off took.
 
 ## Tools
 
@@ -242,7 +252,7 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off; its last line is the verdict |
 | Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn core |
-| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | design inputs, block scripts, the layout script and tests |
+| Python 3.11 | design inputs, block scripts, the layout script and tests, in `build/venv` with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and gdstk) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout picture (`make layout-plot`) |
 
 `signoff run signoff/driverail.toml` runs every bench at the five locked
@@ -273,13 +283,15 @@ its post script only checks the sweep that it writes.
 |---|---|---|---|
 | openloop | openloop.txt | frequency, v(OUT)/(v(INP) - v(INN)) and v(INN)/v(INP), each as real and imaginary part | gain_db at 0.01 Hz, ugf_mhz, inn_share_db at the unity-gain frequency |
 | loopgain | loopgain.txt | frequency, -v(OUT)/v(INN) as real and imaginary part | pm_deg, f_loop_mhz |
-| step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us |
+| step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us, slew_rise_v_us and slew_fall_v_us, and slew_v_us, the lesser of the two |
 | follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
 | supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
 
 Settling is timed from the 50% point of each edge of v(INS) until OUT stays
 within 1 mV of its final value. The final value is taken 1% of the plateau
-before the next edge, or at the end of the run after the last edge. The
+before the next edge, or at the end of the run after the last edge. The slew
+rate of each edge is the slope of OUT between 20 % and 80 % of its move from
+the edge's 50% point to that final value. The
 swing is the range of OUT around the middle of the sweep where abs(OUT - INP)
 stays within 5 mV. Note that the follower sweep stops 0.15 V from each rail.
 In `signoff sim signoff/driverail.toml follower --corner tt,ss_cold,ff_hot`
@@ -299,6 +311,6 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 | layout/ | the gdstk script that draws driverail_core, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
-| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps and the datasheet's table and plots |
+| driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps, the load-capacitance sweep and the datasheet's table and plots |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, design review table, crossings and temperature sweeps, notes on design failures, plots |
