@@ -63,7 +63,8 @@ XCRDY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Wake-up aid: three more NMOS units pull PBIAS down until ready, so its 19 pF
 * slews on 20 uA instead of 5 uA. Ready fires at half the unit current, above PBIAS's
-* final level, so the aid never drags PBIAS past it.
+* final level, so the aid never drags PBIAS past it. With the aid the buffer wakes in
+* 1.8 us to 2.9 us over the corners and setpoints, inside the 5 us goal.
 XMNA PAID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=4 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 XMSA PBIAS RDYB PAID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

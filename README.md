@@ -33,6 +33,7 @@ loop.
 | INP | input | setpoint, anywhere from VSS to VDD |
 | INN | input | feedback sense, tied to OUT at the load for unity gain |
 | OUT | output | drives the rated load |
+| EN | input | high: on, low: power-down; CMOS levels of the VDD domain |
 
 ## Results
 
