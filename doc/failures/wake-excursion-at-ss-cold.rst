@@ -29,6 +29,9 @@ What was tried
 --------------
 
 * Ramps of 2.5 pF and 10 pF instead of 5 pF: 83 mV and 94 mV at VDD/2.
+* The gates freed when the copies of MABP and MABN conduct half a unit or a
+  whole unit instead of a quarter: 85 mV and 56.4 mV at ss_cold, VDD/2, but
+  the whole unit raised ff_hot, VDD/2 from 47.1 mV to 55.9 mV.
 * GP and GN held until both control lines were within a few tens of mV of
   their final levels, sensed by copies of the translinear stacks: 50 mV at
   ss_cold, but 865 mV at tt, because the fully biased control then drives

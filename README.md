@@ -126,6 +126,53 @@ and largest figure over the corners, the area and the main curves. The
 temperature sweeps from -40 C to 125 C at both ends of the supply range are in
 `doc/temperature_sweeps.rst`.
 
+## Power-down
+
+With EN low the buffer draws only leakage, IBIAS sinks at most a few tenths of
+a nA with the chip's reference left on, and OUT is high-impedance, so the load
+holds it. Note that the two Miller capacitors still hang 8 pF on OUT through
+the clamped gates. EN is appended to the ports, `driverail VDD VSS IBIAS INP
+INN OUT EN`, and every bench but the power-down benches ties it high through
+1 kOhm from a source referred to VDD.
+
+| Node | In power-down | Released by |
+|---|---|---|
+| IBIAS | reference path opened by a series NMOS (W/L of 5) | EN |
+| NBIAS, PBIAS | NBIAS to VSS, PBIAS to VDD | EN |
+| NCASC, PCASC, SP, SN | NCASC and SN to VSS, PCASC and SP to VDD | bias ready |
+| VABP, VABN | VABP to VDD, VABN to VSS, then 1 V/us ramps on 5 pF of MIM each | bias ready |
+| GP, GN | GP to VDD, GN to VSS (lvt clamps) | copies of MABP and MABN both conducting |
+
+Bias ready compares a PMOS unit on PBIAS with half an NMOS unit on NBIAS and
+fires once PBIAS is within a few tens of mV of its level. Until then three more
+NMOS units pull PBIAS down, which brings the wake-up time inside the 5 us goal.
+The buffers for EN and ready, and the GP and GN clamps, hold their power-down
+state from the first few hundred mV of a supply ramp.
+
+These figures come from `signoff sim signoff/driverail.toml powerdown --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` and `signoff
+sim signoff/driverail.toml powerdown_leak --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, on the circuit of commit b566e38 with the
+core extracted. They are not from a CI run. Rows without a setpoint are read
+at VDD/2.
+
+| Row | Limit | Worst figure | Corner | tt |
+|---|---|---|---|---|
+| standby_current_typical | 0.1 uA max, tt | 0.0018 uA | tt | 0.0018 uA |
+| standby_current | 2 uA max | 1.28 uA | ff_hot | 0.0018 uA |
+| standby_ibias | 10 nA max | 0.144 nA | ff_hot | 0.0022 nA |
+| output_leakage | 1.5 uA max | 0.99 uA | ff_hot | 0.0007 uA |
+| wake_time | 10 us max (goal 5 us) | 2.93 us (0.15 V) | ss_cold | 2.33 us |
+| wake_excursion | 50 mV max | 91.1 mV (VDD/2), open | ss_cold | 37.2 mV (0.15 V) |
+| powerup_excursion | 50 mV max | 31.7 mV | ss_cold | 24.2 mV |
+| shutdown_time | 1 us max | 0.22 us | ss_cold | 0.12 us |
+
+The limits of standby_current and output_leakage come from a leakage estimate
+of the off devices, one operating point per corner (`signoff sim
+estimates/standby.toml standby_leakage --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`),
+given beside the rows in `signoff/driverail.toml`. wake_excursion is open at
+ss_cold (`doc/failures/wake-excursion-at-ss-cold.rst`).
+
 ## Model
 
 `model/driverail.va` is a Verilog-A model of the buffer for system
@@ -157,6 +204,7 @@ transistors (`doc/failures/model-single-second-pole.rst`).
 | signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch), on the schematics of all four leaf blocks; its core leaves run without wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
+| estimates/standby.toml | models | the leakage estimate of the off devices in power-down, which sets the limits of standby_current and output_leakage; run by hand, not by CI |
 
 ## Commands
 
@@ -229,7 +277,7 @@ supply-current budget.
 
 ## Measurements
 
-The openloop, loopgain, step, follower and supply testbenches write their
+The openloop, loopgain, step, follower, supply and powerdown testbenches write their
 waveforms into their run folder. Each has a post script in the
 configurations, `python3 -m driverail.post BENCH`, which reads that file,
 measures it with `driverail/measure.py` and prints the figures. A result file
@@ -244,6 +292,7 @@ its post script only checks the sweep that it writes.
 | step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us |
 | follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
 | supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
+| powerdown | powerdown.txt | time, v(EN), v(OUT), current drawn from VDD (A) | wake_us, wake_excursion_mv, shutdown_us, standby_ua |
 
 Settling is timed from the 50% point of each edge of v(INS) until OUT stays
 within 1 mV of its final value. The final value is taken 1% of the plateau
@@ -267,6 +316,7 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 | layout/ | the gdstk script that draws driverail_core, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
+| estimates/ | the configuration of the standby leakage estimate, outside CI |
 | driverail/ | Python: gm/ID tables, error budget, single-pair mismatch script, measurement code, the testbenches' post script, the model bench, the temperature sweeps and the datasheet's table and plots |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, design review table, crossings and temperature sweeps, notes on design failures, plots |
