@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = openloop loopgain follower offset step supply function psrr noise model
+BENCHES = openloop loopgain follower offset step supply function psrr noise powerdown powerdown_leak model
 SCHEMATIC_BENCHES = bias pairs pair_mismatch
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
