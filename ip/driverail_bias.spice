@@ -28,7 +28,8 @@ XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd
 * EN buffer. The device that holds each power-down level is lvt, so the buffer holds its
 * state from the first few hundred mV of a supply ramp; the device that is off in power-down
 * is standard-Vt, because an lvt one leaks about 0.3 uA at ff_hot. ENB powers up high and
-* ENI low, each held by a small MIM to the rail it rests on.
+* ENI low, each held by a small MIM to the rail it rests on. Near-minimum devices, the PMOS
+* twice as wide, since each drives only gates.
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCENB ENB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -36,8 +36,11 @@ XCMN ZN OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * 0.5 um their off-state output conductance on GP and GN cost 2 dB of DC gain at ff_hot.
 XMCGP GP GDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCGN GN GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SP and SN hold against leakage alone, since the floating source is off while VABP and VABN are clamped
 XMCSP SP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCSN SN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * VABP and VABN hold against the stack sink and source, one unit each
 XMCVP VABP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,6 +50,7 @@ XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 * rails together, so their moves cancel on OUT through CMP and CMN. SN is freed at ready
 * instead, so the bottom mirror takes the P pair's current first; freed with GN, it would
 * let GN rise on that current through the bottom cascodes and kick OUT.
+* XMDPS and XMDNS are quarter units, and XMDB is wide enough not to limit the copy.
 * GDP has no power-down reset, because GDN's own reset holds the clamps and a reset on
 * GDP would put the whole supply across XMDP, 0.3 uA at ff_hot.
 XMDP GDP VABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
