@@ -38,5 +38,10 @@ What was tried
   crowbar current between the clamps and pulls GP far enough down for MOP to
   lift OUT towards VDD.
 
-A release that keeps the output pair's current up while the gates travel,
-for example clamps that let go gradually, is the next attempt.
+* Clamps that let go gradually (GDN and GDNB slowed to about 1 us by
+  larger MIMs and a weak inverter pull-up): 88.9 mV at ss_cold, and worse
+  elsewhere (76.2 mV at tt, 65.8 mV at ff_hot, both at VDD/2).
+
+Each trial was made on a scratch copy with the same powerdown command at
+ss_cold, ff_hot and tt and the three setpoints. The next attempt is a release
+that keeps the output pair's quiescent current up while the gates travel.
