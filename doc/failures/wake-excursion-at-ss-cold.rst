@@ -29,11 +29,19 @@ What was tried
 --------------
 
 * Ramps of 2.5 pF and 10 pF instead of 5 pF: 83 mV and 94 mV at VDD/2.
+* The gates freed when the copies of MABP and MABN conduct half a unit or a
+  whole unit instead of a quarter: 85 mV and 56.4 mV at ss_cold, VDD/2, but
+  the whole unit raised ff_hot, VDD/2 from 47.1 mV to 55.9 mV.
 * GP and GN held until both control lines were within a few tens of mV of
   their final levels, sensed by copies of the translinear stacks: 50 mV at
   ss_cold, but 865 mV at tt, because the fully biased control then drives
   crowbar current between the clamps and pulls GP far enough down for MOP to
   lift OUT towards VDD.
 
-A release that keeps the output pair's current up while the gates travel,
-for example clamps that let go gradually, is the next attempt.
+* Clamps that let go gradually (GDN and GDNB slowed to about 1 us by
+  larger MIMs and a weak inverter pull-up): 88.9 mV at ss_cold, and worse
+  elsewhere (76.2 mV at tt, 65.8 mV at ff_hot, both at VDD/2).
+
+Each trial was made on a scratch copy with the same powerdown command at
+ss_cold, ff_hot and tt and the three setpoints. The next attempt is a release
+that keeps the output pair's quiescent current up while the gates travel.
