@@ -88,12 +88,19 @@ def powerdown_figures(time, enable, output, supply_current):
     hold = rewake - shutdown
     hold_end = rewake - 0.01 * hold
     standby = measure.mean_over(time, supply_current, shutdown + hold / 2, hold_end)
-    return {
+    figures = {
         "wake_us": 1e6 * measure.worst(wakes, "max"),
         "wake_excursion_mv": 1e3 * measure.worst(excursions, "max"),
-        "shutdown_us": 1e6 * measure.time_under(time, supply_current, shutdown, SHUTDOWN_CURRENT, hold_end),
         "standby_ua": 1e6 * standby,
     }
+
+    # Leave shutdown_us out when the current never falls under the limit, so signoff
+    # fails that row as not measured while the standby current still gets judged
+    try:
+        figures["shutdown_us"] = 1e6 * measure.time_under(time, supply_current, shutdown, SHUTDOWN_CURRENT, hold_end)
+    except measure.MeasureError as error:
+        print(f"post powerdown: shutdown_us not measured: {error}", file=sys.stderr)
+    return figures
 
 
 def powerdown(folder):

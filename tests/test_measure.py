@@ -554,6 +554,16 @@ def test_powerdown_doubled_current_shows():
     assert figures["shutdown_us"] == pytest.approx(expected, rel=SETTLE_TOLERANCE)
 
 
+def test_powerdown_current_left_on_omits_shutdown(capsys):
+    time, enable, output, current = powerdown_case("powerdown_first_worst.txt")
+    leaking = current + 20e-6
+    figures = post.powerdown_figures(time, enable, output, leaking)
+    print(f"20 uA left on in standby: {figures}")
+    assert "shutdown_us" not in figures
+    assert figures["standby_ua"] == pytest.approx(1e6 * cases.STANDBY_CURRENT + 20, rel=1e-6)
+    assert "shutdown_us not measured" in capsys.readouterr().err
+
+
 def test_powerdown_swapped_edges_refused():
     time, enable, output, current = powerdown_case("powerdown_first_worst.txt")
     inverted = cases.VDD - enable
