@@ -8,18 +8,19 @@ XMN0 IREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd
 XRNB IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* PMOS unit, 5 uA at gm/ID 14 (0.083 uA/um)
+* PMOS unit: the diode is 5/6 of a unit's width, so every W = 60 um PMOS mirror carries 6 uA
+* (0.1 uA/um); the P tail's extra current holds the core's gm near VSS at ff, 1.62 V, 125 C
 XMN1 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMP0 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=4 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
-* PCASC generator, replica of the top source pushed into triode by 1.2 times its width
+* PCASC generator, 1.2 times the diode's width on one NMOS unit's 5 uA, in triode like a top source
 XMP1 PREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * lvt diode at five times the cascode's current density, so the sources keep VDsat plus margin
 XMP2 PCASC PCASC PREP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 PCASC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NCASC generator, an NMOS unit 2.4 times as wide pushed into triode
-* NREP sits low so the bottom mirror stays 65 to 85 mV above VDsat and the P pair keeps drain room at 0.15 V
+* NCASC generator, an NMOS unit 3.2 times as wide pushed into triode
+* NREP sits low so the bottom mirror stays 54 to 67 mV above VDsat and the P pair keeps drain room at 0.15 V
 XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 * lvt diode at about four times the cascode's current density
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -49,7 +50,7 @@ XMCNC NCASC RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 XMCPC PCASC RDY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bias ready: a PMOS unit on PBIAS against half an NMOS unit on NBIAS. DET rises once
-* PBIAS is within about 25 mV of its level (half the unit current), and is reset while EN is low.
+* the PMOS unit conducts 2.5 uA, about 40 % of its final 6 uA, and is reset while EN is low.
 XMPD DET PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XMND DET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMNR DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,7 +64,7 @@ XMRDN RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.5
 XCRDY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Wake-up aid: three more NMOS units pull PBIAS down until ready, so its 19 pF
-* slews on 20 uA instead of 5 uA. Ready fires at half the unit current, above PBIAS's
+* slews on 20 uA instead of 5 uA. Ready fires at 40 % of the unit current, above PBIAS's
 * final level, so the aid never drags PBIAS past it. With the aid the buffer wakes in
 * 1.8 us to 2.9 us over the corners and setpoints, inside the 5 us goal.
 XMNA PAID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=4 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
