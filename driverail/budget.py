@@ -62,13 +62,17 @@ ERROR_SHARES = (
 
 # Branch currents at tt, 1.8 V, 27 C, output at VDD/2 (A)
 CURRENT_BRANCHES = (
-    ("bias reference and cascode generators", 15e-6),
-    ("P pair tail", 10e-6),
-    ("summing stage top sources, 2 x 20 uA", 40e-6),
-    ("translinear stacks, 2 x 5 uA", 10e-6),
+    # The PMOS unit carries 6 uA since the third attempt at the core's gm near VSS at
+    # ff, 1.62 V, 125 C, so every PMOS mirror, the P tail and the top sources are 20 % up
+    ("bias reference and cascode generators", 16e-6),
+    ("power-down ready and release detectors", 5e-6),
+    ("P pair tail", 12e-6),
+    ("summing stage top sources, 2 x 24 uA", 48e-6),
+    ("translinear stacks, 5 uA and 6 uA", 11e-6),
     # Raised from 110 uA: the class-AB devices were widened to keep the P stack's sink in
-    # saturation at ss_cold, which lifts the idle current at tt to 130 uA (supply bench)
-    ("output quiescent current", 130e-6),
+    # saturation at ss_cold, and the larger branch current lifts the idle current at tt to
+    # 137 uA (supply bench, iout_mid_ua)
+    ("output quiescent current", 137e-6),
 )
 
 ERROR_LIMIT_MV = 5.0

@@ -86,8 +86,16 @@ def test_worst_rail_in_either_order():
 def test_current_budget_total():
     total = budget.current_total()
     print(f"supply current {total * 1e6:.0f} uA")
-    assert total == pytest.approx(205e-6)
-    assert total < budget.CURRENT_BUDGET < budget.CURRENT_LIMIT
+    assert total == pytest.approx(229e-6)
+    assert total < budget.CURRENT_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the 6 uA PMOS unit and the power-down detectors "
+                   "take the supply current 9 uA over the plan's 220 uA budget (signoff/pending, budget_supply_current)")
+def test_current_within_plan_budget():
+    total = budget.current_total()
+    print(f"supply current {total * 1e6:.0f} uA against the plan's {budget.CURRENT_BUDGET * 1e6:.0f} uA")
+    assert total < budget.CURRENT_BUDGET
 
 
 def test_main_prints_and_passes(capsys):
@@ -95,4 +103,4 @@ def test_main_prints_and_passes(capsys):
     printed = capsys.readouterr().out
     assert "5.00  limit 5.00 mV, pass" in printed
     assert "worse rail near VSS, 2.12 mV" in printed
-    assert "205 uA" in printed
+    assert "229 uA" in printed
