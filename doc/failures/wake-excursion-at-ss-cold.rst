@@ -6,12 +6,12 @@ This item is open: wake_excursion stands in ``signoff/pending``.
 Symptom
 -------
 
-In ``signoff sim signoff/driverail.toml powerdown --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15`` every
-wake_excursion figure is within 50 mV except two at ss_cold: 91.1 mV at VDD/2
-and 56.5 mV at VDD - 0.15 V (46.8 mV at 0.15 V). The worst elsewhere is
-47.1 mV at ff_hot, VDD/2. OUT rings at about 2.5 MHz for about 1 us after GP
-and GN are freed, while the wake itself is short (2.5 us to 2.9 us at
+At commit 726b11b, ``signoff sim -j 3 signoff/driverail.toml powerdown
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15``
+gives every wake_excursion figure within 50 mV except two at ss_cold: 90.8 mV
+at VDD/2 and 57.1 mV at VDD - 0.15 V (45.5 mV at 0.15 V). The worst elsewhere
+is 42.2 mV at ff_cold, 0.15 V. OUT rings at about 2.5 MHz for about 1 us after
+GP and GN are freed, while the wake itself is short (2.3 us to 2.8 us at
 ss_cold).
 
 Cause
@@ -21,27 +21,80 @@ GP and GN are freed as the class-AB control starts to conduct. At ss_cold
 VABP must still fall from about 0.9 V to its final 0.13 V, where the P stack's
 sink is in triode, so for the next 0.8 us the output pair runs at a fraction
 of its quiescent current. The output pole sits low while the loop takes over
-the gates' 0.8 V (GP) and 0.66 V (GN) of travel, and the loop rings. The
-gates' travel differs by 0.14 V at ss_cold, about 0.56 pC through the Miller
-capacitors, which starts the ringing.
+the gates' travel, and the loop rings.
+
+Each gate must travel from its rail to its quiescent level, and the two
+travels differ by an amount that changes sign over the corners:
+
+======== ============= =============
+Corner   GP from VDD   GN from VSS
+======== ============= =============
+ss_cold  0.81 V        0.66 V
+tt       0.63 V        0.63 V
+ff_hot   0.41 V        0.58 V
+======== ============= =============
+
+Any path that lets the gates go while the control lines are near their final
+levels moves charge from GP to GN, through MABP and MABN. GN has the smaller
+capacitance, so at ss_cold it reaches its level first and MON sinks while MOP
+is still off. A fixed skew or capacitance between the two sides can therefore
+not cure every corner.
 
 What was tried
 --------------
 
-* Ramps of 2.5 pF and 10 pF instead of 5 pF: 83 mV and 94 mV at VDD/2.
-* The gates freed when the copies of MABP and MABN conduct half a unit or a
-  whole unit instead of a quarter: 85 mV and 56.4 mV at ss_cold, VDD/2, but
-  the whole unit raised ff_hot, VDD/2 from 47.1 mV to 55.9 mV.
-* GP and GN held until both control lines were within a few tens of mV of
-  their final levels, sensed by copies of the translinear stacks: 50 mV at
-  ss_cold, but 865 mV at tt, because the fully biased control then drives
-  crowbar current between the clamps and pulls GP far enough down for MOP to
-  lift OUT towards VDD.
+Every trial was made on a scratch copy, the last five on 726b11b. Their
+figures come from the same powerdown command, or from ngspice on a copy of its
+run deck followed by ``python3 -m driverail.post powerdown``, and are at
+ss_cold, VDD/2 unless stated otherwise. None of them was kept.
 
-* Clamps that let go gradually (GDN and GDNB slowed to about 1 us by
-  larger MIMs and a weak inverter pull-up): 88.9 mV at ss_cold, and worse
-  elsewhere (76.2 mV at tt, 65.8 mV at ff_hot, both at VDD/2).
+.. list-table::
+   :header-rows: 1
 
-Each trial was made on a scratch copy with the same powerdown command at
-ss_cold, ff_hot and tt and the three setpoints. The next attempt is a release
-that keeps the output pair's quiescent current up while the gates travel.
+   * - Trial
+     - wake_excursion
+   * - Ramps of 2.5 pF and 10 pF instead of 5 pF
+     - 83 mV and 94 mV
+   * - Gates freed at half a unit or a whole unit in the copies instead of a quarter
+     - 85 mV and 56.4 mV, ff_hot 55.9 mV
+   * - Gates held until both control lines are near their final levels, sensed by copies of the translinear stacks
+     - 50 mV, tt 865 mV
+   * - Clamps that let go over about 1 us (larger MIMs on GDN and GDNB, weak inverter pull-up)
+     - 88.9 mV, tt 76.2 mV
+   * - XCKP alone resized, sides of 35 um to 50 um (XCKN at 50 um)
+     - 31.4 mV to 95.4 mV
+   * - Series switches in the drains of MABP and MABN, open while the gates are held, gates freed when copies of XMTP1 and XMTN1 carry half a unit
+     - 113 mV
+   * - As above, the switch gates ramped by quarter units into 1 pF
+     - 57 mV to 105 mV
+   * - Stack sink and source gates fed through about 120 kOhm and 2 pF, held off until ready, with the ramps kept and cut
+     - 92.6 mV, 796 mV with the ramps cut
+   * - Control drains to the rails while waking, then handed over to the opposite gate
+     - 291 mV, tt 227 mV
+
+Notes on these trials:
+
+* The resized XCKP is a knife edge. 44 um gives 31.4 mV here, but 43 um and
+  45 um give 54.6 mV and 62.5 mV, and 44 um still gives 56.5 mV at VDD - 0.15 V
+  and 52.5 mV at ff_hot, VDD/2.
+* The series switches stop the crowbar that defeated the held-gate trial.
+  Freed in one step, the gates cross in about 50 ns and GN arrives about
+  20 ns ahead of GP. With ramped switch gates, each switch bounds only one
+  gate, and the other path still moves GN with GP. The switches also raise
+  the quiescent supply current by about 3 uA at tt and ff_hot, so the locked
+  rows would need a fresh run.
+* With the 5 pF ramps kept, the stack soft start changes nothing, because the
+  lines still slew at 1 V/us before their stacks conduct. With XCKP removed
+  and XCKN cut to 1 pF, the lines reach their levels while the gates are
+  still held.
+* Routing the control drains to the rails lets each gate settle on its own
+  line, but the rail paths overpower the gate clamps before release, and the
+  handover kicks GP by 0.4 V.
+
+Two hazards were found on the way. A PMOS pass device cannot carry PBIAS at
+ss_cold (0.385 V there), so a switch on that line must be an NMOS. With such
+a fault the N stack never started and OUT settled 174 mV above the setpoint,
+yet every wake row read as met, because wake_time and wake_excursion are
+judged against OUT's own final level. When you try a candidate, check OUT's
+final level and the supply current against the setpoint and the quiescent
+figure as well.
