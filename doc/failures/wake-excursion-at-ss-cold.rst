@@ -43,7 +43,7 @@ not cure every corner.
 What was tried
 --------------
 
-Every trial was made on a scratch copy, the last five on 726b11b. Their
+Every trial was made on a scratch copy, the last seven on 726b11b. Their
 figures come from the same powerdown command, or from ngspice on a copy of its
 run deck followed by ``python3 -m driverail.post powerdown``, and are at
 ss_cold, VDD/2 unless stated otherwise. None of them was kept.
@@ -67,6 +67,10 @@ ss_cold, VDD/2 unless stated otherwise. None of them was kept.
      - 113 mV
    * - As above, the switch gates ramped by quarter units into 1 pF
      - 57 mV to 105 mV
+   * - As the series switches, with GN's clamp and MABN's switch on a second inverter after GDNB, so the gates are freed in about 10 ns
+     - 90.4 mV, tt 35.7 mV, ff_hot 37.6 mV
+   * - As above, with a MIM from GP to that inverter's output, so the release edge pulls GP down
+     - 29.9 mV to 70.2 mV, ff_hot 96.5 mV
    * - Stack sink and source gates fed through about 120 kOhm and 2 pF, held off until ready, with the ramps kept and cut
      - 92.6 mV, 796 mV with the ramps cut
    * - Control drains to the rails while waking, then handed over to the opposite gate
@@ -83,13 +87,18 @@ Notes on these trials:
   gate, and the other path still moves GN with GP. The switches also raise
   the quiescent supply current by about 3 uA at tt and ff_hot, so the locked
   rows would need a fresh run.
+* The fast release still leaves GP about 20 ns behind GN. A kick from the
+  release edge onto GP makes up the charge at ss_cold (0.45 pF gives
+  47.3 mV, 0.65 pF 29.9 mV), but the kick has the wrong sign at ff_hot, where
+  GN has the longer travel.
 * With the 5 pF ramps kept, the stack soft start changes nothing, because the
   lines still slew at 1 V/us before their stacks conduct. With XCKP removed
   and XCKN cut to 1 pF, the lines reach their levels while the gates are
   still held.
 * Routing the control drains to the rails lets each gate settle on its own
   line, but the rail paths overpower the gate clamps before release, and the
-  handover kicks GP by 0.4 V.
+  handover kicks GP by 0.4 V. While the drains go to the rails, the gates are
+  low-impedance nodes, so the loop has little gain and OUT sits 110 mV low.
 
 Two hazards were found on the way. A PMOS pass device cannot carry PBIAS at
 ss_cold (0.385 V there), so a switch on that line must be an NMOS. With such
