@@ -70,7 +70,7 @@ ss_cold, VDD/2 unless stated otherwise. None of them was kept.
    * - As the series switches, with GN's clamp and MABN's switch on a second inverter after GDNB, so the gates are freed in about 10 ns
      - 90.4 mV, tt 35.7 mV, ff_hot 37.6 mV
    * - As above, with a MIM from GP to that inverter's output, so the release edge pulls GP down
-     - 29.9 mV to 70.2 mV, ff_hot 96.5 mV
+     - 29.9 mV to 70.2 mV, ff_hot 96.5 mV at 0.45 pF
    * - Stack sink and source gates fed through about 120 kOhm and 2 pF, held off until ready, with the ramps kept and cut
      - 92.6 mV, 796 mV with the ramps cut
    * - Control drains to the rails while waking, then handed over to the opposite gate
@@ -100,7 +100,7 @@ Notes on these trials:
   handover kicks GP by 0.4 V. While the drains go to the rails, the gates are
   low-impedance nodes, so the loop has little gain and OUT sits 110 mV low.
 
-Two hazards were found on the way. A PMOS pass device cannot carry PBIAS at
+A hazard was found on the way. A PMOS pass device cannot carry PBIAS at
 ss_cold (0.385 V there), so a switch on that line must be an NMOS. With such
 a fault the N stack never started and OUT settled 174 mV above the setpoint,
 yet every wake row read as met, because wake_time and wake_excursion are
