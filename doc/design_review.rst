@@ -250,6 +250,125 @@ drop the output into class B. The row stack_sources holds that sink at least
 rows hold the idle current within 0.5 to 2 times its mid-supply value under
 mismatch at ss_cold.
 
+Review of the signed-off buffer and of the power-down plan
+-----------------------------------------------------------
+
+The signed-off buffer was run again on a clean clone, its README commands were
+tried in a fresh clone, and the power-down plan was worked through by hand
+calculation. Unless a row names another run, its figures come from the CI run
+of commit 4e905b4 (``.ci/run`` on a clean clone with an empty HOME), with the
+core extracted and the bias and output blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - NBIAS wakes about 4 us before PBIAS, and in the gap the summing stage
+       drives OUT with no working loop, 0.15 to 0.2 V above the setpoint.
+     - serious
+     - EN releases only NBIAS, PBIAS and the IBIAS switch. A ready detector
+       (a PMOS unit on PBIAS against half an NMOS unit on NBIAS) releases
+       the cascodes, SP, SN and the class-AB ramps. Three NMOS units pull
+       PBIAS down until ready, which brings the wake to under 3 us.
+     - Rows wake_time and wake_excursion at every corner and at 0.15 V,
+       VDD/2 and VDD - 0.15 V: wake 2.84 us worst (ss_cold, 0.15 V). The
+       excursion is met everywhere but at ss_cold (see P2).
+   * - P2
+     - Releasing the class-AB control lines fast and unevenly kicks OUT
+       through the Miller capacitors.
+     - serious
+     - VABP and VABN ramp on 5 pF of MIM each from the stack sink and
+       source, and GP and GN are freed together once copies of MABP and
+       MABN both conduct. MIM was chosen over MOS capacitors, whose value
+       moves over the ramp (doc/failures/wake-ramp-capacitors.rst).
+     - Row wake_excursion: 41.7 mV worst away from ss_cold. At ss_cold it
+       misses, 90.8 mV at VDD/2 and 57.1 mV at VDD - 0.15 V, after eleven
+       recorded release schemes, and stands open in signoff/pending
+       (doc/failures/wake-excursion-at-ss-cold.rst).
+   * - P3
+     - An ideal reference current into the open IBIAS switch drives the pin
+       far above the rails, and dumps its charge into NBIAS on waking.
+     - serious
+     - The powerdown testbench feeds IBIAS from a pfet_01v8 mirror on its
+       own supply, and the series switch is an nfet_01v8 of W/L = 5.
+     - Row standby_ibias: 0.14 nA worst (ff_hot) against 10 nA. Row
+       wake_time as in P1.
+   * - P4
+     - During a supply ramp with EN low, the lvt output pair conducts before
+       standard-Vt clamps and inverters hold.
+     - serious
+     - The GP and GN clamps are lvt, and in the EN, ready and release
+       buffers the device that holds the power-down level is lvt, each node
+       held to its rail by a small MIM at power-up. The device that is off in
+       power-down stays standard-Vt for leakage
+       (doc/failures/powerdown-buffer-leakage.rst).
+     - Row powerup_excursion: 31.7 mV worst (ss_cold) against 50 mV.
+   * - P5
+     - The plan put the stack sink and source in the bias block's rows, and
+       XMN3 and XMP1 have no finger width common to their rows.
+     - serious
+     - XMNS and XMPS stay in driverail_output. The common finger width
+       waits for the drawn bias block.
+     - Open in signoff/pending (review_P5) until the bias and output blocks
+       are drawn and pass lvs.
+   * - N1
+     - The README's two commands failed in a fresh clone, because only
+       .ci/run built the Python environment.
+     - serious
+     - The Makefile builds build/venv from requirements.txt when it is
+       missing, runs every Python step from it, and puts it first on PATH
+       for the post scripts and the model command.
+     - ``make results CORNER=tt`` in a fresh clone with an empty HOME
+       (commit 0bdf2fc of the repair work), and .ci/run, which now only
+       checks the tools and calls ``make check``, in the CI run above.
+   * - N2
+     - Three model rows compared points that the fit itself used.
+     - serious
+     - model_ugf_low and model_ugf_high compare 0.25 V and VDD - 0.25 V,
+       and model_dc_gain the worse of VDD/2 - 0.45 V and VDD/2 + 0.45 V,
+       none of them read by the fit. Each row's text names its points.
+     - Model bench rows at every corner: 1.67 %, 1.91 % and 1.90 dB worst.
+   * - N3
+     - The crossing's core gm row stood open after two attempts.
+     - minor
+     - Third attempt: every PMOS mirror carries 6 uA instead of 5 uA (XMP0
+       narrowed), NCASC is lowered by a wider XMN3, and XMP1 is narrowed
+       to hold the top sources' cascode margin. Lowering NCASC alone levels
+       off at 69.3 uS.
+     - ``signoff sim crossings/core.toml core_gm --corner
+       ff_hot_low_supply`` on commit a5fca77: 73.9 uS against 72 uS.
+       The supply current rises to 229 uA, over the plan's 220 uA budget
+       (listed open) and under the specification's 330 uA.
+   * - N4
+     - A generated file named its run folders by absolute path.
+     - minor
+     - The datasheet generator names each run by its signoff command and
+       the commit of the tree that ran it, and refuses a run older than
+       that commit.
+     - The first line of doc/datasheet_table.md.
+   * - N5
+     - The datasheet left out load capacitance, short-circuit current and
+       slew rate, and its temperature sweeps predated the benches.
+     - minor
+     - ``make loadcap`` gives phase margin against load capacitance,
+       the short_circuit testbench and the step's post script give the
+       other two at every corner, and the sweeps were run again with
+       standby current and wake time.
+     - Rows short_circuit_source and short_circuit_sink (15.1 and 10.6 mA
+       at ff_cold) and slew_rate (2.08 V/us at ss_cold); doc/datasheet.md,
+       doc/load_capacitance.md and doc/temperature_sweeps.rst.
+   * - N6
+     - The core's dummies sit on diffusion islands of their own.
+     - minor
+     - Not done yet; it comes with the drawing of the other blocks.
+     - Open in signoff/pending (review_N6).
+
 Plan changes
 ------------
 
@@ -263,6 +382,16 @@ Plan changes
 * The model carries the poles beyond the first as a coincident pair, so it
   has three poles in all where the plan named two, because one pole
   overshot the transistors (doc/failures/model-single-second-pole.rst).
-* The output idles at 130 uA at tt, not 110 uA, and the whole buffer draws
-  208 uA (CI run of commit 272b398, core extracted). The current budget in
-  ``driverail/budget.py`` carries the new figure.
+* The output idles at 137 uA at tt, not 110 uA, and the whole buffer draws
+  229 uA (CI run of commit 4e905b4, core extracted), 9 uA over the plan's
+  220 uA budget, because the PMOS unit carries 6 uA (N3) and the power-down
+  detectors draw 5 uA. The current budget in ``driverail/budget.py`` carries
+  the new figure, and the miss is listed in signoff/pending.
+* Power-down adds the release detectors of GP and GN (copies of MABP and
+  MABN), linear MIM ramps on VABP and VABN, and a wake-up aid of three NMOS
+  units on PBIAS, which the plan did not name (P1, P2).
+* The model's wake-up fit reads the transistors' wake at 0.15 V and is
+  compared at 0.4 V, 1.4 V and VDD - 0.15 V. It is not compared at VDD/2,
+  where the load already holds OUT at the setpoint in power-down, so the
+  model wakes in no time while the transistors settle the release
+  disturbance.

@@ -21,7 +21,7 @@ XMTN1 TN TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522
 XMTN2 VABN VABN TN VSS sky130_fd_pr__nfet_01v8_lvt w=5.3 l=1 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 XMPS VABN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* output pair, 130 uA quiescent at tt, W/L of 40 or more so the rail load is driven in triode
+* output pair, 137 uA quiescent at tt, W/L of 40 or more so the rail load is driven in triode
 XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 

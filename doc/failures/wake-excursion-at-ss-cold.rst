@@ -18,9 +18,9 @@ Cause
 -----
 
 GP and GN are freed as the class-AB control starts to conduct. At ss_cold
-VABP must still fall from about 0.9 V to its final 0.13 V, where the P stack's
-sink is in triode, so for the next 0.8 us the output pair runs at a fraction
-of its quiescent current. The output pole sits low while the loop takes over
+VABP must still fall from about 0.9 V to its final 0.13 V, only 42 mV above
+the P stack sink's VDsat (row stack_sources), so for the next 0.8 us the
+output pair runs at a fraction of its quiescent current. The output pole sits low while the loop takes over
 the gates' travel, and the loop rings.
 
 Each gate must travel from its rail to its quiescent level, and the two

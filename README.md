@@ -4,7 +4,7 @@ driverail is a rail-to-rail input and output, class-AB unity-gain buffer in
 SKY130 for a power-management chip. It copies the reference DAC's setpoint
 onto regulator feedback nodes and the housekeeping ADC input, a rated load of
 20 pF in parallel with 10 kOhm to VDD/2. It works from 1.62 V to 1.98 V and
-from -40 C to 125 C, and draws 208 uA from VDD at 1.8 V and the typical
+from -40 C to 125 C, and draws 229 uA from VDD at 1.8 V and the typical
 corner, beside the 5 uA reference that it sinks at IBIAS.
 
 Complementary input pairs fold into a summing stage whose loads are
@@ -38,37 +38,50 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-25: `.ci/run` on a
-clean clone of commit a120c95 with an empty HOME, which runs
-`signoff run` on each configuration in `signoff/`. The column "Netlist" says
-what was simulated. "Core extracted" means driverail_core as drawn by
+clean clone of commit 4e905b4 with an empty HOME, which runs `signoff run`
+on each configuration in `signoff/`. It took 548 s: core.toml 86 s,
+driverail.toml 406 s, schematic.toml 23 s. The column "Netlist" says what was
+simulated. "Core extracted" means driverail_core as drawn by
 `layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
 resistance), with driverail_bias and driverail_output as their schematics,
 which are not drawn yet; signoff's own table calls such a mixed run "met on
 the schematic" because two of its three cells have no layout. The worst
 corner is given, with tt beside it. The column "Model" gives the Verilog-A
 model's figure at the same corner, as the model bench printed it in the same
-run beside the transistors' figure. The model has no mismatch, supply current,
-supply rejection or noise, and the function bench is not run on it, so those
-rows have no model figure.
+run beside the transistors' figure. The model's DC gain at mid-supply is the
+transistors' by construction, because the fit takes it there. The model has
+no mismatch, supply rejection or noise, and the function bench is not run on
+it, so those rows have no model figure.
 
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 81.0 dB | ff_hot | 87.6 dB | 81.0 dB | core extracted | openloop |
-| ugf_near_rails | 1 MHz min | 1.87 MHz (0.3 V) | ss_hot | 2.27 MHz | 1.87 MHz | core extracted | openloop |
-| phase_margin | 55 deg min | 63.7 deg | ff_cold | 66.8 deg | 64.2 deg | core extracted | loopgain |
-| follower_error | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | 1.10 mV (at 0.15 V) | core extracted | follower |
-| offset_sigma | 3 mV max | 1.68 mV (0.3 V) | tt, 40 samples | 1.68 mV | | core extracted | offset |
-| settling | 3 us max | 0.75 us | ss_cold | 0.57 us | 0.74 us | core extracted | step |
-| quiescent_current | 330 uA max | 208.0 uA | tt only | 208.0 uA | | core extracted | supply |
-| function_typical | 5 mV max | 0.22 mV | tt only | 0.22 mV | | core extracted | function |
-| function | 5 mV max | 1.07 mV | ff_hot | 0.22 mV | | core extracted | function |
-| model_agreement | 20 % max | 7.3 % | tt | 7.3 % | 134 ns against 145 ns | model against core extracted | model |
-| psrr (stretch) | 40 dB min | 55.8 dB | ss_hot | 58.6 dB | | core extracted | psrr |
-| input_noise (stretch) | 40 nV/rtHz max | 38.3 nV/rtHz | ss_hot | 30.8 nV/rtHz | | core extracted | noise |
+| dc_gain | 75 dB min | 78.5 dB | ff_hot | 86.0 dB | 78.5 dB (fitted) | core extracted | openloop |
+| ugf_near_rails | 1 MHz min | 2.13 MHz (0.3 V) | ss_hot | 2.62 MHz | 2.13 MHz | core extracted | openloop |
+| phase_margin | 55 deg min | 63.4 deg | ff_cold | 66.4 deg | 63.8 deg | core extracted | loopgain |
+| follower_error | 5 mV max | 1.45 mV | ff_hot | 0.27 mV | 1.46 mV (at 0.15 V) | core extracted | follower |
+| offset_sigma | 3 mV max | 1.86 mV (0.3 V) | tt, 40 samples | 1.86 mV | | core extracted | offset |
+| settling | 3 us max | 0.73 us | ss_cold | 0.51 us | 0.71 us | core extracted | step |
+| quiescent_current | 330 uA max | 229.1 uA | tt only | 229.1 uA | 229.1 uA (fitted) | core extracted | supply |
+| function_typical | 5 mV max | 0.24 mV | tt only | 0.24 mV | | core extracted | function |
+| function | 5 mV max | 1.45 mV | ff_hot | 0.24 mV | | core extracted | function |
+| model_agreement | 20 % max | 3.1 % | tt | 3.1 % | 127 ns against 131 ns | model against core extracted | model |
+| psrr (stretch) | 40 dB min | 56.3 dB | ss_hot | 59.0 dB | | core extracted | psrr |
+| input_noise (stretch) | 40 nV/rtHz max | 39.5 nV/rtHz | ss_hot | 32.0 nV/rtHz | | core extracted | noise |
 
 quiescent_current is the current drawn from VDD. The 5 uA reference that
 enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
-ammeter in VDD, as the reference's own supply would.
+ammeter in VDD, as the reference's own supply would. It rose from 208 uA in
+the CI run of commit a120c95, because every PMOS mirror now carries 6 uA
+instead of 5 uA (the third attempt at the crossing's core gm, in
+`doc/crossings.rst`) and the power-down ready and release detectors draw
+5 uA. The same change lowered the DC gain at ff_hot from 81.0 dB and raised
+the follower error there from 1.07 mV. Before and after runs of every bench at
+the five corners, on the power-down circuit of commit b566e38 with the 5 uA
+unit, show what the power-down devices alone moved: phase margin by 0.5 deg
+at ff_cold (the two 5 pF release ramps), DC gain by 0.1 dB, the follower
+error by 0.03 mV, the quiescent current by 5 uA (the detectors), and offset
+sigma at 0.3 V from 1.68 to 1.86 mV, because the new devices draw other
+mismatch samples (the systematic offset did not move).
 
 The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
 through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also
@@ -76,51 +89,64 @@ shows power-up.
 
 The design's own rows, from the same CI run. The output current rows, with
 and without mismatch, read the supply bench's sweep of common mode from
-0.15 V to VDD - 0.15 V in 15 equal steps.
+0.15 V to VDD - 0.15 V in 15 equal steps. The power-down rows are in the
+section Power-down below.
 
 | Row | Limit | Worst figure | Corner | Netlist | Configuration |
 |---|---|---|---|---|---|
-| core_gm_min | 72 uS min | 76.0 uS | ff_hot | core extracted, alone | core |
-| output_current_low | 0.5 min | 0.78 | ss_hot | core extracted | driverail |
-| output_current_high | 2 max | 1.016 | ss_cold | core extracted | driverail |
-| output_current_mismatch_low | 0.5 min | 0.778 | ff_hot, 30 samples | core extracted | driverail |
-| output_current_mismatch_high | 2 max | 1.025 | ss_cold, 30 samples | core extracted | driverail |
-| output_current_spread | 0.12 max (sigma/mean) | 0.037 | ss_cold, 30 samples | core extracted | driverail |
-| openloop_drive_check | -40 dB max | -258.2 dB | ff_cold | core extracted | driverail |
-| model_step_settling | 20 % max | 11.4 % | tt | model against core extracted | driverail |
-| model_ugf_low | 20 % max | 0.03 % | ff_hot | model against core extracted | driverail |
-| model_ugf_high | 20 % max | 0.02 % | ff_hot | model against core extracted | driverail |
-| model_dc_gain | 3 dB max | 0.0007 dB | ss_hot | model against core extracted | driverail |
-| model_follower_low | 0.1 mV max | 0.032 mV | ff_hot | model against core extracted | driverail |
-| model_follower_high | 0.1 mV max | 0.021 mV | ff_cold | model against core extracted | driverail |
-| model_phase_margin | 55 deg min | 64.2 deg | ff_cold | model | driverail |
-| model_ugf | 1 MHz min | 1.87 MHz | ss_hot | model | driverail |
-| cascode_margin | 50 mV min | 65.7 mV | ff_cold | schematic | schematic |
-| stack_sources | 0 mV min | 42.2 mV | ss_cold | schematic | schematic |
-| class_ab_saturation | 0 mV min | 76.8 mV | ss_cold | schematic | schematic |
-| p_pair_headroom | 0 mV min | 87.2 mV | ff_hot | schematic | schematic |
-| p_pair_headroom_low_supply | 0 mV min | 52.2 mV | ff_hot at 1.62 V | schematic | schematic |
-| pair_gm_range | 72 uS min | 93.5 uS | ff_hot | schematic | schematic |
+| core_gm_min | 72 uS min | 90.6 uS | ff_hot | core extracted, alone | core |
+| output_current_low | 0.5 min | 0.784 | ss_hot | core extracted | driverail |
+| output_current_high | 2 max | 1.024 | ss_cold | core extracted | driverail |
+| output_current_mismatch_low | 0.5 min | 0.783 | ff_hot, 30 samples | core extracted | driverail |
+| output_current_mismatch_high | 2 max | 1.031 | ss_cold, 30 samples | core extracted | driverail |
+| output_current_spread | 0.12 max (sigma/mean) | 0.045 | ss_cold, 30 samples | core extracted | driverail |
+| openloop_drive_check | -40 dB max | -258.3 dB | ff_cold | core extracted | driverail |
+| slew_rate | 0.5 V/us min | 2.08 V/us | ss_cold | core extracted | driverail |
+| short_circuit_source | 20 mA max | 15.1 mA | ff_cold | core extracted | driverail |
+| short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | core extracted | driverail |
+| model_step_settling | 20 % max | 4.3 % | tt | model against core extracted | driverail |
+| model_ugf_low | 20 % max | 1.7 % (0.25 V) | ff_hot | model against core extracted | driverail |
+| model_ugf_high | 20 % max | 1.9 % (VDD - 0.25 V) | ss_cold | model against core extracted | driverail |
+| model_dc_gain | 3 dB max | 1.90 dB (VDD/2 +- 0.45 V) | ss_cold | model against core extracted | driverail |
+| model_follower_low | 0.1 mV max | 0.012 mV | ff_hot | model against core extracted | driverail |
+| model_follower_high | 0.1 mV max | 0.017 mV | ff_cold | model against core extracted | driverail |
+| model_wake_time | 20 % max | 16.7 % | ff_hot | model against core extracted | driverail |
+| model_standby_current_typical | 0.1 uA max | 0.0023 uA | tt only | model | driverail |
+| model_standby_current | 2 uA max | 1.28 uA | ff_hot | model | driverail |
+| model_phase_margin | 55 deg min | 63.8 deg | ff_cold | model | driverail |
+| model_ugf | 1 MHz min | 2.13 MHz | ss_hot | model | driverail |
+| cascode_margin | 50 mV min | 54.3 mV | ss_cold | schematic | schematic |
+| stack_sources | 0 mV min | 42.3 mV | ss_cold | schematic | schematic |
+| class_ab_saturation | 0 mV min | 57.6 mV | ss_cold | schematic | schematic |
+| p_pair_headroom | 0 mV min | 91.6 mV | ff_hot | schematic | schematic |
+| p_pair_headroom_low_supply | 0 mV min | 56.4 mV | ff_hot at 1.62 V | schematic | schematic |
+| pair_gm_range | 72 uS min | 109.3 uS | ff_hot | schematic | schematic |
 | p_pair_sigma | 1.4 mV max | 1.29 mV | tt, 100 seeds | schematic | schematic |
+
+The short-circuit rows' 20 mA is the current that OUT and the output block's
+supply straps are to be drawn for, because the output has no current limit.
 
 The drawn core, input pairs and summing stage, is 79.96 um by 151.26 um:
 its area is 12095 um2 (driverail_core.area_um2 from `signoff run
 signoff/core.toml`, same CI run). In that run it had no violation in Magic's
 DRC nor in the kit's KLayout DRC (density and antenna rules were not run),
-and Netgen matched its 14 devices and 12 ports to the schematic. The picture is
+and Netgen matched it to the schematic. The picture is
 `doc/driverail_core_layout.png`, made by `make layout-plot`.
 
 ![driverail_core layout](doc/driverail_core_layout.png)
 
-In the same CI run all three configurations ended SIGNOFF PASS, and each
-planted fault was caught: the P pair's well on its common source by
-follower_error (9.84 mV at ff_hot), both Miller capacitors at half area by
-phase_margin (41.6 deg at ff_cold) and by model_phase_margin (42.8 deg at
-ff_cold), and a dummy's gate left on a signal net by LVS. The run took 5 min
-46 s. The runs at the crossings of corner, supply and temperature outside the
-locked corners are in `doc/crossings.rst`. Their one miss, the core's gm near
-VSS at ff, 1.62 V and 125 C, was mended afterwards in driverail_bias and is no
-longer in `signoff/pending`, which CI prints.
+In the same CI run core.toml and schematic.toml ended SIGNOFF PASS and
+driverail.toml ended SIGNOFF OPEN, because one power-down row, wake_excursion,
+misses at ss_cold and stands in `signoff/pending`. Only SIGNOFF PASS is
+signed off, so the buffer with power-down is not signed off yet. Every other
+row of driverail.toml was met, and each planted fault was caught: the P
+pair's well on its common source by follower_error (9.23 mV at ff_hot), both
+Miller capacitors at half area by phase_margin (40.95 deg at ff_cold) and by
+model_phase_margin (41.96 deg at ff_cold), the GP clamp left out by
+standby_current (15.6 uA at ff_hot, and 9.6 uA or more at every corner), and
+a dummy's gate left on a signal net by LVS. The runs at the crossings of
+corner, supply and temperature outside the locked corners are in
+`doc/crossings.rst`.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
@@ -145,17 +171,13 @@ INN OUT EN`, and every bench but the power-down benches ties it high through
 | GP, GN | GP to VDD, GN to VSS (lvt clamps) | copies of MABP and MABN both conducting |
 
 Bias ready compares a PMOS unit on PBIAS with half an NMOS unit on NBIAS and
-fires once PBIAS is within a few tens of mV of its level. Until then three more
+fires once the PMOS unit conducts about 40 % of its current. Until then three more
 NMOS units pull PBIAS down, which brings the wake-up time inside the 5 us goal.
 The buffers for EN and ready, and the GP and GN clamps, hold their power-down
 state from the first few hundred mV of a supply ramp.
 
-These figures come from `signoff sim signoff/driverail.toml powerdown --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` and `signoff
-sim signoff/driverail.toml powerdown_leak --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, on the circuit of commit b566e38 with the
-core extracted. They are not from a CI run. Rows without a setpoint are read
-at VDD/2.
+These figures come from the CI run of commit 4e905b4 named under Results,
+with the core extracted. Rows without a setpoint are read at VDD/2.
 
 | Row | Limit | Worst figure | Corner | tt |
 |---|---|---|---|---|
@@ -163,16 +185,23 @@ at VDD/2.
 | standby_current | 2 uA max | 1.28 uA | ff_hot | 0.0018 uA |
 | standby_ibias | 10 nA max | 0.144 nA | ff_hot | 0.0022 nA |
 | output_leakage | 1.5 uA max | 0.99 uA | ff_hot | 0.0007 uA |
-| wake_time | 10 us max (goal 5 us) | 2.93 us (0.15 V) | ss_cold | 2.33 us |
-| wake_excursion | 50 mV max | 91.1 mV (VDD/2), open | ss_cold | 37.2 mV (0.15 V) |
+| wake_time | 10 us max (goal 5 us) | 2.84 us (0.15 V) | ss_cold | 2.20 us (0.15 V) |
+| wake_excursion | 50 mV max | 90.8 mV (VDD/2), open | ss_cold | 38.2 mV (0.15 V) |
 | powerup_excursion | 50 mV max | 31.7 mV | ss_cold | 24.2 mV |
 | shutdown_time | 1 us max | 0.22 us | ss_cold | 0.12 us |
+
+wake_excursion misses only at ss_cold: 90.8 mV at VDD/2 and 57.1 mV at
+VDD - 0.15 V (45.5 mV at 0.15 V). Every other corner and setpoint is within
+42.2 mV. At ss_cold OUT rings for about 1 us after GP and GN are freed,
+while the output pair's current is still low. Eleven release schemes were
+tried on copies of the circuit and none met every corner, so the row stands
+open in `signoff/pending` with its best figure, and
+`doc/failures/wake-excursion-at-ss-cold.rst` records each attempt.
 
 The limits of standby_current and output_leakage come from a leakage estimate
 of the off devices, one operating point per corner (`signoff sim
 estimates/standby.toml standby_leakage --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`),
-given beside the rows in `signoff/driverail.toml`. wake_excursion is open at
-ss_cold (`doc/failures/wake-excursion-at-ss-cold.rst`).
+given beside the rows in `signoff/driverail.toml`.
 
 ## Model
 
@@ -234,7 +263,7 @@ other decks' ideal 5 uA would drive it far above the supply.
 
 | File | Kind | What it judges |
 |---|---|---|
-| signoff/driverail.toml | models | every locked row, the output current rows and the model's rows, with the core extracted and bias and output as schematics; the planted P pair well fault and the half-area Miller capacitors, aimed at phase_margin and at model_phase_margin |
+| signoff/driverail.toml | models | every locked row, the output current, slew rate and short-circuit rows, the power-down rows and the model's rows, with the core extracted and bias and output as schematics; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin) and the GP clamp left out (aimed at standby_current) |
 | signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch), on the schematics of all four leaf blocks; its core leaves run without wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
