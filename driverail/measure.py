@@ -179,22 +179,28 @@ def step_edges(time, signal):
     return edges
 
 
-def step_settling(time, source, output, band, senses=(1, -1)):
-    time, source = _check_pair(time, source, "step_settling")
-    time, output = _check_pair(time, output, "step_settling")
+def edge_windows(time, source, senses, name):
+    """Each edge of source as (start, end, sense), ending 1% of the plateau before the next edge."""
     edges = step_edges(time, source)
     found = tuple(sense for _, sense in edges)
     if found != tuple(senses):
-        raise MeasureError(f"step_settling: edge senses {list(found)}, expected {list(senses)} (1 rising, -1 falling)")
+        raise MeasureError(f"{name}: edge senses {list(found)}, expected {list(senses)} (1 rising, -1 falling)")
 
-    # Take each final value 1% of the plateau before the next edge, clear of that edge's own ramp
-    times = []
-    for k, (start, _) in enumerate(edges):
-        end = None
+    # End each window clear of the next edge's own ramp, the last at the end of the run
+    windows = []
+    for k, (start, sense) in enumerate(edges):
+        end = time[-1]
         if k + 1 < len(edges):
             end = edges[k + 1][0] - 0.01 * (edges[k + 1][0] - start)
-        times.append(settling_time(time, output, start, band, end))
-    return times
+        windows.append((start, end, sense))
+    return windows
+
+
+def step_settling(time, source, output, band, senses=(1, -1)):
+    time, source = _check_pair(time, source, "step_settling")
+    time, output = _check_pair(time, output, "step_settling")
+    windows = edge_windows(time, source, senses, "step_settling")
+    return [settling_time(time, output, start, band, end) for start, end, _ in windows]
 
 
 def edge_slew(time, output, start, end, sense, low=0.2, high=0.8):
@@ -230,19 +236,8 @@ def step_slew(time, source, output, senses=(1, -1), low=0.2, high=0.8):
     """Slew rate of every edge of a step, V/s, from the low to the high fraction of its swing."""
     time, source = _check_pair(time, source, "step_slew")
     time, output = _check_pair(time, output, "step_slew")
-    edges = step_edges(time, source)
-    found = tuple(sense for _, sense in edges)
-    if found != tuple(senses):
-        raise MeasureError(f"step_slew: edge senses {list(found)}, expected {list(senses)} (1 rising, -1 falling)")
-
-    # End each edge's window as settling does, 1% of the plateau before the next edge
-    rates = []
-    for k, (start, sense) in enumerate(edges):
-        end = time[-1]
-        if k + 1 < len(edges):
-            end = edges[k + 1][0] - 0.01 * (edges[k + 1][0] - start)
-        rates.append(edge_slew(time, output, start, end, sense, low, high))
-    return rates
+    windows = edge_windows(time, source, senses, "step_slew")
+    return [edge_slew(time, output, start, end, sense, low, high) for start, end, sense in windows]
 
 
 def settle_error_pct(model, transistors):
