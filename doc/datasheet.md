@@ -140,28 +140,35 @@ The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
 `driverail/datasheet.py`. Its first line names the sign-off runs that made it
 by their command and commit, and its section By corner gives the slew rates,
 short-circuit currents and power-down figures at each corner. The committed
-table and plots come from the CI run of commit a120c95 on 2026-12-25
-(`.ci/run` on a clean clone with an empty HOME, in which every configuration
-ended SIGNOFF PASS), read by `make datasheet` with RUN, RUN_SCHEMATIC and
-RUN_CORE pointing at that clone's `build/signoff/` folders. They predate the
-slew rate, short-circuit and power-down rows and the 6 uA PMOS unit, and are
-rewritten from the next CI run.
+table and plots come from the CI run of commit 4e905b4 on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME), read by `make datasheet` in
+that clone. In that run core.toml and schematic.toml ended SIGNOFF PASS, and
+driverail.toml ended SIGNOFF OPEN, because wake_excursion misses at ss_cold
+(90.8 mV at VDD/2 against 50 mV) and stands in `signoff/pending`. Every other
+row was met.
 
 At a glance, from that run (least figure over the five corners where the row
 has a minimum, largest where it has a maximum):
 
 | Parameter | Figure | Corner | Limit | Netlist |
 |---|---|---|---|---|
-| Open-loop DC gain at mid-supply | 81.0 dB | ff_hot | 75 dB min | extracted |
-| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 1.87 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
-| Phase margin at mid-supply | 63.7 deg | ff_cold | 55 deg min | extracted |
-| Follower error, 0.15 V to VDD - 0.15 V | 1.07 mV | ff_hot | 5 mV max | extracted |
-| Input offset sigma, 40 samples | 1.68 mV | tt, 0.3 V | 3 mV max | extracted |
-| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.75 us | ss_cold | 3 us max | extracted |
-| Supply current | 208.0 uA | tt | 330 uA max | extracted |
-| Supply rejection at 10 kHz | 55.8 dB | ss_hot | 40 dB min (stretch) | extracted |
-| Input noise at 100 kHz | 38.3 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
-| Model against transistors, 20 mV step settling | 7.3 % | tt | 20 % max | model against extracted | You can
+| Open-loop DC gain at mid-supply | 78.5 dB | ff_hot | 75 dB min | extracted |
+| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.13 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
+| Phase margin at mid-supply | 63.4 deg | ff_cold | 55 deg min | extracted |
+| Follower error, 0.15 V to VDD - 0.15 V | 1.45 mV | ff_hot | 5 mV max | extracted |
+| Input offset sigma, 40 samples | 1.86 mV | tt, 0.3 V | 3 mV max | extracted |
+| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.73 us | ss_cold | 3 us max | extracted |
+| Slew rate, lesser edge | 2.08 V/us | ss_cold | 0.5 V/us min | extracted |
+| Supply current | 229.1 uA | tt | 330 uA max | extracted |
+| Short-circuit current, sourced | 15.1 mA | ff_cold | 20 mA max | extracted |
+| Standby current | 1.28 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
+| Wake-up time | 2.84 us | ss_cold, 0.15 V | 10 us max | extracted |
+| Wake-up excursion | 90.8 mV | ss_cold, VDD/2 | 50 mV max, missed | extracted |
+| Supply rejection at 10 kHz | 56.3 dB | ss_hot | 40 dB min (stretch) | extracted |
+| Input noise at 100 kHz | 39.5 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
+| Model against transistors, 20 mV step settling | 3.1 % | tt | 20 % max | model against extracted |
+
+You can
 regenerate it, with the plots below, after the sign-off runs:
 
     signoff run signoff/driverail.toml
@@ -179,8 +186,8 @@ netlist that made it:
 |---|---|
 | extracted | driverail_core extracted from its layout (Magic, wire capacitance only), with driverail_bias and driverail_output as schematics. The rows of `signoff/driverail.toml` and `signoff/core.toml` |
 | schematic | every block as its schematic. The rows of `signoff/schematic.toml`, which probe devices inside the blocks |
-| model | the Verilog-A model alone. The model bench's own rows, model_phase_margin and model_ugf |
-| model against extracted | the Verilog-A model and the extracted netlist, run side by side by the model bench at the same corner. The rows model_agreement, model_step_settling, model_ugf_low, model_ugf_high, model_dc_gain, model_follower_low and model_follower_high |
+| model | the Verilog-A model alone. The model bench's own rows, model_phase_margin, model_ugf, model_standby_current_typical and model_standby_current |
+| model against extracted | the Verilog-A model and the extracted netlist, run side by side by the model bench at the same corner. The rows model_agreement, model_step_settling, model_ugf_low, model_ugf_high, model_dc_gain, model_follower_low, model_follower_high and model_wake_time |
 
 The rows, their limits and the corners are locked in the specification's
 sign-off limits. The corners are tt at 1.8 V and 27 C, ss at 1.62 V at -40 C
@@ -192,20 +199,20 @@ at 125 C with low ones.
 | Block | Area (um2) | Source |
 |---|---|---|
 | driverail_core | 12095 | drawn, 79.96 um by 151.26 um |
-| driverail_bias | 3493 (estimate) | 2.77 x 1224 um2 of devices + 100 um2 of MIM |
-| driverail_output | 6319 (estimate) | 2.77 x 818 um2 of devices + 4050 um2 of MIM |
-| driverail | 21907 (estimate) | sum of the three |
+| driverail_bias | 4942 (estimate) | 2.77 x 1710 um2 of devices + 200 um2 of MIM |
+| driverail_output | 11874 (estimate) | 2.77 x 1000 um2 of devices + 9100 um2 of MIM |
+| driverail | 28911 (estimate) | sum of the three |
 
 The core's area is driverail_core.area_um2 as printed by
 `signoff run signoff/core.toml`, and agrees with the bounding box of
 `build/gds/driverail_core.gds` as drawn by `make layout`. The bias and output
 blocks are not drawn yet, so their areas are estimates, printed by
-`python3 -m driverail.datasheet --area`. Each transistor's active area (W x L
-plus the source and drain areas of its netlist) and each resistor's body area
-are scaled by the drawn core's ratio of layout area to device area (12095 um2
-over 4362 um2, or 2.77). The MIM capacitors are added at their plate area
-without overhead. Most of the output block is its two 45 um by 45 um Miller
-capacitors.
+`python3 -m driverail.datasheet --area` on commit 4e905b4. Each transistor's
+active area (W x L plus the source and drain areas of its netlist) and each
+resistor's body area are scaled by the drawn core's ratio of layout area to
+device area (2.77). The MIM capacitors are added at their plate area without
+overhead. Most of the output block is MIM: the two 45 um by 45 um Miller
+capacitors and the two 50 um by 50 um release ramps of the power-down mode.
 
 ## Plots
 
@@ -262,16 +269,22 @@ its run folder, for example
 | slew_rate | slew rate, from the 20 % to 80 % slope of the 0.4 V to 1.4 V step |
 | vlow, klow, ilow, vhigh, khigh, ihigh | the output swing walls near VSS and VDD |
 | rbias | load that IBIAS sees |
+| iq, istandby | supply current awake and in power-down |
+| wake_delay, wake_width, sleep_time | time for the awake state to reach half way after EN rises, the width of its gate, and its fall time after EN falls |
+| cout | capacitance that OUT carries in power-down, the Miller capacitors through the clamped gates |
 
 The model was held to the transistors, with the core extracted, at every
-corner of the CI run named above. Its 20 mV step settles within 7.3 % of the
-transistors' time, its 0.4 V to 1.4 V step within 11.4 %, its unity-gain
-frequency near each rail within 0.03 %, its DC gain within 0.001 dB and its
-follower error at 0.15 V and VDD - 0.15 V within 0.032 mV. Its own phase
-margin is 64.2 deg at ff_cold, against 63.7 deg for the transistors. The
-model does not carry mismatch, supply current, supply rejection, noise or
-behaviour outside the operating conditions, and its settling after a large
-step does not show the transistors' ringing of a few millivolts.
+corner of the CI run named above. Its 20 mV step settles within 3.1 % of the
+transistors' time, its 0.4 V to 1.4 V step within 4.3 %, its unity-gain
+frequency at 0.25 V and VDD - 0.25 V within 1.9 %, its DC gain at
+VDD/2 +- 0.45 V within 1.9 dB, its follower error at 0.15 V and VDD - 0.15 V
+within 0.017 mV and its wake-up time within 16.7 % (ff_hot). Its own phase
+margin is 63.8 deg at ff_cold, against 63.4 deg for the transistors. The
+model does not carry mismatch, supply rejection, noise or behaviour outside
+the operating conditions. Its settling after a large step does not show the
+transistors' ringing of a few millivolts, and its wake-up does not show the
+disturbance of the output stage's release, which the transistors show most
+at VDD/2.
 
 ## Temperature sweeps
 
