@@ -324,9 +324,12 @@ core extracted and the bias and output blocks as schematics.
      - The Makefile builds build/venv from requirements.txt when it is
        missing, runs every Python step from it, and puts it first on PATH
        for the post scripts and the model command.
-     - ``make results CORNER=tt`` in a fresh clone with an empty HOME
-       (commit 0bdf2fc of the repair work), and .ci/run, which now only
-       checks the tools and calls ``make check``, in the CI run above.
+     - ``make results CORNER=tt`` in a fresh clone of commit ab9a57d with
+       an empty HOME and a PATH of the system's directories and the EDA
+       tools only (its python3 is the system's 3.13, with no project
+       package): exit 0 in 5 min 43 s, every row met at tt. .ci/run, which
+       now only checks the tools and calls ``make check``, in the CI run
+       above.
    * - N2
      - Three model rows compared points that the fit itself used.
      - serious
