@@ -290,7 +290,8 @@ core extracted and the bias and output blocks as schematics.
      - Row wake_excursion: 41.7 mV worst away from ss_cold. At ss_cold it
        misses, 90.8 mV at VDD/2 and 57.1 mV at VDD - 0.15 V, after eleven
        recorded release schemes, and stands open in signoff/pending
-       (doc/failures/wake-excursion-at-ss-cold.rst).
+       (doc/failures/wake-excursion-at-ss-cold.rst). The temperature sweeps
+       at tt miss it below about -10 C as well (82.3 mV at -40 C).
    * - P3
      - An ideal reference current into the open IBIAS switch drives the pin
        far above the rails, and dumps its charge into NBIAS on waking.

@@ -45,6 +45,7 @@ COLUMNS = (
     Column("output_current_high", None, "Output current ratio max", "", 3),
     Column("standby_current", ("vset", "vdd/2"), "Standby current", "uA", None),
     Column("wake_time", ("vset", "vdd/2"), "Wake-up time", "us", 2),
+    Column("wake_excursion", ("vset", "vdd/2"), "Wake-up excursion", "mV", 1),
 )
 
 # Settings that a bench's sweep holds fixed

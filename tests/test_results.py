@@ -85,7 +85,7 @@ def write_sweep(runs, skip=None, change=None, powerdown=None):
     }
     if powerdown:
         names["powerdown"] = [("standby_current", "vdd/2", 0.012), ("wake_time", "vdd/2", 6.5),
-                              ("standby_current_typical", "vdd/2", 0.012)]
+                              ("standby_current_typical", "vdd/2", 0.012), ("wake_excursion", "vdd/2", 20.0)]
     for bench, rows in names.items():
         lines = [HEADER.strip()]
         for temp in sweeps.TEMPERATURES:

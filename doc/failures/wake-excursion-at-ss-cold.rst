@@ -1,5 +1,5 @@
-Wake-up rings past 50 mV at ss_cold
-===================================
+Wake-up rings past 50 mV in the cold
+====================================
 
 This item is open: wake_excursion stands in ``signoff/pending``.
 
@@ -13,6 +13,13 @@ at VDD/2 and 57.1 mV at VDD - 0.15 V (45.5 mV at 0.15 V). The worst elsewhere
 is 42.2 mV at ff_cold, 0.15 V. OUT rings at about 2.5 MHz for about 1 us after
 GP and GN are freed, while the wake itself is short (2.3 us to 2.8 us at
 ss_cold).
+
+The temperature sweeps show that the cold drives it more than the slow
+process. ``make sweeps`` on commit 4e905b4 (tt, setpoint VDD/2,
+``doc/temperature_sweeps.rst``) gives 80.7 mV at -40 C and 71.1 mV at -25 C
+at 1.62 V, and 82.3 mV, 72.7 mV and 54.3 mV from -40 C to -10 C at 1.98 V.
+From 5 C up every point is within 39 mV. ff_cold is within 42.2 mV at every
+setpoint, so the fast process alone holds it at -40 C.
 
 Cause
 -----

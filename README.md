@@ -196,7 +196,10 @@ VDD - 0.15 V (45.5 mV at 0.15 V). Every other corner and setpoint is within
 while the output pair's current is still low. Eleven release schemes were
 tried on copies of the circuit and none met every corner, so the row stands
 open in `signoff/pending` with its best figure, and
-`doc/failures/wake-excursion-at-ss-cold.rst` records each attempt.
+`doc/failures/wake-excursion-at-ss-cold.rst` records each attempt. The
+temperature sweeps at tt miss it too below about -10 C (82.3 mV at -40 C and
+1.98 V, `doc/temperature_sweeps.rst`), so the cold drives it more than the
+slow process.
 
 The limits of standby_current and output_leakage come from a leakage estimate
 of the off devices, one operating point per corner (`signoff sim

@@ -118,7 +118,10 @@ wake-up time at VDD/2 from -40 C to 125 C.
 On waking, only the bias lines are released at first. The cascodes, the
 output stage's gates and the class-AB control stay clamped until the bias is
 ready, and the class-AB control is then released slowly, so OUT moves from
-its power-down value to the setpoint without a kick. Do not rely on OUT
+its power-down value to the setpoint with a kick of at most 42 mV at the
+locked corners other than ss_cold. Below about -10 C the kick is larger:
+90.8 mV at ss_cold with the setpoint at VDD/2, and 82.3 mV at tt and -40 C,
+against the row's 50 mV, which is missed and stands open. Do not rely on OUT
 before the wake-up time has passed.
 
 ![Wake-up](wake_up.png)
@@ -296,7 +299,11 @@ command, commit and date of the run that made it, is in
 `doc/temperature_sweeps.rst`, which `make sweeps` regenerates outside CI
 together with the plot. It holds the open-loop and loop figures, the follower
 error, settling, supply current and output current ratios, and the standby
-current and wake-up time with the setpoint at VDD/2. Every figure is held to
-the limit of its sign-off row, and the specification sets the supply current
-row at the typical corner alone, so the swept supply current is shown against
-the same limit for reference only.
+current, wake-up time and wake-up excursion with the setpoint at VDD/2. Every
+figure is held to the limit of its sign-off row, and the specification sets
+the supply current row at the typical corner alone, so the swept supply
+current is shown against the same limit for reference only. In the run of
+commit 4e905b4 every figure met its limit except the wake-up excursion below
+about -10 C (five points, 82.3 mV worst at -40 C and 1.98 V). The standby
+current rises from about 2 nA near room temperature to 0.26 uA at 125 C and
+1.98 V.
