@@ -295,8 +295,10 @@ Compile the model:
     make model
 
 Run the temperature sweeps outside CI, which rewrite
-`doc/temperature_sweeps.rst` and its plot. The last run, before the powerdown
-testbench was added, took about 12 minutes with two simulations at a time.
+`doc/temperature_sweeps.rst` and its plot. The last run, on commit 4e905b4,
+took about 18 minutes with two simulations at a time, 13 of them in the
+follower testbench. It exits non-zero when a testbench misses a row, as it
+did for the wake-up excursion below -10 C, and the table lists each miss.
 
     make sweeps
 
