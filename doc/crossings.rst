@@ -117,6 +117,13 @@ verdict names the row that holds the figure. The P stack reserve has no row.
 It is the stack's room below VDD - 0.1 V that the Headroom section of the
 driverail architecture asks for.
 
+Commit 936ddf6 predates the power-down circuit. After it was merged, only
+the core's row was run again at the crossing where it was tight
+(``signoff sim crossings/core.toml core_gm --corner ff_hot_low_supply`` on
+commit a5fca77: 73.9 uS). The other crossings were not run on the buffer
+with power-down, and the powerdown testbench has not been run at any
+crossing.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 12 10 38 22

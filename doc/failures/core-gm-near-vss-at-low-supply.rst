@@ -38,9 +38,13 @@ Attempts
    and the P tail carry 6 uA instead of 5 uA, with XMN3 at 48 um and the
    PCASC replica XMP1 at 60 um (1.2 times the new unit, as before). The P
    pair's larger current raises both its gm and its VSG, so its drains have
-   more room. The figure is 74.0 uS at this crossing and 90.6 uS at ff_hot.
-   Without the smaller replica the top sources' cascode margin fell to
-   33 mV at ss_cold. The supply current at tt rises from 208 uA to 224 uA.
+   more room. The figure is 74.0 uS at this crossing (``make crossings`` on
+   commit 936ddf6, before the power-down circuit was merged) and 73.9 uS
+   with it (``signoff sim crossings/core.toml core_gm --corner
+   ff_hot_low_supply`` on commit a5fca77), and 90.6 uS at ff_hot. Without
+   the smaller replica the top sources' cascode margin fell to 33 mV at
+   ss_cold. The supply current at tt rises from 208 uA to 224 uA, and to
+   229 uA with the power-down detectors.
 
 Status
 ------
