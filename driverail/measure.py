@@ -296,6 +296,81 @@ def time_under(time, signal, start, limit, end=None):
     return times[k] + fraction * (times[k + 1] - times[k]) - start
 
 
+# output stage release
+
+def _rises(signal, level):
+    """Indices k at which signal[k - 1] lies under level and signal[k] at or above it."""
+    return np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0] + 1
+
+
+def _rise_time(time, signal, level, k):
+    share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+    return time[k - 1] + share * (time[k] - time[k - 1])
+
+
+def first_rise(time, signal, level, start):
+    """First time after start at which signal rises through level, interpolated."""
+    time, signal = _check_pair(time, signal, "first_rise")
+    time, signal = _window(time, signal, start, time[-1], "first_rise")
+    rises = [k for k in _rises(signal, level) if time[k] > start]
+    if not rises:
+        raise MeasureError(f"first_rise: signal never rises through {level:g} after {start:g} s")
+    return _rise_time(time, signal, level, rises[0])
+
+
+def settled_final(time, signal, span, band, name):
+    """Last value of signal, refused unless the signal stayed within band of it over the last span."""
+    time, signal = _check_pair(time, signal, name)
+    if not 0 < span < time[-1] - time[0]:
+        raise MeasureError(f"{name}: settling span {span:g} s does not fit in the result")
+    final = float(signal[-1])
+    spread = float(np.max(np.abs(signal[time >= time[-1] - span] - final)))
+    if spread > band:
+        raise MeasureError(f"{name}: not settled, moves by {spread:g} over the last {span:g} s, {band:g} allowed")
+    return final
+
+
+def passage(time, current, start, release, final, low=0.05, high=0.5):
+    """Rise of a current from low to high shares of its final value through a release, in two readings.
+
+    The current must be under low x final at some time from start to release; the last such sample
+    anchors both readings. The rise through high x final is the first after the anchor. The first
+    reading starts at the first rise through low x final after the anchor, the second at the last
+    rise through low x final before the rise through high x final, so it leaves out early spikes.
+    """
+    time, current = _window(time, current, start, release, "passage")
+    if not 0 < low < high < 1:
+        raise MeasureError(f"passage: shares {low:g} and {high:g} must rise within 0 to 1")
+    if not (math.isfinite(final) and final > 0):
+        raise MeasureError(f"passage: final current {final:g} A is not above zero")
+
+    # Anchor both readings at the last sample under the low share up to the release
+    under = np.nonzero((time >= start) & (time <= release) & (current < low * final))[0]
+    if len(under) == 0:
+        raise MeasureError(f"passage: current never under {100 * low:g} % of {final:g} A "
+                           f"from {start:g} s to the release at {release:g} s")
+    anchor = under[-1]
+
+    # Find the rises through each share after the anchor
+    low_rises = _rises(current, low * final)
+    low_rises = low_rises[low_rises > anchor]
+    high_rises = _rises(current, high * final)
+    high_rises = high_rises[high_rises > anchor]
+    if len(high_rises) == 0:
+        raise MeasureError(f"passage: current never reaches {100 * high:g} % of {final:g} A after the release")
+    top = high_rises[0]
+    first = low_rises[0]
+    last = low_rises[low_rises <= top][-1]
+    end = _rise_time(time, current, high * final, top)
+    return (end - _rise_time(time, current, low * final, first),
+            end - _rise_time(time, current, low * final, last))
+
+
+def residual_charge(gp_release, gp_final, gn_release, gn_final, gp_capacitance, gn_capacitance):
+    """Charge that GP sheds less the charge that GN takes, from release to quiescence, C."""
+    return gp_capacitance * (gp_release - gp_final) - gn_capacitance * (gn_final - gn_release)
+
+
 # follower error and swing
 
 def largest_error(inputs, outputs):

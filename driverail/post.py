@@ -13,6 +13,15 @@ SWING_BOUND = 5e-3
 SUPPLY_POINTS = 16
 SHUTDOWN_CURRENT = 10e-6
 
+# Release of the output stage: gate capacitances (MOP's gate and CMP, MON's gate and CMN),
+# the gate levels' lead on the release edge, and the end of the run that must have settled
+GP_CAPACITANCE = 5.4e-12
+GN_CAPACITANCE = 4.4e-12
+RELEASE_LEAD = 1e-9
+SETTLED_SPAN = 2e-6
+SETTLED_CURRENT = 0.01
+SETTLED_GATE = 1e-3
+
 
 def openloop(folder):
     frequency, (gain, share) = measure.read_ac(folder / "openloop.txt", responses=2)
@@ -108,6 +117,54 @@ def powerdown(folder):
     return powerdown_figures(*table.T)
 
 
+def release_figures(time, enable, release, gp, gn, mop, mon, vdd):
+    edges = measure.step_edges(time, enable)
+    senses = [sense for _, sense in edges]
+    if senses != [1]:
+        raise measure.MeasureError(f"release: EN edge senses {senses}, expected [1] (one wake)")
+    wake = edges[0][0]
+
+    # Time the release on REL's rising crossing of VDD/2, and take the gates just before it
+    instant = measure.first_rise(time, release, vdd / 2, wake)
+    gp_release, gn_release = (float(np.interp(instant - RELEASE_LEAD, time, gate)) for gate in (gp, gn))
+
+    # Take the quiescent levels at the end of the run, once the wake has settled
+    gp_final = measure.settled_final(time, gp, SETTLED_SPAN, SETTLED_GATE, "release: v(gp)")
+    gn_final = measure.settled_final(time, gn, SETTLED_SPAN, SETTLED_GATE, "release: v(gn)")
+    figures = {"release_us": 1e6 * (instant - wake)}
+    passages, quiescent = {}, {}
+    for name, current in (("mop", mop), ("mon", mon)):
+        final = measure.settled_final(time, current, SETTLED_SPAN, SETTLED_CURRENT * abs(current[-1]),
+                                      f"release: {name} current")
+        first, last = measure.passage(time, current, wake, instant, final)
+        passages[name] = first
+        figures[f"{name}_passage_ns"] = 1e9 * first
+        figures[f"{name}_passage_last_ns"] = 1e9 * last
+        quiescent[name] = final
+    figures["passage_ns"] = 1e9 * measure.worst(list(passages.values()), "max")
+
+    # Charge left between the gates, from their levels at release and from the rails
+    residual = measure.residual_charge(gp_release, gp_final, gn_release, gn_final, GP_CAPACITANCE, GN_CAPACITANCE)
+    rails = measure.residual_charge(vdd, gp_final, 0.0, gn_final, GP_CAPACITANCE, GN_CAPACITANCE)
+    figures.update({
+        "residual_pc": 1e12 * residual,
+        "abs_residual_pc": 1e12 * abs(residual),
+        "residual_rails_pc": 1e12 * rails,
+        "gp_release_v": gp_release,
+        "gn_release_v": gn_release,
+        "gp_quiescent_v": gp_final,
+        "gn_quiescent_v": gn_final,
+        "mop_quiescent_ua": 1e6 * quiescent["mop"],
+        "mon_quiescent_ua": 1e6 * quiescent["mon"],
+    })
+    return figures
+
+
+def release(folder):
+    table = measure.read_table(folder / "release.txt", 7)
+    return release_figures(*table.T, float(os.environ["SIGNOFF_VDD"]))
+
+
 BENCHES = {
     "openloop": openloop,
     "loopgain": loopgain,
@@ -115,6 +172,7 @@ BENCHES = {
     "follower": follower,
     "supply": supply,
     "powerdown": powerdown,
+    "release": release,
 }
 
 

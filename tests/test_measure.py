@@ -636,3 +636,146 @@ def test_time_under_still_above_raises():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError, match="still above"):
         measure.time_under(time, np.full_like(time, 20e-6), 1e-6, 10e-6)
+
+
+# output stage release
+
+# The spiky current passes 5 % on its spike at 4.125 us and 50 % on its ramp at 4.55 us, after
+# leaving 5 % behind for good at 4.505 us; the smooth one passes 5 % at 3.99 us and 50 % at 4.26 us
+SPIKY_PASSAGE = (4.55e-6 - 4.125e-6, 4.55e-6 - 4.505e-6)
+SMOOTH_PASSAGE = (4.26e-6 - 3.99e-6, 4.26e-6 - 3.99e-6)
+RELEASE_TOLERANCE = 1e-6
+
+
+def release_case(name):
+    return measure.read_table(CASES / name, 7).T
+
+
+def expected_release(name):
+    (gp_release, gp_final), (gn_release, gn_final), mop_shape, mon_shape = cases.RELEASE_CASES[name]
+    passages = {cases.SPIKY_CURRENT: SPIKY_PASSAGE, cases.SMOOTH_CURRENT: SMOOTH_PASSAGE}
+    mop, mon = passages[mop_shape], passages[mon_shape]
+    residual = 5.4 * (gp_release - gp_final) - 4.4 * (gn_final - gn_release)
+    return {
+        "release_us": 1e6 * (cases.RELEASE_EDGE - cases.RELEASE_WAKE),
+        "mop_passage_ns": 1e9 * mop[0],
+        "mop_passage_last_ns": 1e9 * mop[1],
+        "mon_passage_ns": 1e9 * mon[0],
+        "mon_passage_last_ns": 1e9 * mon[1],
+        "passage_ns": 1e9 * max(mop[0], mon[0]),
+        "residual_pc": residual,
+        "abs_residual_pc": abs(residual),
+        "residual_rails_pc": 5.4 * (cases.VDD - gp_final) - 4.4 * gn_final,
+        "gp_release_v": gp_release,
+        "gn_release_v": gn_release,
+        "gp_quiescent_v": gp_final,
+        "gn_quiescent_v": gn_final,
+        "mop_quiescent_ua": 1e6 * cases.MOP_FINAL,
+        "mon_quiescent_ua": 1e6 * cases.MON_FINAL,
+    }
+
+
+def assert_figures(figures, expected):
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=RELEASE_TOLERANCE, abs=1e-9), name
+
+
+@pytest.mark.parametrize("name", sorted(cases.RELEASE_CASES))
+def test_release_known_answer(name):
+    figures = post.release_figures(*release_case(name), cases.VDD)
+    print(f"{name}: {figures}")
+    assert_figures(figures, expected_release(name))
+
+
+def test_release_worst_in_both_orders():
+    mop_worst = post.release_figures(*release_case("release_mop_worst.txt"), cases.VDD)
+    mon_worst = post.release_figures(*release_case("release_mon_worst.txt"), cases.VDD)
+    print(f"MOP slower: {mop_worst['passage_ns']:.3f} ns, MON slower: {mon_worst['passage_ns']:.3f} ns")
+    assert mop_worst["mop_passage_ns"] > mop_worst["mon_passage_ns"]
+    assert mon_worst["mon_passage_ns"] > mon_worst["mop_passage_ns"]
+    assert mop_worst["passage_ns"] == pytest.approx(1e9 * SPIKY_PASSAGE[0], rel=RELEASE_TOLERANCE)
+    assert mon_worst["passage_ns"] == pytest.approx(1e9 * SPIKY_PASSAGE[0], rel=RELEASE_TOLERANCE)
+
+
+def test_release_residual_both_signs():
+    positive = post.release_figures(*release_case("release_mop_worst.txt"), cases.VDD)["residual_pc"]
+    negative = post.release_figures(*release_case("release_mon_worst.txt"), cases.VDD)["residual_pc"]
+    print(f"residual charge: {positive:.4f} pC with GP's share larger, {negative:.4f} pC with GN's")
+    assert positive == pytest.approx(0.94, rel=RELEASE_TOLERANCE)
+    assert negative == pytest.approx(-0.6, rel=RELEASE_TOLERANCE)
+
+
+def test_release_doubled_time_shows():
+    time, *columns = release_case("release_mop_worst.txt")
+    figures = post.release_figures(2 * time, *columns, cases.VDD)
+    print(f"doubled time: {figures['mop_passage_ns']:.3f} ns and {figures['mon_passage_ns']:.3f} ns")
+    assert figures["mop_passage_ns"] == pytest.approx(2e9 * SPIKY_PASSAGE[0], rel=RELEASE_TOLERANCE)
+    assert figures["mon_passage_ns"] == pytest.approx(2e9 * SMOOTH_PASSAGE[0], rel=RELEASE_TOLERANCE)
+    assert figures["release_us"] == pytest.approx(4.0, rel=RELEASE_TOLERANCE)
+
+
+def test_release_swapped_gates_show():
+    time, enable, release, gp, gn, mop, mon = release_case("release_mop_worst.txt")
+    figures = post.release_figures(time, enable, release, gn, gp, mop, mon, cases.VDD)
+    print(f"GP and GN swapped: residual {figures['residual_pc']:.4f} pC against 0.94 pC")
+    assert figures["residual_pc"] == pytest.approx(-5.4 * 0.4 + 4.4 * 0.5, rel=RELEASE_TOLERANCE)
+
+
+def test_release_inverted_enable_refused():
+    time, enable, *columns = release_case("release_mop_worst.txt")
+    with pytest.raises(MeasureError, match="EN edge senses"):
+        post.release_figures(time, cases.VDD - enable, *columns, cases.VDD)
+
+
+def test_release_falling_release_node_refused():
+    time, enable, release, *columns = release_case("release_mop_worst.txt")
+    with pytest.raises(MeasureError, match="never rises"):
+        post.release_figures(time, enable, cases.VDD - release, *columns, cases.VDD)
+
+
+def test_release_current_never_at_half_refused():
+    time, _, _, _, _, mop, _ = release_case("release_mop_worst.txt")
+    with pytest.raises(MeasureError, match="never reaches 50 %"):
+        measure.passage(time, mop, 2.005e-6, 4.005e-6, 2.5 * cases.MOP_FINAL)
+
+
+def test_release_current_never_under_five_percent_refused():
+    time, enable, release, gp, gn, mop, mon = release_case("release_mop_worst.txt")
+    with pytest.raises(MeasureError, match="never under 5 %"):
+        post.release_figures(time, enable, release, gp, gn, mop, mon + 10e-6, cases.VDD)
+
+
+def test_release_negative_current_refused():
+    time, enable, release, gp, gn, mop, mon = release_case("release_mop_worst.txt")
+    with pytest.raises(MeasureError, match="not above zero"):
+        post.release_figures(time, enable, release, gp, gn, -mop, mon, cases.VDD)
+
+
+@pytest.mark.parametrize("column", [3, 6])
+def test_release_unsettled_end_refused(column):
+    columns = list(release_case("release_mop_worst.txt"))
+    late = columns[0] > cases.RELEASE_STOP - 1e-6
+    columns[column] = columns[column].copy()
+    columns[column][late] *= 1.05
+    with pytest.raises(MeasureError, match="not settled"):
+        post.release_figures(*columns, cases.VDD)
+
+
+@pytest.mark.parametrize("name", sorted(cases.RELEASE_CASES))
+def test_post_release(tmp_path, name):
+    _, figures = run_post("release", case_folder(tmp_path, name, "release.txt"))
+    assert_figures(figures, expected_release(name))
+
+
+def test_missing_file_fails_post_release(tmp_path):
+    result, _ = run_post("release", tmp_path)
+    assert result.returncode == 1
+    assert "no such result file" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["loop_short_row.txt", "powerdown_first_worst.txt", "empty.txt"])
+def test_garbled_file_fails_post_release(tmp_path, case):
+    result, _ = run_post("release", case_folder(tmp_path, case, "release.txt"))
+    assert result.returncode == 1
+    assert "release.txt" in result.stderr

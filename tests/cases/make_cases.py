@@ -51,6 +51,20 @@ STANDBY_CURRENT = 1e-6
 POWERDOWN_WAKES = {"powerdown_first_worst.txt": ((0.3e-6, 30e-3), (0.1e-6, 20e-3)),
                    "powerdown_second_worst.txt": ((0.1e-6, 20e-3), (0.3e-6, 30e-3))}
 
+# output stage release: EN rises at 2 us and REL at 4 us, 10 ns edges; piecewise-linear gates and currents
+RELEASE_WAKE, RELEASE_EDGE, RELEASE_STOP = 2e-6, 4e-6, 10e-6
+GATE_MOVES = (3e-6, 3.5e-6, 4.1e-6, 5e-6)
+MOP_FINAL, MON_FINAL = 100e-6, 120e-6
+# A spiky current rises to 20 % and falls back before its main ramp; a smooth one starts
+# before the release and is already over 5 % at the release edge
+SPIKY_CURRENT = ((4.1e-6, 0), (4.2e-6, 0.2), (4.3e-6, 0), (4.5e-6, 0), (4.6e-6, 1))
+SMOOTH_CURRENT = ((3.96e-6, 0), (4.56e-6, 1))
+# Each case: GP at release and quiescent, GN at release and quiescent, and the shape of MOP's and MON's currents
+RELEASE_CASES = {
+    "release_mop_worst.txt": ((1.5, 1.0), (0.2, 0.6), SPIKY_CURRENT, SMOOTH_CURRENT),
+    "release_mon_worst.txt": ((1.7, 1.2), (0.0, 0.75), SMOOTH_CURRENT, SPIKY_CURRENT),
+}
+
 
 def two_pole(frequency, gain=GAIN):
     return gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
@@ -156,9 +170,35 @@ def powerdown_current(time):
     return current
 
 
+def release_time():
+    # Sample every 5 ns through the release and every 50 ns elsewhere, with every breakpoint
+    fine = np.arange(3.9e-6, 4.7e-6, 5e-9)
+    coarse = np.arange(0, RELEASE_STOP + 1e-12, 50e-9)
+    corners = [RELEASE_WAKE + EDGE, RELEASE_EDGE + EDGE, *GATE_MOVES]
+    for shape in (SPIKY_CURRENT, SMOOTH_CURRENT):
+        corners += [at for at, _ in shape]
+    return np.unique(np.round(np.concatenate([fine, coarse, corners]) / 1e-12) * 1e-12)
+
+
+def release_columns(time, gp, gn, mop_shape, mon_shape):
+    enable = np.interp(time, [0, RELEASE_WAKE, RELEASE_WAKE + EDGE, RELEASE_STOP], [0, 0, VDD, VDD])
+    release = np.interp(time, [0, RELEASE_EDGE, RELEASE_EDGE + EDGE, RELEASE_STOP], [0, 0, VDD, VDD])
+
+    # Move each gate from its rail to its level at release, hold it through the edge, then settle it
+    gp_line = np.interp(time, [0, *GATE_MOVES, RELEASE_STOP], [VDD, VDD, gp[0], gp[0], gp[1], gp[1]])
+    gn_line = np.interp(time, [0, *GATE_MOVES, RELEASE_STOP], [0, 0, gn[0], gn[0], gn[1], gn[1]])
+
+    def current(shape, final):
+        times = [0] + [at for at, _ in shape] + [RELEASE_STOP]
+        shares = [0] + [share for _, share in shape] + [1]
+        return final * np.interp(time, times, shares)
+
+    return [time, enable, release, gp_line, gn_line, current(mop_shape, MOP_FINAL), current(mon_shape, MON_FINAL)]
+
+
 # Lay out names and values as ngspice's wrdata does with wr_vecnames and wr_singlescale
 def header_text(names):
-    return " " + "".join(f"{name:<16}" for name in names)
+    return " " + "".join(f"{name:<15} " for name in names)
 
 
 def row_text(row):
@@ -212,6 +252,11 @@ def cases():
         time = powerdown_time(wakes)
         files[name] = table_text(["time", "v(en)", "v(out)", "ivdd"],
                                  [time, powerdown_enable(time), powerdown_output(time, wakes), powerdown_current(time)])
+
+    # output stage release, each output device in turn the slower
+    for name, (gp, gn, mop_shape, mon_shape) in RELEASE_CASES.items():
+        files[name] = table_text(["time", "v(en)", "v(xdut.xoutput.rel)", "v(xdut.gp)", "v(xdut.gn)", "imop", "imon"],
+                                 release_columns(release_time(), gp, gn, mop_shape, mon_shape))
 
     # garbled loop gain results, ten rows each with one fault in the sixth or the last
     header = [NOTE, header_text(["frequency", "loop", "loop"])]
