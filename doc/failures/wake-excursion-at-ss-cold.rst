@@ -114,3 +114,90 @@ yet every wake row read as met, because wake_time and wake_excursion are
 judged against OUT's own final level. When you try a candidate, check OUT's
 final level and the supply current against the setpoint and the quiescent
 figure as well.
+
+Transition figures
+------------------
+
+Two rows of ``signoff/schematic.toml`` judge a release of the output stage on
+the first wake, at every corner and at setpoints of 0.15 V, VDD/2 and
+VDD - 0.15 V. The release testbench (``bench/release.sp``) ramps the supply
+with EN low, raises EN at 15 us and runs 15 us past it. The gates count as
+freed when node REL inside driverail_output rises through VDD/2. The gate
+levels at release are taken 1 ns before that edge, and the quiescent currents
+and gate levels at the end of the run, which must have settled.
+
+* release_passage judges the longer of MOP's and MON's passages, each from
+  the current's first rise through 5 % of its quiescent value after it was
+  last under 5 % at or before the release, to its first rise through 50 %
+  after that. Its limit is 30 ns.
+* release_residual judges the magnitude of 5.4 pF x (GP at release - GP
+  quiescent) - 4.4 pF x (GN quiescent - GN at release). Its limit is 0.35 pC.
+
+The testbench also prints a second reading of each passage, which starts at
+the last rise through 5 % before the 50 % crossing, so it leaves out the
+spikes that come before the current's main rise (mop_passage_last_ns and
+mon_passage_last_ns), and the residual taken from the rails, with GP from VDD
+and GN from 0 V (residual_rails_pc). Neither is judged.
+
+Today's circuit has no REL node, so both rows fail and stand in
+``signoff/pending``. The figures below come from a scratch copy of commit
+6e4b15f in which GDNB, the node that frees GP's clamp, was renamed REL. The
+copy was not committed. The command was ``signoff sim -j 2
+signoff/schematic.toml release --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at vset=0.15,vdd/2,vdd-0.15``. At VDD/2 it gave the following, with the
+second reading of each passage in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOP passage
+     - MON passage
+     - Residual at release
+     - Residual from the rails
+   * - ss_cold
+     - 323 ns (70 ns)
+     - 646 ns (257 ns)
+     - +2.04 pC
+     - +1.42 pC
+   * - ss_hot
+     - 344 ns (344 ns)
+     - 420 ns (420 ns)
+     - +0.36 pC
+     - +0.32 pC
+   * - tt
+     - 234 ns (234 ns)
+     - 352 ns (190 ns)
+     - +0.70 pC
+     - +0.64 pC
+   * - ff_cold
+     - 216 ns (216 ns)
+     - 367 ns (158 ns)
+     - +0.95 pC
+     - +0.74 pC
+   * - ff_hot
+     - 411 ns (411 ns)
+     - 384 ns (384 ns)
+     - -0.35 pC
+     - -0.35 pC
+
+Every one of the 15 runs misses release_passage, the best with 159 ns
+(ff_cold, VDD - 0.15 V). Near a rail the device that carries the load current passes
+quickly (MON in 26 ns to 51 ns at 0.15 V, MOP in 41 ns to 174 ns at
+VDD - 0.15 V), and the other takes 159 ns to 405 ns. release_residual misses
+at 13 of the 15 runs, worst +2.04 pC at ss_cold, VDD/2. It is met only at
+ff_hot, with -0.12 pC at 0.15 V and -0.02 pC at VDD - 0.15 V. ss_hot and
+ff_hot at VDD/2 miss by a few fC.
+
+The first reading reproduces the passages that the architecture gives for
+commit 9094c0c within 5 ns, except MOP at tt (234 ns against 220 ns), where
+both readings agree. Runs of the same copy with a 20 ns time step (234 ns)
+and with the core extracted (229 ns) did not close that gap. The residual
+from the rails matches the architecture's +1.42, +0.64 and -0.35 pC. The
+residual at release is larger at ss_cold, because GN's clamp lets go as GDN
+falls, before REL rises: at the release GN has already risen by 157 mV,
+whereas GP has fallen by only 13 mV.
+
+To judge a candidate, run the same command on your copy of the circuit. Its
+output block must contain a node named REL that rises when the gates are
+freed.

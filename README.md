@@ -267,7 +267,7 @@ other decks' ideal 5 uA would drive it far above the supply.
 | File | Kind | What it judges |
 |---|---|---|
 | signoff/driverail.toml | models | every locked row, the output current, slew rate and short-circuit rows, the power-down rows and the model's rows, with the core extracted and bias and output as schematics; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin) and the GP clamp left out (aimed at standby_current) |
-| signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch), on the schematics of all four leaf blocks; its core leaves run without wire loads |
+| signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch, the output stage's release), on the schematics of all four leaf blocks; its core leaves run without wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
 | estimates/standby.toml | models | the leakage estimate of the off devices in power-down, which sets the limits of standby_current and output_leakage; run by hand, not by CI |
@@ -354,7 +354,7 @@ supply-current budget.
 
 ## Measurements
 
-The openloop, loopgain, step, follower, supply and powerdown testbenches write their
+The openloop, loopgain, step, follower, supply, powerdown and release testbenches write their
 waveforms into their run folder. Each has a post script in the
 configurations, `python3 -m driverail.post BENCH`, which reads that file,
 measures it with `driverail/measure.py` and prints the figures. A result file
@@ -370,6 +370,7 @@ its post script only checks the sweep that it writes.
 | follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
 | supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
 | powerdown | powerdown.txt | time, v(EN), v(OUT), current drawn from VDD (A) | wake_us, wake_excursion_mv, shutdown_us, standby_ua |
+| release | release.txt | time, v(EN), v(REL) inside driverail_output, v(GP), v(GN), MOP's and MON's drain currents (A) | passage_ns, mop_passage_ns and mon_passage_ns with their second readings, residual_pc, abs_residual_pc, residual_rails_pc, release_us, the gates' levels and the quiescent currents |
 
 Settling is timed from the 50% point of each edge of v(INS) until OUT stays
 within 1 mV of its final value. The final value is taken 1% of the plateau
@@ -381,6 +382,17 @@ stays within 5 mV. Note that the follower sweep stops 0.15 V from each rail.
 In `signoff sim signoff/driverail.toml follower --corner tt,ss_cold,ff_hot`
 the error stayed within 5 mV over the whole sweep, so swing_low_v and
 swing_high_v gave the ends of the sweep rather than the output's limits.
+
+The release testbench wakes the buffer once and times the output stage's
+release from REL's rising crossing of VDD/2. A passage runs from the
+current's first rise through 5 % of its quiescent value after it was last
+under 5 % at or before the release, to its first rise through 50 %. The
+second reading starts at the last rise through 5 % before that, and is
+printed but not judged. The residual charge is 5.4 pF times GP's fall less
+4.4 pF times GN's rise, from their levels 1 ns before the release to those
+at the end of the run. The quiescent values are taken at the end of the
+run, and the post script fails the run unless the currents stayed within
+1 % and the gates within 1 mV of them over its last 2 us.
 
 `tests/test_measure.py` holds the measurement code to signals with a known
 answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
