@@ -4,12 +4,24 @@
 
 * floating current source, a copy of the class-AB control so both branches sit alike
 * PMOS wells tied to their own sources here and in the control, because body effect starved the P stack at ss_cold
-XMFP SN VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XMFN SP VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFP DFP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMFN DFN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* always-on copies of the control's drain switches, so both branches drop the same
+XMFPS DFP VDD SN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFNS DFN VDD SP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFNT DFN VSS SP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * class-AB control, about half the branch current each, wide for a low VGS in the stacks
-XMABP GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XMABN GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMABP DABP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMABN DABN VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Drain switches, open until release, so the control lines settle on their stacks while
+* nothing crowbars between the gate clamps. GN sits at 0.58 V to 0.66 V, which an lvt
+* NMOS passes; GP sits up to 0.81 V below VDD, so its side is a transmission gate.
+* W/L of 10 keeps each drop under 10 mV at the quiescent half-branch current.
+XMABPS DABP REL GN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMABNS DABN REL GP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMABNT DABN RELB GP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * P translinear stack, MOP and MABP scaled to one PMOS unit
 XMTP1 TP TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=1 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
@@ -45,12 +57,15 @@ XMCSN SN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMCVP VABP RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCVN VABN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate release. GP and GN stay clamped after ready until copies of MABP and MABN both
-* conduct a quarter unit (XMDB in series makes it both), then follow the ramps from their
-* rails together, so their moves cancel on OUT through CMP and CMN. SN is freed at ready
-* instead, so the bottom mirror takes the P pair's current first; freed with GN, it would
-* let GN rise on that current through the bottom cascodes and kick OUT.
-* XMDPS and XMDNS are quarter units, and XMDB is wide enough not to limit the copy.
+* Control line ramps, 1.25 pF of MIM on each line. The presets follow the lines, so the
+* gates leave their rails over a few hundred ns, and the gates' unequal travels reach OUT
+* through CMP and CMN slowly enough for the load to take them up.
+XCKP VABP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCKN VABN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Gate clamp release. GP and GN leave their rail clamps once copies of MABP and MABN
+* both conduct a quarter unit (XMDB in series makes it both), and go to their presets.
+* SN is freed at ready instead, so the bottom mirror takes the P pair's current first.
 * GDP has no power-down reset, because GDN's own reset holds the clamps and a reset on
 * GDP would put the whole supply across XMDP, 0.3 uA at ff_hot.
 XMDP GDP VABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
@@ -65,11 +80,57 @@ XMGBP GDNB GDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMGBN GDNB GDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGDNB GDNB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* Release ramps: 5 pF of MIM on each control line, so the 5 uA stack sink and source move
-* VABP and VABN at 1 V/us. MIM rather than MOS, because a MOS capacitor's value changes
-* over the line's swing and the two ramps then reach their thresholds at different times.
-XCKP VABP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCKN VABN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Gate presets, flipped voltage followers that hold GP and GN from the clamps' release
+* until the gates are freed. XMFA is a copy of MABP at 26 times its quiescent current
+* density and holds GP where MOP carries under 1 % of its quiescent current. XMFB holds
+* GN deeper, at 35 times MABN's density, because GN's 4.4 pF must travel about 1.2 times
+* as far as GP's 5.4 pF for both gates to take the same charge from the control. Both
+* follow the control lines, so the presets track the translinear loop over the corners.
+* XMFAO and XMFBO take up the summing stage's branch current, which the steered input
+* pairs move from 2 uA to 36 uA before the loop closes, so the presets do not follow the
+* setpoint. After release the source switches cut the followers off and the resets turn
+* XMFAO and XMFBO off.
+* GP follower on one NMOS unit; XMFAO sinks up to 40 uA at ss_cold with FX under 0.9 V
+XMFAS SFA REL GP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFA FX VABP SFA SFA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMFAI FX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMFAO GP FX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFAR1 FX RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFAR2 FX REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GN follower on one PMOS unit; XMFBO sources up to 60 uA with FY above 0.6 V
+XMFBS SFB RELB GN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFB FY VABN SFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFBI FY PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMFBO GN FY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFBR1 FY RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFBR2 FY RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Four NMOS units on GN while it is held, so XMFBO always has current to regulate.
+* With the input pair steered low, GN's branch draws only about 2 uA, less than XMFB's own
+* 6 uA, and GN would float up to where MON conducts.
+XMFBK DFK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XMFBKS GN RELB DFK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Release. Copies of XMTP1 and XMTN1 sense the stacks' own current, which stays near
+* zero while the control lines slew, and free the gates once both pass half a unit.
+* Half a unit leaves the copies' mismatch a wide margin (at three quarters, two of 30
+* samples at tt never released). RDN carries 0.8 pF, so it falls over a few hundred ns
+* and the lines finish settling first. RDN is held high until the rail clamps have let go.
+XMRP RDP TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=1 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
+XMRPS RDP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMRN RDN TN RBOTH VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMRB RBOTH RDP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRNS RDN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=3 ad=4.35 as=5.8 pd=31.16 ps=41.55
+XMRNR RDN GDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRDN RDN VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* release buffer, three inverters so REL and RELB switch within a few ns; each output
+* rests on the rail that an lvt device holds, with a MIM for its power-up state
+XMR0P RDNB RDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR0N RDNB RDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRDNB RDNB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMR1P RELB RDNB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR1N RELB RDNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2P REL RELB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR2N REL RELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw_vabp VABP VSS 10f
@@ -79,5 +140,7 @@ cw_gn GN VSS 40f
 cw_out OUT VSS 80f
 cw_rdy RDY VSS 40f
 cw_rdyb RDYB VSS 40f
+cw_rel REL VSS 20f
+cw_relb RELB VSS 20f
 
 .ends driverail_output
