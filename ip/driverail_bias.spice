@@ -26,17 +26,40 @@ XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 p
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* EN buffer. The device that holds each power-down level is lvt, so the buffer holds its
-* state from the first few hundred mV of a supply ramp; the device that is off in power-down
-* is standard-Vt, because an lvt one leaks about 0.3 uA at ff_hot. ENB powers up high and
-* ENI low, each held by a small MIM to the rail it rests on. Near-minimum devices, the PMOS
-* twice as wide, since each drives only gates.
-XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCENB ENB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMEIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMEIN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* EN filter, an RC into a Schmitt trigger, so that a 100 ns pulse on EN leaves the buffer in its
+* state. 220 kOhm and 1 pF at tt. At ff_cold (163 ns) the shortest pulse that switches the
+* trigger is about 210 ns, twice the 100 ns, and the delay of about 0.4 us at ss keeps
+* shutdown within 1 us.
+XREN EN ENRC VSS sky130_fd_pr__res_high_po w=0.35 l=220
+XCEN ENRC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Schmitt trigger, ENFB high in power-down
+* lvt PMOS stack, so ENFB is held high from the first few hundred mV of a supply ramp. At 1 um by
+* 2 um it is fast enough at ss to add little to the RC's delay, and a rejected pulse costs
+* about 0.2 uA of supply current averaged over 2 us at ff_hot.
+XMSP1 ENSP ENRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2 ENFB ENRC ENSP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standard-Vt NMOS stack, off in power-down, twice as wide as the PMOS to put the thresholds
+* near 0.35 and 0.7 of VDD
+XMSN2 ENFB ENRC ENSN VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN1 ENSN ENRC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feedback pair, sized for that hysteresis. The PMOS is off in power-down and standard-Vt.
+XMSPF VSS ENFB ENSP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNF VDD ENFB ENSN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-up state of ENFB
+XCENF ENFB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* EN buffer, after the trigger. The device that holds each power-down level is lvt, so
+* the buffer holds its state from the first few hundred mV of a supply ramp; the device
+* that is off in power-down is standard-Vt, because an lvt one leaks about 0.3 uA at
+* ff_hot. ENI powers up low and ENB high, each held by a small MIM to the rail it rests
+* on. Near-minimum devices, the PMOS twice as wide, since each drives only gates.
+XMEIP ENI ENFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEIN ENI ENFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCENI ENI VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMENP ENB ENI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENN ENB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCENB ENB VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * reference switch, W/L of 5 because its VGS at ss_cold is only about 0.9 V
 XMSW IBIAS ENI IREF VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -77,6 +100,7 @@ cw_ncasc NCASC VSS 30f
 cw_pcasc PCASC VSS 40f
 cw_ibias IBIAS VSS 10f
 cw_en EN VSS 20f
+cw_enfb ENFB VSS 10f
 cw_rdy RDY VSS 40f
 cw_rdyb RDYB VSS 40f
 
