@@ -13,10 +13,9 @@ VAMM VSUP VDD 0
 VREF VREF 0 pwl(0 0 10u {vdd})
 IREF MIRROR 0 pwl(0 0 10u 5u)
 XMR1 MIRROR MIRROR VREF VREF sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XMR2 IBS MIRROR VREF VREF sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-RB VREF IBS 10meg
-CB VREF IBS 1p
-VIBM IBS IBIAS 0
+XMR2 IBIAS MIRROR VREF VREF sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+RB VREF IBIAS 10meg
+CB VREF IBIAS 1p
 
 * EN low from the chip's logic through 1 kOhm, then high for 100 ns between its 50 %
 * crossings at 15 us, once the load has brought OUT to its power-down value
