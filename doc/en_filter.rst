@@ -111,7 +111,7 @@ a setpoint of 0.15 V. The delay runs from EN's 50 % crossing to ENFB's.
    * - ff_cold
      - 209 ns
      - 233 ns
-     - 221 ns
+     - 220 ns
      - 238 ns
    * - ff_hot
      - 237 ns
@@ -171,7 +171,7 @@ en_glitch_off_current at ff_hot is the standby current of 1.28 uA and about
 
 The planted fault en_filter_cap_left_out removes XCEN, so that only the
 trigger's gates load XREN. On a patched copy en_glitch_on read 778 mV at tt,
-713 mV at ss_cold, 666 mV at ss_hot, 875 mV at ff_cold and 799 mV at ff_hot.
+711 mV at ss_cold, 666 mV at ss_hot, 875 mV at ff_cold and 799 mV at ff_hot.
 
 Power-down rows
 ---------------
@@ -230,14 +230,14 @@ the model's wake delay, fitted at 0.15 V, takes it up.
 How the figures were made
 -------------------------
 
-Before the filter means commit 9094c0c, with the filter commit 9a17341. Run
+Before the filter means commit 9094c0c, with the filter commit ae9edad. Run
 each of these on both::
 
     signoff sim signoff/driverail.toml powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15 -j 2
     signoff sim signoff/driverail.toml powerdown_leak --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
     signoff sim signoff/driverail.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 
-and these on 9a17341::
+and these on ae9edad::
 
     signoff sim signoff/driverail.toml en_glitch_on --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
     signoff sim signoff/driverail.toml en_glitch_off --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
@@ -252,8 +252,9 @@ Not run
 -------
 
 The filter has not been run with mismatch, in the temperature sweeps or
-drawn. The crossings were run once with the same commands and a scratch
-configuration that adds the four crossing corners to signoff/driverail.toml.
+drawn. The crossings were run once on commit 9a17341, which has the same circuit,
+with the same commands and a scratch configuration that adds the four
+crossing corners to signoff/driverail.toml.
 Every EN row held there. The shortest low pulse that shuts down was 217 ns at
 ff, 1.62 V, 125 C with low passives. shutdown_time was 0.87 us at ff, 1.98 V,
 125 C with high passives and a setpoint of VDD - 0.15 V, against 0.47 us
