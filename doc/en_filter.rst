@@ -223,7 +223,7 @@ three setpoints, before the filter and with it:
 
 wake_excursion is still missed at ss_cold (VDD/2 and VDD - 0.15 V), as before
 the filter, because of the output stage's release. The filter moved it by
-less than 0.3 mV. The model's wake_time row went from 16.7 % to 14.7 % at
+less than 0.3 mV. The model's row model_wake_time went from 16.7 % to 14.7 % at
 ff_hot, its worst corner. The filter's delay is the same at every setpoint, and
 the model's wake delay, fitted at 0.15 V, takes it up.
 
