@@ -90,9 +90,11 @@ XCGDNB GDNB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * pairs move from 2 uA to 36 uA before the loop closes, so the presets do not follow the
 * setpoint. After release the source switches cut the followers off and the resets turn
 * XMFAO and XMFBO off.
-* GP follower on one NMOS unit; XMFAO sinks up to 40 uA at ss_cold with FX under 0.9 V
+* GP follower on one NMOS unit; XMFAO sinks up to 40 uA at ss_cold with FX under 0.9 V.
+* XMFA's well is on GP, so SFA keeps a DC path once XMFAS opens; with the well on SFA
+* the model bench's operating point at ff_hot needed source stepping.
 XMFAS SFA REL GP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFA FX VABP SFA SFA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMFA FX VABP SFA GP sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMFAI FX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMFAO GP FX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFAR1 FX RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
