@@ -66,7 +66,8 @@ results: layout model
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 PASSIVE_CROSSINGS = ss_cold_low_passives ff_hot_high_passives
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,bias pairs supply follower core_gm,$(bench).$(corner))) \
-	$(foreach corner,$(PASSIVE_CROSSINGS),$(foreach bench,loopgain step,$(bench).$(corner)))
+	$(foreach corner,$(PASSIVE_CROSSINGS),$(foreach bench,loopgain step,$(bench).$(corner))) \
+	$(foreach corner,$(CROSSINGS),$(foreach bench,powerdown en_glitch_on en_glitch_off,$(bench).$(corner)))
 
 crossings: layout
 	@mkdir -p build/crossings
@@ -74,8 +75,9 @@ crossings: layout
 	for run in $(CROSSING_RUNS); do \
 		bench=$${run%%.*}; corner=$${run#*.}; config=crossings/driverail.toml; \
 		[ $$bench = core_gm ] && config=crossings/core.toml; \
-		echo "signoff sim $$config $$bench --corner $$corner"; \
-		signoff sim $$config $$bench --corner $$corner --out build/crossings/$$run \
+		at=""; [ $$bench = powerdown ] && at="--at vset=0.15,vdd/2,vdd-0.15"; \
+		echo "signoff sim $$config $$bench --corner $$corner $$at"; \
+		signoff sim $$config $$bench --corner $$corner $$at --out build/crossings/$$run \
 			> build/crossings/$$run.log 2>&1 || failed="$$failed $$run"; \
 		cat build/crossings/$$run.log; \
 	done; \
