@@ -120,9 +120,9 @@ driverail architecture asks for.
 Commit 936ddf6 predates the power-down circuit. After it was merged, only
 the core's row was run again at the crossing where it was tight
 (``signoff sim crossings/core.toml core_gm --corner ff_hot_low_supply`` on
-commit a5fca77: 73.9 uS). The other crossings were not run on the buffer
-with power-down, and the powerdown testbench has not been run at any
-crossing.
+commit a5fca77: 73.9 uS). The other testbenches of this table were not run
+on the buffer with power-down. The power-down testbenches are in the section
+Power-down below.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +275,65 @@ ss_cold, because the passives carry no DC current. The row stack_sources holds
 the sink in saturation there (42.2 mV). The least pair gm over 0 V to VDD
 falls near a rail at every crossing, at 0 V when hot and near VDD when cold,
 and never at the crossover, so there is no dead band.
+
+Power-down
+----------
+
+The powerdown testbench was run at the four crossings and three setpoints,
+and both glitch testbenches at the four crossings, on the release with gate
+presets and the EN filter (commit 6711ef9, whose circuit is that of cc95dff)::
+
+    signoff sim crossings/driverail.toml powerdown --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives --at vset=0.15,vdd/2,vdd-0.15 -j 4
+    signoff sim crossings/driverail.toml en_glitch_on --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives -j 4
+    signoff sim crossings/driverail.toml en_glitch_off --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives -j 4
+
+These runs are on the schematics of all four leaf blocks, because the
+configuration includes ``signoff/schematic.toml``. ``make crossings`` now
+runs the same benches. The rows' limits are those of ``signoff/driverail.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 14 12 12
+
+   * - Crossing
+     - wake_excursion (0.15 V, VDD/2, VDD - 0.15 V)
+     - wake_time, worst
+     - shutdown_time, worst
+     - standby_current
+     - powerup_excursion
+   * - ss_cold_high_supply
+     - 19.7, 17.7, 17.6 mV
+     - 2.82 us
+     - 0.69 us
+     - 0.0008 uA
+     - 36.8 mV
+   * - ff_hot_low_supply
+     - 24.9, 26.8, 6.6 mV
+     - 2.12 us
+     - 0.57 us
+     - 0.96 uA
+     - 16.5 mV
+   * - ss_cold_low_passives
+     - 13.7, 19.5, 22.3 mV
+     - 2.46 us
+     - 0.47 us
+     - 0.0007 uA
+     - 29.0 mV
+   * - ff_hot_high_passives
+     - 26.5, 29.1, 8.6 mV
+     - 2.79 us
+     - 0.86 us
+     - 1.03 uA
+     - 21.6 mV
+
+Every power-down row holds at every crossing. The release of commit 9094c0c
+gave 91.6 mV at ss_cold_high_supply and 83.3 mV at ss_cold_low_passives
+(VDD/2, core extracted). The least margin is shutdown_time at
+ff_hot_high_passives and VDD - 0.15 V, 0.86 us against 1 us. The EN filter's
+RC is largest with high passives and takes about 0.4 us of it. en_glitch_on
+reads at most 0.0003 mV, en_glitch_off at most 0.0014 mV, and
+en_glitch_off_current at most 1.05 uA (ff_hot_high_passives), against 1 mV,
+1 mV and 2 uA.
 
 Not run
 -------
