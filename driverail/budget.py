@@ -65,7 +65,8 @@ CURRENT_BRANCHES = (
     # The PMOS unit carries 6 uA since the third attempt at the core's gm near VSS at
     # ff, 1.62 V, 125 C, so every PMOS mirror, the P tail and the top sources are 20 % up
     ("bias reference and cascode generators", 16e-6),
-    ("power-down ready and release detectors", 5e-6),
+    ("ready and clamp-release detectors", 5e-6),
+    ("gate-release detector", 5.5e-6),
     ("P pair tail", 12e-6),
     ("summing stage top sources, 2 x 24 uA", 48e-6),
     ("translinear stacks, 5 uA and 6 uA", 11e-6),

@@ -86,12 +86,12 @@ def test_worst_rail_in_either_order():
 def test_current_budget_total():
     total = budget.current_total()
     print(f"supply current {total * 1e6:.0f} uA")
-    assert total == pytest.approx(229e-6)
+    assert total == pytest.approx(234.5e-6)
     assert total < budget.CURRENT_LIMIT
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the 6 uA PMOS unit and the power-down detectors "
-                   "take the supply current 9 uA over the plan's 220 uA budget (signoff/pending, budget_supply_current)")
+                   "take the supply current 15 uA over the plan's 220 uA budget (signoff/pending, budget_supply_current)")
 def test_current_within_plan_budget():
     total = budget.current_total()
     print(f"supply current {total * 1e6:.0f} uA against the plan's {budget.CURRENT_BUDGET * 1e6:.0f} uA")
@@ -103,4 +103,4 @@ def test_main_prints_and_passes(capsys):
     printed = capsys.readouterr().out
     assert "5.00  limit 5.00 mV, pass" in printed
     assert "worse rail near VSS, 2.12 mV" in printed
-    assert "229 uA" in printed
+    assert "234 uA" in printed
