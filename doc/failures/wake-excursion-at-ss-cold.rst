@@ -1,7 +1,11 @@
 Wake-up rings past 50 mV in the cold
 ====================================
 
-This item is open: wake_excursion stands in ``signoff/pending``.
+wake_excursion is met at every corner and setpoint since the release with gate
+presets (commit 044d790 and cc95dff), worst 28.0 mV. The figure that stands for
+it on the schematic, release_residual, still misses at the rail setpoints and
+stays in ``signoff/pending``, for the reason given in Charge left at the rail
+setpoints below.
 
 Symptom
 -------
@@ -201,3 +205,157 @@ whereas GP has fallen by only 13 mV.
 To judge a candidate, run the same command on your copy of the circuit. Its
 output block must contain a node named REL that rises when the gates are
 freed.
+
+Three attempts on the release
+-----------------------------
+
+Every attempt keeps the core as it is and changes driverail_output alone. All
+three share these parts:
+
+* Drain switches on MABP and MABN, open until release, so that the control
+  lines settle on their stacks while nothing crowbars between the gate clamps
+  (an lvt NMOS on GN's side, an lvt transmission gate on GP's side), and
+  always-on copies of them in the floating source MFP and MFN.
+* A release detector on copies of the stacks' top diodes XMTP1 and XMTN1,
+  whose current stays near zero while the lines slew, followed by three
+  inverters, so that REL and RELB switch within a few ns.
+* Gate presets that take GP and GN from their rails to a level just short of
+  conduction while the lines settle, so that only a short, balanced travel is
+  left for the control after release.
+
+They differ in how the presets are made. Each was judged by wake_excursion
+at five corners and three setpoints, OUT's final level against the setpoint,
+the supply current after the wake against the supply testbench's quiescent
+figure, and the two transition figures. Sizes were tuned at ss_cold, tt and
+ff_hot at VDD/2 before each full run.
+
+The first two attempts were run on scratch copies of commit 9094c0c, with
+``signoff sim signoff/driverail.toml powerdown --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15`` on a copy of
+the powerdown testbench that also wrote the @m currents of XMOP and XMON, GP,
+GN and REL. Their transition figures were read from that copy with the gate
+levels at REL's crossing and each passage from the last time under 5 % before
+the first 50 % crossing, so they are close to, but not the same reading as,
+the release testbench's. The third attempt was run on the committed circuit
+with the powerdown and release testbenches themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 18 20 18
+
+   * - Attempt
+     - Presets
+     - wake_excursion, worst
+     - Passage, worst
+     - Residual at VDD/2
+   * - 1
+     - copies of MABP and MABN, narrower, with their drains switched to the
+       rails (S followers on the control lines)
+     - 37.0 mV (ff_hot, VDD/2)
+     - 22 ns at VDD/2, 444 ns at 0.15 V
+     - +0.03 pC to +0.43 pC
+   * - 2
+     - as 1, with two units of standing current on each gate so that the
+       followers' level moves less with the branch current
+     - 39.6 mV (ff_hot, VDD/2)
+     - 27 ns at VDD/2, 125 ns at 0.15 V
+     - +0.24 pC to +0.50 pC
+   * - 3
+     - flipped voltage followers on the control lines, which sink or source
+       the whole branch current, with smaller line ramps
+     - 28.0 mV (ss_hot, VDD/2)
+     - 18.6 ns (ss_hot, VDD - 0.15 V)
+     - -0.10 pC to +0.21 pC
+
+Attempt 1 met wake_excursion everywhere, but its presets follow the summing
+stage's branch current. Before the loop closes OUT sits at its power-down
+value, so at a setpoint of 0.15 V the input pairs are fully steered and GN's
+branch draws only about 2 uA instead of 15 uA. The narrow follower then holds
+GN 0.25 V higher, MON conducts about 20 % of its current before release and
+OUT starts to slew early. Its residual at 0.15 V was +0.9 pC to +1.0 pC, and
+MON's passage 444 ns at ss_cold. Two more sizings of the same presets (MABP
+copy 6 um or 5.5 um, MABN copy 0.6 um or 0.55 um) moved the residual at VDD/2
+within 0.35 pC at every corner but raised wake_excursion at ss_hot to 43 mV.
+
+Attempt 2 added two PMOS units into GP and two NMOS units out of GN during the
+hold. The steering moved GN by half as much, but the residual rose at every
+setpoint, and the devices would have cost about 600 um2.
+
+Attempt 3 is the one kept. The followers carry a unit each and are biased
+from the control lines, XMFAO and XMFBO take whatever branch current reaches
+the gates, and four NMOS units keep GN's follower regulating when its branch
+draws less than the follower's own current. The gates' presets no longer
+move with the setpoint. The 5 pF release ramps went down to 1.25 pF each
+(1,250 um2 of MIM against 5,000 um2). Without ramps, wake_excursion rose to
+49 mV at ff_hot, because the gates then leave their rails within a few tens
+of ns and their unequal travels reach OUT through CMP and CMN before the load
+can take them up. Its release detector first compared the stacks' copies
+with three quarters of a unit, which gave the same wake_excursion but left
+two of 30 mismatch samples at tt with the gates never released (the supply
+testbench's output_current_spread read 0.27 against 0.12). The detector now
+compares with half a unit and 0.8 pF on RDN lets the lines finish settling,
+and output_current_spread reads 0.047 at tt. With the GP follower's well on
+its own source, the model bench's operating point at ff_hot needed source
+stepping, so the well now sits on GP.
+
+The figures of attempt 3 come from commit cc95dff::
+
+    signoff sim -j 3 signoff/driverail.toml powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15
+    signoff sim -j 2 signoff/schematic.toml release --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_excursion (0.15 V, VDD/2, VDD - 0.15 V)
+     - MOP and MON passage at VDD/2
+     - Residual (0.15 V, VDD/2, VDD - 0.15 V)
+   * - ss_cold
+     - 15.1, 21.8, 24.3 mV
+     - 12.7 ns, 12.3 ns
+     - +0.03, +0.14, +0.26 pC
+   * - ss_hot
+     - 19.2, 28.0, 11.2 mV
+     - 13.8 ns, 14.3 ns
+     - -0.53, -0.03, +0.49 pC
+   * - tt
+     - 16.7, 17.6, 19.6 mV
+     - 11.6 ns, 11.8 ns
+     - -0.32, +0.13, +0.62 pC
+   * - ff_cold
+     - 14.6, 17.0, 19.0 mV
+     - 9.1 ns, 7.6 ns
+     - -0.22, +0.21, +0.67 pC
+   * - ff_hot
+     - 25.5, 27.2, 8.7 mV
+     - 15.5 ns, 10.3 ns
+     - -0.66, -0.10, +0.51 pC
+
+release_passage is met at every run, worst 18.6 ns (MON at ss_hot,
+VDD - 0.15 V). OUT's final level after the wake is within 1.2 mV of the
+setpoint at every run (1.18 mV at ff_hot, 0.15 V, the buffer's own follower
+error there), and the supply current after the wake is the quiescent figure
+of the supply testbench (234.7 uA at tt and VDD/2 against 234.6 uA).
+wake_time is at most 2.96 us (ss_cold), inside the 5 us goal, and
+shutdown_time at most 0.76 us (ss_hot, VDD - 0.15 V) with the EN filter's
+delay included.
+
+Charge left at the rail setpoints
+---------------------------------
+
+release_residual misses at 6 of the 15 runs, all at 0.15 V or VDD - 0.15 V,
+worst +0.67 pC at ff_cold and VDD - 0.15 V. The presets cannot know the load
+current that the loop will set after release. At 0.15 V MON carries the load
+current and MOP about half its mid-supply current, and at VDD - 0.15 V the
+other way round, so the gates' quiescent levels move with the setpoint. From
+0.15 V to VDD - 0.15 V, GP's level falls by 0.11 V at ss_cold and 0.19 V at
+ff_hot, and GN's by 0.03 V to 0.08 V. At 5.4 pF and 4.4 pF that is 0.7 pC at
+ss_cold, 1.0 pC at tt and 1.4 pC at ff_hot, so the residual spans twice the
+0.35 pC limit or more at every corner for any preset fixed before the loop
+closes. Attempt 3 centres it at VDD/2, where it is within 0.21 pC at every
+corner. At the rail setpoints OUT slews toward the setpoint after release,
+so the charge left between the gates adds to that slew, and wake_excursion
+there stays at 25.5 mV or less. A preset that followed the setpoint would
+have to follow the steered input pairs by a set amount, which attempt 1 shows
+the followers do by 0.25 V where 0.03 V was needed. The row stays in
+``signoff/pending`` with these figures.
