@@ -24,6 +24,6 @@ Fix
 XMFA's well sits on GP. SFA then keeps a DC path through its junction to the
 well, and the operating point converges by the first gmin stepping at every
 corner. While the presets hold, SFA sits within the switch's drop of GP, so
-the well's bias barely moves the preset. With the well on VDD instead, the
-preset moved by up to 0.2 pC of residual and wake_excursion at ss_hot fell to
-27 mV while release_residual at VDD/2 rose to 0.47 pC at ff_cold and ss_cold.
+the well's bias barely moves the preset. The well on VDD also converged, but
+its body effect set GP's preset deeper, and release_residual at VDD/2 rose to
+0.47 pC at ff_cold and 0.46 pC at ss_cold.

@@ -28,9 +28,10 @@ The copies are full size and are compared with half a unit, which leaves
 twice the margin. A release at half a unit comes while the lines still have
 a few tens of mV to settle, and at ss_hot it raised wake_excursion from
 31 mV to 48 mV, so RDN carries 0.8 pF (20 um by 20 um of MIM) and falls over
-a few hundred ns, by which time the lines have settled. The supply testbench
-then gives output_current_spread 0.054 at worst over tt, ss_cold and ff_hot,
-and every sample releases.
+a few hundred ns, by which time the lines have settled. On commit 3cb6ece,
+``signoff sim signoff/driverail.toml supply --corner tt`` gives
+output_current_spread 0.047 and every sample releases. A scratch run of the
+same detector at tt, ss_cold and ff_hot gave 0.054 at worst.
 
 Sensing the ramp capacitors' own current instead, which falls to zero when a
 line stops whatever the mismatch, was tried on a copy. Its sense diodes in
