@@ -373,6 +373,111 @@ core extracted and the bias and output blocks as schematics.
      - Not done yet; it comes with the drawing of the other blocks.
      - Open in signoff/pending (review_N6).
 
+Review of the buffer with power-down and of the release, EN filter and top-cell plan
+-----------------------------------------------------------------------------------
+
+The buffer with power-down was run again on a clean clone of commit 9094c0c,
+its wake-up was plotted at three corners, the loop's margin was measured at
+reduced output current, and EN glitches were simulated (W1, W2). The plan for
+the release, the EN filter and the top cell was then worked through by hand
+(X1 to X8). Unless a row names another run, its figures come from the CI run
+of commit e49b59b described in the README, with the core extracted and the
+bias and output blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The release handed OUT to the loop while the output pair idled far
+       below its current, and OUT rang to 90.8 mV at ss_cold, VDD/2.
+     - serious
+     - The class-AB control's drains are switched, so the control lines
+       settle while flipped voltage followers hold GP and GN just short of
+       conduction. Copies of the stacks' top diodes then free the gates in
+       one edge. Three attempts are in the wake-excursion note.
+     - wake_excursion at five corners and three setpoints, worst 28.0 mV;
+       release_passage in signoff/schematic.toml, worst 18.6 ns. The
+       residual charge misses at the rail setpoints and stays in
+       signoff/pending (release_residual).
+   * - W2
+     - A 50 ns low pulse on EN shut the buffer down.
+     - serious
+     - EN passes through 220 kOhm and 1 pF of kit devices into a Schmitt
+       trigger ahead of the EN buffer. The shortest pulse that switches it
+       is 209 ns at ff_cold.
+     - en_glitch_on, en_glitch_off and en_glitch_off_current at every
+       corner; the planted fault en_filter_cap_left_out, caught by
+       en_glitch_on.
+   * - X1
+     - Benches that probe devices fail once a block has a layout key, and
+       the model bench's wrapper does not fit the top cell.
+     - serious
+     - The release testbench was placed in signoff/schematic.toml. The
+       supply testbench still reads XMOP's current, and the model bench
+       still names the three blocks, because driverail_output has no
+       layout yet.
+     - The drawing of driverail_output and the top cell, which are open in
+       signoff/pending (output_layout, top_layout).
+   * - X2
+     - Planted circuit faults in a drawn block stop reaching the netlist.
+     - serious
+     - Not needed yet, because no patched block is drawn. The new fault
+       patches ip/driverail_bias.spice, which must gain a layout-script
+       patch with build = "make layout" when the bias block is drawn.
+     - The drawing of driverail_bias and driverail_output (bias_layout,
+       output_layout in signoff/pending).
+   * - X3
+     - A 5 ns arrival window cannot be met and is the wrong measure.
+     - serious
+     - The second condition is the residual charge, measured from GP and
+       GN 1 ns before REL rises to their levels after the wake.
+     - release_residual in signoff/schematic.toml: within 0.21 pC at VDD/2
+       at every corner, missed at 6 of the 15 runs at the rail setpoints,
+       where the gates' quiescent levels move with the load current
+       (signoff/pending).
+   * - X4
+     - en_glitch_off as first written fails at ff_hot.
+     - serious
+     - The row holds OUT within 1 mV of its power-down value, and a second
+       row averages the supply current over the 2 us after the pulse.
+     - en_glitch_off and en_glitch_off_current, worst 1.20 uA at ff_hot
+       against 2 uA.
+   * - X5
+     - Half of the quiescent current before hand-over is not reachable.
+     - serious
+     - The first condition is a passage from under 5 % to over 50 % of
+       each output device's quiescent current within 30 ns. The presets
+       hold MOP under 1 % and MON under 0.03 % of their quiescent current
+       before release.
+     - release_passage at every corner and setpoint, worst 18.6 ns (MON at
+       ss_hot, VDD - 0.15 V).
+   * - X6
+     - A switch on GP's side of MABN must pass about 0.81 V at ss_cold.
+     - minor
+     - An lvt transmission gate, W/L of 10 each, and always-on copies in
+       MFP and MFN, so both branches drop alike.
+     - class_ab_saturation in signoff/schematic.toml, 59.2 mV at ss_cold
+       (57.6 mV before).
+   * - X7
+     - The EN filter's first stage flips the EN buffer's polarity.
+     - minor
+     - The trigger's output is high in power-down, so the buffer now makes
+       ENI first and ENB from it. In every stage the device that holds the
+       power-down level is lvt and the one that is off is standard-Vt.
+     - standby_current, 1.03 uA at ff_hot against 2 uA (1.28 uA before,
+       the drain switches also cut the class-AB control's leakage).
+   * - X8
+     - A function row in top.toml would repeat the locked function rows.
+     - minor
+     - top.toml will carry one short row of its own.
+     - The top-cell drawing step (top_layout in signoff/pending).
+
 Plan changes
 ------------
 
@@ -391,9 +496,16 @@ Plan changes
   220 uA budget, because the PMOS unit carries 6 uA (N3) and the power-down
   detectors draw 5 uA. The current budget in ``driverail/budget.py`` carries
   the new figure, and the miss is listed in signoff/pending.
-* Power-down adds the release detectors of GP and GN (copies of MABP and
-  MABN), linear MIM ramps on VABP and VABN, and a wake-up aid of three NMOS
-  units on PBIAS, which the plan did not name (P1, P2).
+* Power-down adds the clamp-release detector of GP and GN (copies of MABP
+  and MABN), linear MIM ramps on VABP and VABN, and a wake-up aid of three
+  NMOS units on PBIAS, which the plan did not name (P1, P2). The ramps are
+  1.25 pF each since the release with gate presets (W1), down from 5 pF.
+* The release adds drain switches on the class-AB control, two flipped
+  voltage followers with four NMOS units of standing current on GN, and a
+  gate-release detector drawing 5.5 uA, which the plan did not name (W1).
+  The supply current at tt is 234.6 uA.
+* The model's EN has no filter, so the model answers a short pulse on EN
+  that the transistors reject. No row compares the two there.
 * The model's wake-up fit reads the transistors' wake at 0.15 V and is
   compared at 0.4 V, 1.4 V and VDD - 0.15 V. It is not compared at VDD/2,
   where the load already holds OUT at the setpoint in power-down, so the

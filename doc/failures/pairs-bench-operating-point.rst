@@ -29,3 +29,24 @@ signoff/schematic.toml pairs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on
 commit a5fca77: pair_gm_range 109.3 uS worst, at ff_hot). One point outside
 the row's range still fails at ss_cold: gm_sum_min_us, the least gm from 0 V
 to VDD, reads 0.035 uS at 0.02 V. No row reads that figure.
+
+Since the EN filter and the gate release
+-----------------------------------------
+
+With the EN filter's Schmitt trigger and the release with gate presets in the
+circuit, the fallback returned at ss_cold: in the CI run of commit e49b59b, 128
+of the 163 points fell back to a transient operating point, and
+pair_gm_range read 0.37 uS at 1.27 V (at least 72 uS). The other four
+corners converge at every point and read 109 uS or more. Either change alone
+tips it over: with the earlier output block and the new EN filter, or the new
+output block and the earlier bias block, the row still fails at ss_cold.
+
+Three changes to the testbench were tried on copies and dropped, because none
+brought every point back: gmin raised from 1e-12 S to 1e-10 S (26 points still
+fell back) and to 1e-9 S (22 points), initial node values for the power-down
+logic and OUT (17 points), and a sweep from mid-supply outward. A single
+operating point at a failing common mode converges with gmin at 1e-10 S, so
+the failures depend on the path that the sweep takes, not on a missing
+solution. The row stays in ``signoff/pending``. The pairs and the summing
+stage themselves did not change, and core_gm_min, which reads the extracted
+core's transconductance at every corner in ``signoff/core.toml``, holds.
