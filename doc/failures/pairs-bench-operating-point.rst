@@ -44,7 +44,7 @@ output block and the earlier bias block, the row still fails at ss_cold.
 Three changes to the testbench were tried on copies and dropped, because none
 brought every point back: gmin raised from 1e-12 S to 1e-10 S (26 points still
 fell back) and to 1e-9 S (22 points), initial node values for the power-down
-logic and OUT (17 points), and a sweep from mid-supply outward. A single
+logic and OUT (17 points before the run was stopped), and a sweep from mid-supply outward. A single
 operating point at a failing common mode converges with gmin at 1e-10 S, so
 the failures depend on the path that the sweep takes, not on a missing
 solution. The row stays in ``signoff/pending``. The pairs and the summing
