@@ -162,44 +162,60 @@ the clamped gates. EN is appended to the ports, `driverail VDD VSS IBIAS INP
 INN OUT EN`, and every bench but the power-down benches ties it high through
 1 kOhm from a source referred to VDD.
 
+EN passes through an RC of 220 kOhm and 1 pF (kit res_high_po and MIM) into a
+Schmitt trigger before the EN buffer, so a pulse of up to 100 ns in either
+direction leaves the buffer in its state. The shortest pulse that switches it
+is 209 ns (ff_cold) to 389 ns (ss_hot), and the filter delays EN by 220 ns to
+405 ns. `doc/en_filter.rst` gives the figures by corner.
+
 | Node | In power-down | Released by |
 |---|---|---|
-| IBIAS | reference path opened by a series NMOS (W/L of 5) | EN |
-| NBIAS, PBIAS | NBIAS to VSS, PBIAS to VDD | EN |
+| IBIAS | reference path opened by a series NMOS (W/L of 5) | EN, after the filter |
+| NBIAS, PBIAS | NBIAS to VSS, PBIAS to VDD | EN, after the filter |
 | NCASC, PCASC, SP, SN | NCASC and SN to VSS, PCASC and SP to VDD | bias ready |
-| VABP, VABN | VABP to VDD, VABN to VSS, then 1 V/us ramps on 5 pF of MIM each | bias ready |
-| GP, GN | GP to VDD, GN to VSS (lvt clamps) | copies of MABP and MABN both conducting |
+| VABP, VABN | VABP to VDD, VABN to VSS, then ramps on 1.25 pF of MIM each | bias ready |
+| GP, GN | GP to VDD, GN to VSS (lvt clamps), then held on presets | copies of MABP and MABN both conducting |
+| class-AB drains, presets | control drains open, presets hold GP and GN | copies of XMTP1 and XMTN1 past half a unit (REL) |
 
 Bias ready compares a PMOS unit on PBIAS with half an NMOS unit on NBIAS and
 fires once the PMOS unit conducts about 40 % of its current. Until then three more
 NMOS units pull PBIAS down, which brings the wake-up time inside the 5 us goal.
-The buffers for EN and ready, and the GP and GN clamps, hold their power-down
-state from the first few hundred mV of a supply ramp.
+The output stage is then released in two steps. The control lines settle on
+their stacks while the class-AB control's drains are open, and two flipped
+voltage followers hold GP and GN where MOP and MON carry under 1 % of their
+quiescent current. Once the stacks carry their current, REL closes the drains
+and frees the gates in one edge, so each output device passes from 5 % to
+50 % of its current within 19 ns. The buffers for EN and ready, and the GP
+and GN clamps, hold their power-down state from the first few hundred mV of a
+supply ramp.
 
-These figures come from the CI run of commit 4e905b4 named under Results,
-with the core extracted. Rows without a setpoint are read at VDD/2.
+These figures come from `signoff sim -j 3 signoff/driverail.toml powerdown
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` and
+the same command for powerdown_leak, en_glitch_on and en_glitch_off, on
+commit cc95dff with the core extracted. The CI run of that circuit was not
+finished when this table was written. Rows without a setpoint are read at
+VDD/2.
 
-| Row | Limit | Worst figure | Corner | tt |
-|---|---|---|---|---|
-| standby_current_typical | 0.1 uA max, tt | 0.0018 uA | tt | 0.0018 uA |
-| standby_current | 2 uA max | 1.28 uA | ff_hot | 0.0018 uA |
-| standby_ibias | 10 nA max | 0.144 nA | ff_hot | 0.0022 nA |
-| output_leakage | 1.5 uA max | 0.99 uA | ff_hot | 0.0007 uA |
-| wake_time | 10 us max (goal 5 us) | 2.84 us (0.15 V) | ss_cold | 2.20 us (0.15 V) |
-| wake_excursion | 50 mV max | 90.8 mV (VDD/2), open | ss_cold | 38.2 mV (0.15 V) |
-| powerup_excursion | 50 mV max | 31.7 mV | ss_cold | 24.2 mV |
-| shutdown_time | 1 us max | 0.22 us | ss_cold | 0.12 us |
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| standby_current_typical | 0.1 uA max, tt | 0.0019 uA | tt |
+| standby_current | 2 uA max | 1.03 uA | ff_hot |
+| standby_ibias | 10 nA max | 0.144 nA | ff_hot |
+| output_leakage | 1.5 uA max | 0.91 uA | ff_hot |
+| wake_time | 10 us max (goal 5 us) | 2.96 us (0.15 V) | ss_cold |
+| wake_excursion | 50 mV max | 28.0 mV (VDD/2) | ss_hot |
+| powerup_excursion | 50 mV max | 31.5 mV | ss_cold |
+| shutdown_time | 1 us max | 0.76 us (VDD - 0.15 V) | ss_hot |
+| en_glitch_on | 1 mV max | 0.0005 mV | ff_cold |
+| en_glitch_off | 1 mV max | 0.012 mV | ss_hot |
+| en_glitch_off_current | 2 uA max | 1.20 uA | ff_hot |
 
-wake_excursion misses only at ss_cold: 90.8 mV at VDD/2 and 57.1 mV at
-VDD - 0.15 V (45.5 mV at 0.15 V). Every other corner and setpoint is within
-42.2 mV. At ss_cold OUT rings for about 1 us after GP and GN are freed,
-while the output pair's current is still low. Eleven release schemes were
-tried on copies of the circuit and none met every corner, so the row stands
-open in `signoff/pending` with its best figure, and
-`doc/failures/wake-excursion-at-ss-cold.rst` records each attempt. The
-temperature sweeps at tt miss it too below about -10 C (82.3 mV at -40 C and
-1.98 V, `doc/temperature_sweeps.rst`), so the cold drives it more than the
-slow process.
+The release's two transition figures are rows of `signoff/schematic.toml`
+(release testbench). release_passage is met at every corner and setpoint.
+release_residual is met at VDD/2 but misses at the rail setpoints, because
+the gates' quiescent levels move with the load current, and stands in
+`signoff/pending`. `doc/failures/wake-excursion-at-ss-cold.rst` records the
+earlier release, the three attempts on this one and that analysis.
 
 The limits of standby_current and output_leakage come from a leakage estimate
 of the off devices, one operating point per corner (`signoff sim
