@@ -380,9 +380,11 @@ The buffer with power-down was run again on a clean clone of commit 9094c0c,
 its wake-up was plotted at three corners, the loop's margin was measured at
 reduced output current, and EN glitches were simulated (W1, W2). The plan for
 the release, the EN filter and the top cell was then worked through by hand
-(X1 to X8). Unless a row names another run, its figures come from the CI run
-of commit e49b59b described in the README, with the core extracted and the
-bias and output blocks as schematics.
+(X1 to X8). Unless a row names another run, its figures come from ``signoff
+sim`` runs of the named benches at the five corners on commit cc95dff, with
+the core extracted and the bias and output blocks as schematics. A whole
+``.ci/run`` of commit e49b59b gave the same circuit SIGNOFF PASS in
+driverail.toml.
 
 .. list-table::
    :header-rows: 1
