@@ -14,16 +14,19 @@ CB VDD IBIAS 1p
 VEN ENS VDD 0
 REN ENS EN 1k
 
-* common mode, with INN held there and half the differential drive
+* common mode, with the inputs set about it by the differential voltage SD, so
+* the AC drive is purely differential
 VCM CM 0 {vdd/2}
-VINN INN 0 dc {vdd/2} ac 0.5 180
+EIP INP CM SD 0 0.5
+EIN INN CM SD 0 -0.5
 
-* DC-only servo on INP keeps OUT at mid-supply, so the folding nodes stay biased at every common mode
-EFB FB CM VMID OUT 1
-LFB FB INS 1e9
-CFB INS VAC 1
-VAC VAC 0 dc 0 ac 0.5
-RIN INS INP 2k
+* servo on the differential voltage keeps OUT at mid-supply, so the folding nodes
+* stay biased at every common mode; gm is read as the pairs' AC drain currents over
+* the AC voltage between the inputs, so the servo's AC loop does not enter it, and
+* an operating point that ngspice finds by its transient fallback settles within
+* that run (a DC-only servo through 1 GH and 1 F never settled there)
+EFB S 0 VMID OUT 1
+VAC SD S dc 0 ac 1
 
 * blocks, with ammeters between the pairs' drains and the summing stage
 Xbias VDD 0 IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB driverail_bias
@@ -55,7 +58,6 @@ let k = 0
 while k < count
   let vset = const.k*0.01
   alter VCM dc = const.vset
-  alter VINN dc = const.vset
   ac lin 1 1k 1k
   let vdiff = abs(v(inp) - v(inn))
   let const.gm_n[const.k] = abs(i(VN1) - i(VN2))/vdiff
@@ -101,7 +103,6 @@ print gm_sum_min_range_us
 * both pairs at mid-supply
 let vset = vsup/2
 alter VCM dc = const.vset
-alter VINN dc = const.vset
 ac lin 1 1k 1k
 let vdiff = abs(v(inp) - v(inn))
 let gm_n_mid_us = 1e6*abs(i(VN1) - i(VN2))/vdiff

@@ -47,6 +47,29 @@ fell back) and to 1e-9 S (22 points), initial node values for the power-down
 logic and OUT (17 points before the run was stopped), and a sweep from mid-supply outward. A single
 operating point at a failing common mode converges with gmin at 1e-10 S, so
 the failures depend on the path that the sweep takes, not on a missing
-solution. The row stays in ``signoff/pending``. The pairs and the summing
-stage themselves did not change, and core_gm_min, which reads the extracted
-core's transconductance at every corner in ``signoff/core.toml``, holds.
+solution. The pairs and the summing stage themselves did not change, and
+core_gm_min, which reads the extracted core's transconductance at every corner
+in ``signoff/core.toml``, holds.
+
+Fix
+---
+
+The fallback itself was never the fault: the servo was. ngspice's transient
+operating point runs 10 us, and a servo that has to pass DC and block the 1 kHz
+test tone through 1 GH and 1 F takes hours of circuit time to settle, so
+whatever the fallback returned was read as it stood. The testbench now servoes
+the differential voltage directly (an E source from OUT against mid-supply),
+adds the AC drive in series with it, and sets INP and INN about the common mode
+at plus and minus half of that sum, so the AC drive stays purely differential
+and the common mode carries no AC. gm is the pairs' AC drain currents over the
+AC voltage between the inputs, which the servo's closed AC loop does not
+change. The fallback now settles inside its run.
+
+On commit fb25994 with this testbench (``signoff sim -j 2
+signoff/schematic.toml pairs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``),
+125 of the 163 points at ss_cold still take the transient fallback, and each
+of them finishes it. pair_gm_range reads 148.65 uS at ss_cold, and the other
+four corners agree with the old testbench's figures of the CI run of commit
+e3c8fb6 within 0.03 % (worst 109.32 uS at ff_hot, against 109.30 uS), as do
+gm_n_mid_us and gm_p_mid_us at ss_cold (139.79 uS and 160.51 uS in both). The
+row has left ``signoff/pending``.
