@@ -115,14 +115,38 @@ output and class-AB devices, so they grow steeply with temperature and are
 largest at ff_hot. The temperature sweeps give the standby current and the
 wake-up time at VDD/2 from -40 C to 125 C.
 
+EN reaches the buffer through a filter: 220 kOhm and 1 pF of kit resistor
+and MIM into a Schmitt trigger. A pulse on EN of up to 100 ns in either
+direction leaves the buffer in its state at every corner (rows en_glitch_on
+and en_glitch_off). The filter also delays every change of EN, so the wake-up
+and shutdown times above include it. The figures below are from the
+en_glitch testbenches' trials on the circuit of the EN filter, recorded in
+`doc/en_filter.rst` with their runs. The delay runs from EN's 50 % crossing
+to the filter output's.
+
+| Corner | Shortest low pulse that shuts down | Shortest high pulse that wakes | Delay, EN falling | Delay, EN rising |
+|---|---|---|---|---|
+| tt | 280 ns | 303 ns | 298 ns | 313 ns |
+| ss_cold | 358 ns | 385 ns | 388 ns | 394 ns |
+| ss_hot | 377 ns | 389 ns | 405 ns | 404 ns |
+| ff_cold | 209 ns | 233 ns | 220 ns | 238 ns |
+| ff_hot | 237 ns | 241 ns | 250 ns | 249 ns |
+
+Pulses between 100 ns and the shortest that switches are not guaranteed to
+be rejected; keep EN's glitches under 100 ns, and hold a change of EN for at
+least 0.5 us.
+
 On waking, only the bias lines are released at first. The cascodes, the
 output stage's gates and the class-AB control stay clamped until the bias is
-ready, and the class-AB control is then released slowly, so OUT moves from
-its power-down value to the setpoint with a kick of at most 42 mV at the
-locked corners other than ss_cold. Below about -10 C the kick is larger:
-90.8 mV at ss_cold with the setpoint at VDD/2, and 82.3 mV at tt and -40 C,
-against the row's 50 mV, which is missed and stands open. Do not rely on OUT
-before the wake-up time has passed.
+ready. The class-AB control's lines then ramp onto their translinear stacks
+while the control's drains are held open, and two small followers hold GP
+and GN where the output pair carries under 1 % of its quiescent current.
+Once the stacks carry their current, one edge closes the drains and frees
+the gates, so each output device passes from 5 % to 50 % of its quiescent
+current within about 20 ns and the loop takes OUT over at full gain. OUT
+moves from its power-down value to the setpoint with a kick of at most the
+wake_excursion figure in the key-parameter table. Do not rely on OUT before
+the wake-up time has passed.
 
 ![Wake-up](wake_up.png)
 
@@ -202,20 +226,26 @@ at 125 C with low ones.
 | Block | Area (um2) | Source |
 |---|---|---|
 | driverail_core | 12095 | drawn, 79.96 um by 151.26 um |
-| driverail_bias | 4942 (estimate) | 2.77 x 1710 um2 of devices + 200 um2 of MIM |
-| driverail_output | 11874 (estimate) | 2.77 x 1000 um2 of devices + 9100 um2 of MIM |
-| driverail | 28911 (estimate) | sum of the three |
+| driverail_bias | 5722 (estimate) | 2.77 x 1808 um2 of devices + 709 um2 of MIM |
+| driverail_output | 10917 (estimate) | 2.77 x 1854 um2 of devices + 5775 um2 of MIM |
+| driverail | 28734 (estimate) | sum of the three |
 
 The core's area is driverail_core.area_um2 as printed by
 `signoff run signoff/core.toml`, and agrees with the bounding box of
 `build/gds/driverail_core.gds` as drawn by `make layout`. The bias and output
 blocks are not drawn yet, so their areas are estimates, printed by
-`python3 -m driverail.datasheet --area` on commit 4e905b4. Each transistor's
+`python3 -m driverail.datasheet --area` on commit 558e823. Each transistor's
 active area (W x L plus the source and drain areas of its netlist) and each
 resistor's body area are scaled by the drawn core's ratio of layout area to
 device area (2.77). The MIM capacitors are added at their plate area without
 overhead. Most of the output block is MIM: the two 45 um by 45 um Miller
-capacitors and the two 50 um by 50 um release ramps of the power-down mode.
+capacitors, the two 25 um by 25 um ramps of the class-AB control's release
+and the 20 um by 20 um delay of the gate release. The ramps were 50 um by
+50 um before the release with gate presets, and the devices that it added
+(drain switches, presets and the gate-release detector) took the output
+block's device area from 997 um2 to 1851 um2 (same script, on the output
+block of commits 9094c0c and 558e823). The bias block's MIM is the EN filter's
+22 um by 22 um capacitor, its power-up capacitors and the gate filter's.
 
 ## Plots
 
