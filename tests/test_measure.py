@@ -201,7 +201,7 @@ def test_garbled_file_raises(case):
         measure.read_ac(CASES / case)
 
 
-@pytest.mark.parametrize("bench", ["openloop", "loopgain", "step", "follower", "supply"])
+@pytest.mark.parametrize("bench", ["openloop", "loopgain", "step", "follower", "supply", "powerdown", "release"])
 def test_missing_file_fails_post(tmp_path, bench):
     result, _ = run_post(bench, tmp_path)
     assert result.returncode == 1
@@ -580,17 +580,14 @@ def test_post_powerdown(tmp_path):
         assert figures[name] == pytest.approx(value, rel=SETTLE_TOLERANCE)
 
 
-def test_missing_file_fails_post_powerdown(tmp_path):
-    result, _ = run_post("powerdown", tmp_path)
+@pytest.mark.parametrize("bench, case", [
+    ("powerdown", "loop_short_row.txt"), ("powerdown", "two_pole_loop.txt"), ("powerdown", "empty.txt"),
+    ("release", "loop_short_row.txt"), ("release", "powerdown_first_worst.txt"), ("release", "empty.txt"),
+])
+def test_garbled_table_fails_post(tmp_path, bench, case):
+    result, _ = run_post(bench, case_folder(tmp_path, case, f"{bench}.txt"))
     assert result.returncode == 1
-    assert "no such result file" in result.stderr
-
-
-@pytest.mark.parametrize("case", ["loop_short_row.txt", "two_pole_loop.txt", "empty.txt"])
-def test_garbled_file_fails_post_powerdown(tmp_path, case):
-    result, _ = run_post("powerdown", case_folder(tmp_path, case, "powerdown.txt"))
-    assert result.returncode == 1
-    assert "powerdown.txt" in result.stderr
+    assert f"{bench}.txt" in result.stderr
 
 
 def test_mean_over_ramp():
@@ -766,16 +763,3 @@ def test_release_unsettled_end_refused(column):
 def test_post_release(tmp_path, name):
     _, figures = run_post("release", case_folder(tmp_path, name, "release.txt"))
     assert_figures(figures, expected_release(name))
-
-
-def test_missing_file_fails_post_release(tmp_path):
-    result, _ = run_post("release", tmp_path)
-    assert result.returncode == 1
-    assert "no such result file" in result.stderr
-
-
-@pytest.mark.parametrize("case", ["loop_short_row.txt", "powerdown_first_worst.txt", "empty.txt"])
-def test_garbled_file_fails_post_release(tmp_path, case):
-    result, _ = run_post("release", case_folder(tmp_path, case, "release.txt"))
-    assert result.returncode == 1
-    assert "release.txt" in result.stderr
