@@ -8,6 +8,7 @@ XMFP DFP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 p
 XMFN DFN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * always-on copies of the control's drain switches, so both branches drop the same
 XMFPS DFP VDD SN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFPT DFP VSS SN VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFNS DFN VDD SP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFNT DFN VSS SP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -16,10 +17,15 @@ XMABP DABP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44
 XMABN DABN VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Drain switches, open until release, so the control lines settle on their stacks while
-* nothing crowbars between the gate clamps. GN sits at 0.58 V to 0.66 V, which an lvt
-* NMOS passes; GP sits up to 0.81 V below VDD, so its side is a transmission gate.
+* nothing crowbars between the gate clamps. Both are transmission gates: GP and GN sit
+* near their quiescent levels in use, but in overload the loop takes each gate to the
+* far rail, and an NMOS alone on GN's side capped GN a threshold below VDD, which cut
+* the sunk short-circuit current at ss_cold from 6.3 mA to 1.3 mA. The PMOS on GN's
+* side is standard-Vt, because it conducts only with GN high, where its gate drive is
+* near VDD, and an lvt one raised the standby current at ff_hot from 1.03 to 1.17 uA.
 * W/L of 10 keeps each drop under 10 mV at the quiescent half-branch current.
 XMABPS DABP REL GN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMABPT DABP RELB GN VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMABNS DABN REL GP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMABNT DABN RELB GP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
