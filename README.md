@@ -4,7 +4,7 @@ driverail is a rail-to-rail input and output, class-AB unity-gain buffer in
 SKY130 for a power-management chip. It copies the reference DAC's setpoint
 onto regulator feedback nodes and the housekeeping ADC input, a rated load of
 20 pF in parallel with 10 kOhm to VDD/2. It works from 1.62 V to 1.98 V and
-from -40 C to 125 C, and draws 229 uA from VDD at 1.8 V and the typical
+from -40 C to 125 C, and draws 235 uA from VDD at 1.8 V and the typical
 corner, beside the 5 uA reference that it sinks at IBIAS.
 
 Complementary input pairs fold into a summing stage whose loads are
@@ -37,10 +37,10 @@ loop.
 
 ## Results
 
-Every figure below comes from one run of CI on 2026-12-25: `.ci/run` on a
-clean clone of commit 4e905b4 with an empty HOME, which runs `signoff run`
-on each configuration in `signoff/`. It took 548 s: core.toml 86 s,
-driverail.toml 406 s, schematic.toml 23 s. The column "Netlist" says what was
+Every figure below comes from one run of CI on 2026-12-26: `.ci/run` on a
+clean clone of commit c797b9a with an empty HOME, which runs `signoff run`
+on each configuration in `signoff/`. It took 1029 s: core.toml 97 s,
+driverail.toml 679 s, schematic.toml 217 s, and the tests and build the rest. The column "Netlist" says what was
 simulated. "Core extracted" means driverail_core as drawn by
 `layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
 resistance), with driverail_bias and driverail_output as their schematics,
@@ -55,33 +55,54 @@ it, so those rows have no model figure.
 
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 78.5 dB | ff_hot | 86.0 dB | 78.5 dB (fitted) | core extracted | openloop |
-| ugf_near_rails | 1 MHz min | 2.13 MHz (0.3 V) | ss_hot | 2.62 MHz | 2.13 MHz | core extracted | openloop |
-| phase_margin | 55 deg min | 63.4 deg | ff_cold | 66.4 deg | 63.8 deg | core extracted | loopgain |
-| follower_error | 5 mV max | 1.45 mV | ff_hot | 0.27 mV | 1.46 mV (at 0.15 V) | core extracted | follower |
-| offset_sigma | 3 mV max | 1.86 mV (0.3 V) | tt, 40 samples | 1.86 mV | | core extracted | offset |
-| settling | 3 us max | 0.73 us | ss_cold | 0.51 us | 0.71 us | core extracted | step |
-| quiescent_current | 330 uA max | 229.1 uA | tt only | 229.1 uA | 229.1 uA (fitted) | core extracted | supply |
+| dc_gain | 75 dB min | 78.4 dB | ff_hot | 85.9 dB | 78.4 dB (fitted) | core extracted | openloop |
+| ugf_near_rails | 1 MHz min | 2.12 MHz (0.3 V) | ss_hot | 2.61 MHz | 2.12 MHz | core extracted | openloop |
+| phase_margin | 55 deg min | 62.7 deg | ff_cold | 65.9 deg | 63.2 deg | core extracted | loopgain |
+| follower_error | 5 mV max | 1.17 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | core extracted | follower |
+| offset_sigma | 3 mV max | 1.80 mV (0.3 V) | tt, 40 samples | 1.80 mV | | core extracted | offset |
+| settling | 3 us max | 0.72 us | ss_cold | 0.52 us | 0.71 us | core extracted | step |
+| quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | core extracted | supply |
 | function_typical | 5 mV max | 0.24 mV | tt only | 0.24 mV | | core extracted | function |
-| function | 5 mV max | 1.45 mV | ff_hot | 0.24 mV | | core extracted | function |
-| model_agreement | 20 % max | 3.1 % | tt | 3.1 % | 127 ns against 131 ns | model against core extracted | model |
-| psrr (stretch) | 40 dB min | 56.3 dB | ss_hot | 59.0 dB | | core extracted | psrr |
+| function | 5 mV max | 1.17 mV | ff_hot | 0.24 mV | | core extracted | function |
+| model_agreement | 20 % max | 3.9 % | tt | 3.9 % | 130 ns against 135 ns | model against core extracted | model |
+| psrr (stretch) | 40 dB min | 56.2 dB | ss_hot | 58.9 dB | | core extracted | psrr |
 | input_noise (stretch) | 40 nV/rtHz max | 39.5 nV/rtHz | ss_hot | 32.0 nV/rtHz | | core extracted | noise |
 
 quiescent_current is the current drawn from VDD. The 5 uA reference that
 enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
-ammeter in VDD, as the reference's own supply would. It rose from 208 uA in
-the CI run of commit a120c95, because every PMOS mirror now carries 6 uA
-instead of 5 uA (the third attempt at the crossing's core gm, in
-`doc/crossings.rst`) and the power-down ready and release detectors draw
-5 uA. The same change lowered the DC gain at ff_hot from 81.0 dB and raised
-the follower error there from 1.07 mV. Before and after runs of every bench at
-the five corners, on the power-down circuit of commit b566e38 with the 5 uA
-unit, show what the power-down devices alone moved: phase margin by 0.5 deg
-at ff_cold (the two 5 pF release ramps), DC gain by 0.1 dB, the follower
-error by 0.03 mV, the quiescent current by 5 uA (the detectors), and offset
-sigma at 0.3 V from 1.68 to 1.86 mV, because the new devices draw other
-mismatch samples (the systematic offset did not move).
+ammeter in VDD, as the reference's own supply would.
+
+Against the CI run of commit 4e905b4, the last before the release with gate
+presets and the EN filter, the quiescent current rose from 229.1 uA by the
+5.5 uA of the gate-release detector. The other locked rows moved by less
+than a tenth of their margins: phase margin at ff_cold from 63.4 to
+62.7 deg, DC gain at ff_hot from 78.5 to 78.4 dB, the unity-gain frequency
+at ss_hot from 2.13 to 2.12 MHz, settling at ss_cold from 0.73 to 0.72 us,
+supply rejection from 56.3 to 56.2 dB, and noise not at all (39.5 nV/rtHz).
+The follower error at ff_hot fell from 1.45 mV to 1.17 mV, and the offset
+sigma at 0.3 V from 1.86 mV to 1.80 mV, as the new devices draw other
+mismatch samples. The two runs differ in circuit only by the output stage's
+release (drain switches, each a transmission gate, with their always-on
+copies in the floating source, gate presets and the gate-release detector,
+and ramps cut from 5 pF to 1.25 pF) and by the EN filter, which is static
+while EN is high; no run split the moves between those parts. The sunk
+short-circuit current is back where it was only because GN's drain switch
+became a transmission gate after the release's first CI run, in which an NMOS
+alone had cut it to 1.28 mA at ss_cold
+(`doc/failures/sink-drive-capped-by-drain-switch.rst`).
+
+Before that, the quiescent current had risen from 208 uA in the CI run of
+commit a120c95, because every PMOS mirror now carries 6 uA instead of 5 uA
+(the third attempt at the crossing's core gm, in `doc/crossings.rst`) and
+the power-down ready and release detectors draw 5 uA. The same change
+lowered the DC gain at ff_hot from 81.0 dB and raised the follower error
+there from 1.07 mV. Before and after runs of every bench at the five corners,
+on the power-down circuit of commit b566e38 with the 5 uA unit, showed what
+the power-down devices alone moved: phase margin by 0.5 deg at ff_cold (the
+two 5 pF release ramps of that time), DC gain by 0.1 dB, the follower error
+by 0.03 mV, the quiescent current by 5 uA (the detectors), and offset sigma
+at 0.3 V from 1.68 to 1.86 mV, because the new devices draw other mismatch
+samples (the systematic offset did not move).
 
 The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
 through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also

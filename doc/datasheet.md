@@ -227,14 +227,14 @@ at 125 C with low ones.
 |---|---|---|
 | driverail_core | 12095 | drawn, 79.96 um by 151.26 um |
 | driverail_bias | 5722 (estimate) | 2.77 x 1808 um2 of devices + 709 um2 of MIM |
-| driverail_output | 10917 (estimate) | 2.77 x 1854 um2 of devices + 5775 um2 of MIM |
-| driverail | 28734 (estimate) | sum of the three |
+| driverail_output | 10947 (estimate) | 2.77 x 1865 um2 of devices + 5775 um2 of MIM |
+| driverail | 28764 (estimate) | sum of the three |
 
 The core's area is driverail_core.area_um2 as printed by
 `signoff run signoff/core.toml`, and agrees with the bounding box of
 `build/gds/driverail_core.gds` as drawn by `make layout`. The bias and output
 blocks are not drawn yet, so their areas are estimates, printed by
-`python3 -m driverail.datasheet --area` on commit 558e823. Each transistor's
+`python3 -m driverail.datasheet --area` on commit e7ea897. Each transistor's
 active area (W x L plus the source and drain areas of its netlist) and each
 resistor's body area are scaled by the drawn core's ratio of layout area to
 device area (2.77). The MIM capacitors are added at their plate area without
@@ -243,8 +243,8 @@ capacitors, the two 25 um by 25 um ramps of the class-AB control's release
 and the 20 um by 20 um delay of the gate release. The ramps were 50 um by
 50 um before the release with gate presets, and the devices that it added
 (drain switches, presets and the gate-release detector) took the output
-block's device area from 997 um2 to 1851 um2 (same script, on the output
-block of commits 9094c0c and 558e823). The bias block's MIM is the EN filter's
+block's transistor area from 997 um2 to 1862 um2 (same script, on the output
+block of commits 9094c0c and e7ea897). The bias block's MIM is the EN filter's
 22 um by 22 um capacitor, its power-up capacitors and the gate filter's.
 
 ## Plots
