@@ -502,9 +502,12 @@ Plan changes
   and MABN), linear MIM ramps on VABP and VABN, and a wake-up aid of three
   NMOS units on PBIAS, which the plan did not name (P1, P2). The ramps are
   1.25 pF each since the release with gate presets (W1), down from 5 pF.
-* The release adds drain switches on the class-AB control, two flipped
-  voltage followers with four NMOS units of standing current on GN, and a
-  gate-release detector drawing 5.5 uA, which the plan did not name (W1).
+* The release adds drain switches on the class-AB control, each a
+  transmission gate (GN's side was an NMOS alone until it cut the sunk
+  short-circuit current, in the note "Sunk short-circuit current cut by a
+  drain switch"), two flipped voltage followers with four NMOS units of
+  standing current on GN, and a gate-release detector drawing 5.5 uA, which
+  the plan did not name (W1).
   The supply current at tt is 234.6 uA.
 * The model's EN has no filter, so the model answers a short pulse on EN
   that the transistors reject. No row compares the two there.

@@ -215,7 +215,10 @@ three share these parts:
 * Drain switches on MABP and MABN, open until release, so that the control
   lines settle on their stacks while nothing crowbars between the gate clamps
   (an lvt NMOS on GN's side, an lvt transmission gate on GP's side), and
-  always-on copies of them in the floating source MFP and MFN.
+  always-on copies of them in the floating source MFP and MFN. After the
+  attempts, GN's side became a transmission gate as well, with a
+  standard-Vt PMOS, because the NMOS alone capped GN in overload (the note
+  "Sunk short-circuit current cut by a drain switch").
 * A release detector on copies of the stacks' top diodes XMTP1 and XMTN1,
   whose current stays near zero while the lines slew, followed by three
   inverters, so that REL and RELB switch within a few ns.
