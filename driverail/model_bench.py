@@ -70,6 +70,18 @@ Xoutput VDD VSS NBIAS PBIAS SP SN GP GN OUT RDY RDYB driverail_output
 
 FAILURE = re.compile(r"^\s*error|failed|aborted|timestep too small|not available|iteration limit", re.IGNORECASE)
 
+# ngspice's own path to an operating point: Newton, then gmin stepping, then source stepping, then
+# a transient run. A stage that fails hands over to the next, and every deck here settles in that
+# transient run (the open-loop deck's servo acts at once), so these warnings alone are no failure;
+# a transient run that fails still is. Which stage converges turns on the matrix's numbers, so a
+# 5 fF capacitor, or the run folder's name, decides it (the note "Operating points that tip on a
+# capacitor").
+OP_STAGE = re.compile(r"^Warning: (Dynamic gmin stepping|True gmin stepping|source stepping) failed$")
+
+# The transient operating point runs 100 us instead of ngspice's 10 us, so that a buffer solved
+# from power-up has woken and settled before it is read; the wake takes about 3 us at most.
+OPTRAN = "optran 1 1 1 100n 100u 0"
+
 
 class SimulationError(Exception):
     """An ngspice run that did not finish cleanly."""
@@ -146,6 +158,8 @@ def wake_setpoints(vdd):
 
 
 def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u"):
+    """Supply, reference, enable and rated load around a buffer; source None leaves INP to the deck."""
+    setpoint = ["* setpoint through the DAC's output resistance", source, "RIN INS INP 2k", ""] if source else []
     return [
         "* supply and bias reference",
         f"VDD VDD 0 {vdd:.6g}",
@@ -153,10 +167,7 @@ def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u
         "RB VDD IBIAS 10meg",
         "CB VDD IBIAS 1p",
         "",
-        "* setpoint through the DAC's output resistance",
-        source,
-        "RIN INS INP 2k",
-        "",
+        *setpoint,
         "* enable, driven from the VDD domain through 1 kOhm",
         enable,
         "",
@@ -170,23 +181,30 @@ def fixture(vdd, source, dut, enable="REN VDD EN 1k", reference="IB VDD IBIAS 5u
 
 
 def control(lines):
-    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""]
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTRAN, *lines,
+            ".endc", ".end", ""]
 
 
 def openloop_deck(vdd, prefix):
     mid = vdd / 2
     lines = [
-        f"VREF VREF 0 {mid:.6g}",
-        "LFB OUT INN 1e9",
-        "CFB INN VREF 1",
-        *fixture(vdd, f"VIN INS 0 dc {mid:.6g} ac 1", "XDUT VDD 0 IBIAS INP INN OUT EN driverail"),
+        "* The inputs sit either side of the common mode CM by half of SD. A servo from OUT sets SD",
+        "* at DC, so OUT rests at CM, and the AC drive rides on it, so the drive is purely",
+        "* differential. The gain is v(out) over v(inp) - v(inn), which the servo's AC loop does not",
+        "* change, and the servo acts at once, so a transient operating point settles. A servo",
+        "* through 1 GH and 1 F did not, and left OUT on a rail where Newton gave up.",
+        f"VCM CM 0 {mid:.6g}",
+        "EFB S 0 CM OUT 1",
+        "VAC SD S dc 0 ac 1",
+        "EIP INP CM SD 0 0.5",
+        "EIN INN CM SD 0 -0.5",
+        *fixture(vdd, None, "XDUT VDD 0 IBIAS INP INN OUT EN driverail"),
     ]
     runs = list(enumerate(openloop_common_modes(vdd))) + list(check_common_modes(vdd).items())
     steps = ["save v(out) v(inp) v(inn)"]
     for name, common_mode in runs:
         steps += [
-            f"alter VIN dc={common_mode:.6g}",
-            f"alter VREF dc={common_mode:.6g}",
+            f"alter VCM dc={common_mode:.6g}",
             f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
             "let gain = v(out)/(v(inp)-v(inn))",
             f"wrdata {prefix}_{name}.txt gain",
@@ -306,7 +324,7 @@ def model_deck(title, parameters, body):
 
 def check_log(log):
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
-        if FAILURE.search(line):
+        if FAILURE.search(line) and not OP_STAGE.match(line.strip()):
             raise SimulationError(f"{log}: line {number}: {line.strip()}")
 
 

@@ -419,3 +419,23 @@ def test_extraction_recovers_a_known_model(tmp_path, compiled_model):
     assert figures["gain_error_db"] < 0.1
     assert figures["follower_low_error_mv"] < 0.01
     assert figures["follower_high_error_mv"] < 0.01
+
+
+@pytest.mark.parametrize("lines, fails", [
+    (["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+      "Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"], False),
+    (["Warning: Dynamic gmin stepping failed", "Note: Transient op started",
+      "Error: Transient op failed, timestep too small"], True),
+    (["Error: Transient op failed, cause unrecorded"], True),
+    (["doAnalyses: TRAN:  Timestep too small; time = 1e-06"], True),
+    (["Warning: gmin stepping failed badly"], True),
+])
+def test_log_check_passes_only_the_operating_point_stages(tmp_path, lines, fails):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    print(f"{lines[-1]!r}: expect {'a failure' if fails else 'a pass'}")
+    if fails:
+        with pytest.raises(model_bench.SimulationError):
+            model_bench.check_log(log)
+    else:
+        model_bench.check_log(log)

@@ -53,17 +53,44 @@ gmin steps made it worse.
 Fix
 ---
 
+Two changes, because no solver option alone is safe.
+
 signoff/driverail.toml sets itl1=1000 beside reltol, so the first Newton
 solve may take up to 1000 iterations. With it every case of the table gives
 no failed stage, and so do the cases with only one of the two switches and
-with both as lvt. The model bench at the five corners (``signoff sim -j 2
-signoff/driverail.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on
-a copy of commit d2dadac with the option) ran every deck with no failed
-stage and met every model row: model_agreement 3.88 % at tt (3.90 % in the
-CI run of commit c797b9a), model_phase_margin 63.16 deg at ff_cold
-(63.18 deg), model_wake_time 5.89 % at ff_hot (5.89 %).
+with both as lvt. It is not enough on its own: in ``make sweeps`` on commit
+8c6d74a, which carries it, the open-loop testbench at tt, -40 C, 1.62 V and a
+common mode of 0.3 V still fell to the transient operating point and its
+post script read a gain under 1 at 0.01 Hz. The same deck, copied to another
+folder with only the path of its netlist include changed, converged with no
+failed stage: the stage that converges turns even on the length of a file
+name.
+
+The model bench therefore no longer needs Newton to win. Its open-loop deck
+sets the inputs either side of the common mode by a differential voltage
+that an ideal servo from OUT sets at DC and the AC drive rides on. The drive
+is purely differential, the gain is still v(out) over v(inp) - v(inn), and
+the servo acts at once, so ngspice's transient operating point settles. Every
+deck of the bench now settles that way, so its log check passes ngspice's
+warnings that gmin or source stepping failed, which only hand over to the
+next stage, and still fails on a transient operating point that fails, on a
+time step too small and on every other failure. The transient operating
+point runs 100 us instead of 10 us, so a buffer solved from power-up has
+woken before it is read. Forced onto the transient operating point alone
+(``optran 0 0 0 100n 100u 0``), the new open-loop deck at ss_hot gave the same
+gain curves as by Newton within 5e-5 at every frequency of six common modes.
+Against the old deck at ss_hot, the transistors' unity-gain frequency at
+0.25 V moved from 2.1239 MHz to 2.1269 MHz (the inputs are no longer fed
+through 2 kOhm) and the DC gain at mid-supply by 0.0001 dB (``signoff sim
+signoff/driverail.toml model --corner ss_hot`` on copies of commit 8c6d74a
+with each deck). With the 5 fF capacitor in place and without itl1, the new
+deck converged at every common mode.
 
 The option does not loosen a tolerance: a point that converges meets
-reltol, abstol and vntol as before. signoff/schematic.toml and the crossing
-configuration keep ngspice's default; the pairs testbench in schematic.toml
-has its own fix (the note "Pairs testbench operating point at ss_cold").
+reltol, abstol and vntol as before. The locked open-loop testbench keeps its
+servo through 1 GH and 1 F, because the row openloop_drive_check holds INN
+quiet there; where its operating point falls to the transient run, its post
+script fails the run, as in the sweep above, so it cannot pass on a wrong
+figure. signoff/schematic.toml and the crossing configuration keep ngspice's
+default; the pairs testbench in schematic.toml has its own fix (the note
+"Pairs testbench operating point at ss_cold").
