@@ -38,9 +38,12 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-26: `.ci/run` on a
-clean clone of commit c797b9a with an empty HOME, which runs `signoff run`
-on each configuration in `signoff/`. It took 1029 s: core.toml 97 s,
-driverail.toml 679 s, schematic.toml 217 s, and the tests and build the rest. The column "Netlist" says what was
+clean clone of commit 27a8a2e with an empty HOME, which runs `signoff run`
+on each configuration in `signoff/`. It took 1780 s: core.toml 157 s,
+driverail.toml 1379 s, schematic.toml 205 s, and the tests and build the
+rest. `make sweeps` ran on the same machine at the same time; the CI run of
+commit c797b9a, alone on the machine, took 1029 s (core.toml 97 s,
+driverail.toml 679 s, schematic.toml 217 s). The column "Netlist" says what was
 simulated. "Core extracted" means driverail_core as drawn by
 `layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
 resistance), with driverail_bias and driverail_output as their schematics,
@@ -56,10 +59,10 @@ it, so those rows have no model figure.
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | dc_gain | 75 dB min | 78.4 dB | ff_hot | 85.9 dB | 78.4 dB (fitted) | core extracted | openloop |
-| ugf_near_rails | 1 MHz min | 2.12 MHz (0.3 V) | ss_hot | 2.61 MHz | 2.12 MHz | core extracted | openloop |
-| phase_margin | 55 deg min | 62.7 deg | ff_cold | 65.9 deg | 63.2 deg | core extracted | loopgain |
+| ugf_near_rails | 1 MHz min | 2.12 MHz (0.3 V) | ss_hot | 2.61 MHz | 2.13 MHz | core extracted | openloop |
+| phase_margin | 55 deg min | 62.7 deg | ff_cold | 65.9 deg | 63.1 deg | core extracted | loopgain |
 | follower_error | 5 mV max | 1.17 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | core extracted | follower |
-| offset_sigma | 3 mV max | 1.80 mV (0.3 V) | tt, 40 samples | 1.80 mV | | core extracted | offset |
+| offset_sigma | 3 mV max | 1.78 mV (0.3 V) | tt, 40 samples | 1.78 mV | | core extracted | offset |
 | settling | 3 us max | 0.72 us | ss_cold | 0.52 us | 0.71 us | core extracted | step |
 | quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | core extracted | supply |
 | function_typical | 5 mV max | 0.24 mV | tt only | 0.24 mV | | core extracted | function |
@@ -80,7 +83,7 @@ than a tenth of their margins: phase margin at ff_cold from 63.4 to
 at ss_hot from 2.13 to 2.12 MHz, settling at ss_cold from 0.73 to 0.72 us,
 supply rejection from 56.3 to 56.2 dB, and noise not at all (39.5 nV/rtHz).
 The follower error at ff_hot fell from 1.45 mV to 1.17 mV, and the offset
-sigma at 0.3 V from 1.86 mV to 1.80 mV, as the new devices draw other
+sigma at 0.3 V from 1.86 mV to 1.78 mV, as the new devices draw other
 mismatch samples. The two runs differ in circuit only by the output stage's
 release (drain switches, each a transmission gate, with their always-on
 copies in the floating source, gate presets and the gate-release detector,
@@ -117,32 +120,34 @@ section Power-down below.
 |---|---|---|---|---|---|
 | core_gm_min | 72 uS min | 90.6 uS | ff_hot | core extracted, alone | core |
 | output_current_low | 0.5 min | 0.784 | ss_hot | core extracted | driverail |
-| output_current_high | 2 max | 1.024 | ss_cold | core extracted | driverail |
+| output_current_high | 2 max | 1.024 | ff_cold | core extracted | driverail |
 | output_current_mismatch_low | 0.5 min | 0.783 | ff_hot, 30 samples | core extracted | driverail |
-| output_current_mismatch_high | 2 max | 1.031 | ss_cold, 30 samples | core extracted | driverail |
-| output_current_spread | 0.12 max (sigma/mean) | 0.045 | ss_cold, 30 samples | core extracted | driverail |
+| output_current_mismatch_high | 2 max | 1.024 | ss_cold, 30 samples | core extracted | driverail |
+| output_current_spread | 0.12 max (sigma/mean) | 0.044 | ss_cold, 30 samples | core extracted | driverail |
 | openloop_drive_check | -40 dB max | -258.3 dB | ff_cold | core extracted | driverail |
 | slew_rate | 0.5 V/us min | 2.08 V/us | ss_cold | core extracted | driverail |
-| short_circuit_source | 20 mA max | 15.1 mA | ff_cold | core extracted | driverail |
+| short_circuit_source | 20 mA max | 15.0 mA | ff_cold | core extracted | driverail |
 | short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | core extracted | driverail |
-| model_step_settling | 20 % max | 4.3 % | tt | model against core extracted | driverail |
-| model_ugf_low | 20 % max | 1.7 % (0.25 V) | ff_hot | model against core extracted | driverail |
-| model_ugf_high | 20 % max | 1.9 % (VDD - 0.25 V) | ss_cold | model against core extracted | driverail |
-| model_dc_gain | 3 dB max | 1.90 dB (VDD/2 +- 0.45 V) | ss_cold | model against core extracted | driverail |
-| model_follower_low | 0.1 mV max | 0.012 mV | ff_hot | model against core extracted | driverail |
-| model_follower_high | 0.1 mV max | 0.017 mV | ff_cold | model against core extracted | driverail |
-| model_wake_time | 20 % max | 16.7 % | ff_hot | model against core extracted | driverail |
+| model_step_settling | 20 % max | 4.8 % | tt | model against core extracted | driverail |
+| model_ugf_low | 20 % max | 1.8 % (0.25 V) | ff_hot | model against core extracted | driverail |
+| model_ugf_high | 20 % max | 2.2 % (VDD - 0.25 V) | ss_cold | model against core extracted | driverail |
+| model_dc_gain | 3 dB max | 1.95 dB (VDD/2 +- 0.45 V) | ss_cold | model against core extracted | driverail |
+| model_follower_low | 0.1 mV max | 0.013 mV | ff_hot | model against core extracted | driverail |
+| model_follower_high | 0.1 mV max | 0.015 mV | ff_cold | model against core extracted | driverail |
+| model_wake_time | 20 % max | 6.1 % | ff_hot | model against core extracted | driverail |
 | model_standby_current_typical | 0.1 uA max | 0.0023 uA | tt only | model | driverail |
-| model_standby_current | 2 uA max | 1.28 uA | ff_hot | model | driverail |
-| model_phase_margin | 55 deg min | 63.8 deg | ff_cold | model | driverail |
+| model_standby_current | 2 uA max | 1.03 uA | ff_hot | model | driverail |
+| model_phase_margin | 55 deg min | 63.1 deg | ff_cold | model | driverail |
 | model_ugf | 1 MHz min | 2.13 MHz | ss_hot | model | driverail |
 | cascode_margin | 50 mV min | 54.3 mV | ss_cold | schematic | schematic |
 | stack_sources | 0 mV min | 42.3 mV | ss_cold | schematic | schematic |
-| class_ab_saturation | 0 mV min | 57.6 mV | ss_cold | schematic | schematic |
-| p_pair_headroom | 0 mV min | 91.6 mV | ff_hot | schematic | schematic |
+| class_ab_saturation | 0 mV min | 59.2 mV | ss_cold | schematic | schematic |
+| p_pair_headroom | 0 mV min | 91.5 mV | ff_hot | schematic | schematic |
 | p_pair_headroom_low_supply | 0 mV min | 56.4 mV | ff_hot at 1.62 V | schematic | schematic |
 | pair_gm_range | 72 uS min | 109.3 uS | ff_hot | schematic | schematic |
 | p_pair_sigma | 1.4 mV max | 1.29 mV | tt, 100 seeds | schematic | schematic |
+| release_passage | 30 ns max | 18.7 ns (VDD - 0.15 V) | ss_hot | schematic | schematic |
+| release_residual | 0.35 pC max | 0.66 pC (0.15 V), missed at 6 of 15 runs | ff_hot | schematic | schematic |
 
 The short-circuit rows' 20 mA is the current that OUT and the output block's
 supply straps are to be drawn for, because the output has no current limit.
@@ -156,18 +161,19 @@ and Netgen matched it to the schematic. The picture is
 
 ![driverail_core layout](doc/driverail_core_layout.png)
 
-In the same CI run core.toml and schematic.toml ended SIGNOFF PASS and
-driverail.toml ended SIGNOFF OPEN, because one power-down row, wake_excursion,
-misses at ss_cold and stands in `signoff/pending`. Only SIGNOFF PASS is
-signed off, so the buffer with power-down is not signed off yet. Every other
-row of driverail.toml was met, and each planted fault was caught: the P
-pair's well on its common source by follower_error (9.23 mV at ff_hot), both
-Miller capacitors at half area by phase_margin (40.95 deg at ff_cold) and by
-model_phase_margin (41.96 deg at ff_cold), the GP clamp left out by
-standby_current (15.6 uA at ff_hot, and 9.6 uA or more at every corner), and
-a dummy's gate left on a signal net by LVS. The runs at the crossings of
-corner, supply and temperature outside the locked corners are in
-`doc/crossings.rst`.
+In the same CI run core.toml and driverail.toml ended SIGNOFF PASS, and
+schematic.toml ended SIGNOFF OPEN on one row, release_residual, which three
+recorded attempts left out of reach and which stands in `signoff/pending`
+(section Power-down). Every other row was met, and each planted fault was
+caught: the P pair's well on its common source by follower_error (8.52 mV at
+ff_hot), both Miller capacitors at half area by phase_margin (40.3 deg at
+ff_cold) and by model_phase_margin (41.3 deg at ff_cold), the GP clamp left
+out by standby_current (14.1 uA at ff_hot, and 8.9 uA or more at every
+corner), the EN filter's capacitor left out by en_glitch_on (654 mV to
+851 mV at every corner), and a dummy's gate left on a signal net by LVS. The
+runs at the crossings of corner, supply and temperature outside the locked
+corners are in `doc/crossings.rst`; they ran on the release of commit
+cc95dff, before GN's drain switch became a transmission gate.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
@@ -210,23 +216,24 @@ and frees the gates in one edge, so each output device passes from 5 % to
 and GN clamps, hold their power-down state from the first few hundred mV of a
 supply ramp.
 
-These figures come from `signoff sim -j 3 signoff/driverail.toml powerdown
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` and
-the same command for powerdown_leak, en_glitch_on and en_glitch_off, on
-commit cc95dff with the core extracted. The CI run of that circuit was not
-finished when this table was written. Rows without a setpoint are read at
-VDD/2.
+These figures come from the CI run of commit 27a8a2e above, with the core
+extracted. wake_time and wake_excursion are read at the setpoints 0.15 V,
+VDD/2 and VDD - 0.15 V, the other rows at VDD/2. Run at all three setpoints
+(`signoff sim -j 2 signoff/driverail.toml powerdown --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` on the
+circuit of commit e7ea897), shutdown_time is longest at VDD - 0.15 V,
+0.76 us at ss_hot.
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| standby_current_typical | 0.1 uA max, tt | 0.0019 uA | tt |
+| standby_current_typical | 0.1 uA max, tt | 0.0020 uA | tt |
 | standby_current | 2 uA max | 1.03 uA | ff_hot |
 | standby_ibias | 10 nA max | 0.144 nA | ff_hot |
 | output_leakage | 1.5 uA max | 0.91 uA | ff_hot |
 | wake_time | 10 us max (goal 5 us) | 2.96 us (0.15 V) | ss_cold |
-| wake_excursion | 50 mV max | 28.0 mV (VDD/2) | ss_hot |
+| wake_excursion | 50 mV max | 28.1 mV (VDD/2) | ss_hot |
 | powerup_excursion | 50 mV max | 31.5 mV | ss_cold |
-| shutdown_time | 1 us max | 0.76 us (VDD - 0.15 V) | ss_hot |
+| shutdown_time | 1 us max | 0.55 us | ss_cold |
 | en_glitch_on | 1 mV max | 0.0005 mV | ff_cold |
 | en_glitch_off | 1 mV max | 0.012 mV | ss_hot |
 | en_glitch_off_current | 2 uA max | 1.20 uA | ff_hot |
@@ -263,10 +270,10 @@ them, and the first node is held at OUT. On waking, the model therefore waits
 about `wake_delay`, then slews and settles as the buffer does. It does not
 carry the transistors' release disturbance: with the setpoint at VDD/2, where
 the load already holds OUT, the model is settled at once, whereas the
-transistors' OUT moves by 17 mV (tt) to 92 mV (ss_cold) as the output stage is
-released, and settles within 1 mV 1.9 us to 2.5 us after EN rises (model bench
-at every corner on commit 557221c, `signoff sim signoff/driverail.toml model
---corner CORNER`).
+transistors' OUT moves by 17.0 mV (ff_cold) to 28.1 mV (ss_hot) as the
+output stage is released (wake_excursion at VDD/2), and settles within 1 mV
+1.83 us to 2.39 us after EN rises (the model bench's transistor wake at
+VDD/2), both in the CI run of commit 27a8a2e.
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
@@ -285,6 +292,15 @@ first are a pair because one pole overshot the transistors
 (`doc/failures/model-single-second-pole.rst`), and the fit keeps the swing
 walls 5 mV wide or wider because a sharper wall lost the model's operating
 point at ff_cold (`doc/failures/model-sharp-swing-wall.rst`).
+
+The open-loop deck drives the inputs differentially about the common mode,
+with an ideal servo from OUT that sets the differential voltage at DC, so
+every deck of the bench settles when ngspice reaches its operating point by
+a transient run. The bench fails on any failed ngspice run or transient
+operating point, but passes the warnings by which gmin and source stepping
+hand over to the next stage: which stage converges turns on the matrix's
+numbers, and even on the run folder's name
+(`doc/failures/operating-point-tips-on-a-capacitor.rst`).
 
 The comparison rows look where the fit does not, as far as they can:
 
@@ -332,10 +348,16 @@ Compile the model:
     make model
 
 Run the temperature sweeps outside CI, which rewrite
-`doc/temperature_sweeps.rst` and its plot. The last run, on commit 4e905b4,
-took about 18 minutes with two simulations at a time, 13 of them in the
-follower testbench. It exits non-zero when a testbench misses a row, as it
-did for the wake-up excursion below -10 C, and the table lists each miss.
+`doc/temperature_sweeps.rst` and its plot. The last run, on commit 27a8a2e,
+took about 43 minutes with two simulations at a time while CI ran beside it,
+34 of them in the follower testbench (about 18 minutes alone on commit
+4e905b4). It exits non-zero when a testbench misses a row or gives no figure,
+and the table lists each miss and each missing figure. In that run no figure
+missed its limit, and the unity-gain frequencies have none, because one
+open-loop operating point fell to ngspice's transient run (the datasheet's
+section Temperature sweeps). The powerdown testbench also exits non-zero
+there, because it judges the typical standby row, whose limit holds at 27 C,
+at every temperature.
 
     make sweeps
 

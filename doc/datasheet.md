@@ -167,33 +167,37 @@ The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
 `driverail/datasheet.py`. Its first line names the sign-off runs that made it
 by their command and commit, and its section By corner gives the slew rates,
 short-circuit currents and power-down figures at each corner. The committed
-table and plots come from the CI run of commit 4e905b4 on 2026-12-25
+table and plots come from the CI run of commit 27a8a2e on 2026-12-26
 (`.ci/run` on a clean clone with an empty HOME), read by `make datasheet` in
-that clone. In that run core.toml and schematic.toml ended SIGNOFF PASS, and
-driverail.toml ended SIGNOFF OPEN, because wake_excursion misses at ss_cold
-(90.8 mV at VDD/2 against 50 mV) and stands in `signoff/pending`. Every other
-row was met.
+that clone. In that run core.toml and driverail.toml ended SIGNOFF PASS, and
+schematic.toml ended SIGNOFF OPEN, because release_residual, one of the two
+figures by which the output stage's release is judged, misses at the rail
+setpoints (0.66 pC at worst against 0.35 pC) after three recorded attempts
+and stands in `signoff/pending`. The wake-up excursion that it stands for is
+met at every corner and setpoint. Every other row was met.
 
 At a glance, from that run (least figure over the five corners where the row
 has a minimum, largest where it has a maximum):
 
 | Parameter | Figure | Corner | Limit | Netlist |
 |---|---|---|---|---|
-| Open-loop DC gain at mid-supply | 78.5 dB | ff_hot | 75 dB min | extracted |
-| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.13 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
-| Phase margin at mid-supply | 63.4 deg | ff_cold | 55 deg min | extracted |
-| Follower error, 0.15 V to VDD - 0.15 V | 1.45 mV | ff_hot | 5 mV max | extracted |
-| Input offset sigma, 40 samples | 1.86 mV | tt, 0.3 V | 3 mV max | extracted |
-| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.73 us | ss_cold | 3 us max | extracted |
+| Open-loop DC gain at mid-supply | 78.4 dB | ff_hot | 75 dB min | extracted |
+| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.12 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
+| Phase margin at mid-supply | 62.7 deg | ff_cold | 55 deg min | extracted |
+| Follower error, 0.15 V to VDD - 0.15 V | 1.17 mV | ff_hot | 5 mV max | extracted |
+| Input offset sigma, 40 samples | 1.78 mV | tt, 0.3 V | 3 mV max | extracted |
+| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.72 us | ss_cold | 3 us max | extracted |
 | Slew rate, lesser edge | 2.08 V/us | ss_cold | 0.5 V/us min | extracted |
-| Supply current | 229.1 uA | tt | 330 uA max | extracted |
-| Short-circuit current, sourced | 15.1 mA | ff_cold | 20 mA max | extracted |
-| Standby current | 1.28 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
-| Wake-up time | 2.84 us | ss_cold, 0.15 V | 10 us max | extracted |
-| Wake-up excursion | 90.8 mV | ss_cold, VDD/2 | 50 mV max, missed | extracted |
-| Supply rejection at 10 kHz | 56.3 dB | ss_hot | 40 dB min (stretch) | extracted |
+| Supply current | 234.6 uA | tt | 330 uA max | extracted |
+| Short-circuit current, sourced | 15.0 mA | ff_cold | 20 mA max | extracted |
+| Short-circuit current, sunk | 10.6 mA | ff_cold | 20 mA max | extracted |
+| Standby current | 1.03 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
+| Wake-up time | 2.96 us | ss_cold, 0.15 V | 10 us max | extracted |
+| Wake-up excursion | 28.1 mV | ss_hot, VDD/2 | 50 mV max | extracted |
+| Shutdown time | 0.55 us | ss_cold | 1 us max | extracted |
+| Supply rejection at 10 kHz | 56.2 dB | ss_hot | 40 dB min (stretch) | extracted |
 | Input noise at 100 kHz | 39.5 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
-| Model against transistors, 20 mV step settling | 3.1 % | tt | 20 % max | model against extracted |
+| Model against transistors, 20 mV step settling | 3.9 % | tt | 20 % max | model against extracted |
 
 You can
 regenerate it, with the plots below, after the sign-off runs:
@@ -333,7 +337,13 @@ current, wake-up time and wake-up excursion with the setpoint at VDD/2. Every
 figure is held to the limit of its sign-off row, and the specification sets
 the supply current row at the typical corner alone, so the swept supply
 current is shown against the same limit for reference only. In the run of
-commit 4e905b4 every figure met its limit except the wake-up excursion below
-about -10 C (five points, 82.3 mV worst at -40 C and 1.98 V). The standby
-current rises from about 2 nA near room temperature to 0.26 uA at 125 C and
-1.98 V.
+commit 27a8a2e every figure that the run gave met its limit, the wake-up
+excursion included (15.6 mV to 25.0 mV; it missed below about -10 C with the
+earlier release). The unity-gain frequencies have no figure in that run: at
+-40 C, 1.62 V and a common mode of 0.3 V the open-loop testbench's operating
+point fell to ngspice's transient run, whose servo cannot settle, the post
+script failed that run, and signoff keeps none of the row's 48 figures when
+one run gives none (the note "Operating points that tip on a capacitor").
+The run of commit 4e905b4, on the earlier release, gave 2.07 MHz or more at
+0.3 V and 3.34 MHz or more at VDD - 0.3 V at every point. The standby current rises from about 2 nA near room
+temperature to 0.22 uA at 125 C and 1.98 V.
