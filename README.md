@@ -210,9 +210,11 @@ NMOS units pull PBIAS down, which brings the wake-up time inside the 5 us goal.
 The output stage is then released in two steps. The control lines settle on
 their stacks while the class-AB control's drains are open, and two flipped
 voltage followers hold GP and GN where MOP and MON carry under 1 % of their
-quiescent current. Once the stacks carry their current, REL closes the drains
-and frees the gates in one edge, so each output device passes from 5 % to
-50 % of its current within 19 ns. The buffers for EN and ready, and the GP
+quiescent current (release testbench on commit cc95dff, the design review's
+row X5). Once the stacks carry their current, REL closes the drains and frees
+the gates in one edge, so each output device passes from 5 % to 50 % of its
+current within 18.7 ns (release_passage, worst of every corner and setpoint
+in the CI run of commit 27a8a2e). The buffers for EN and ready, and the GP
 and GN clamps, hold their power-down state from the first few hundred mV of a
 supply ramp.
 

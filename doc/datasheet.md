@@ -140,10 +140,12 @@ On waking, only the bias lines are released at first. The cascodes, the
 output stage's gates and the class-AB control stay clamped until the bias is
 ready. The class-AB control's lines then ramp onto their translinear stacks
 while the control's drains are held open, and two small followers hold GP
-and GN where the output pair carries under 1 % of its quiescent current.
-Once the stacks carry their current, one edge closes the drains and frees
-the gates, so each output device passes from 5 % to 50 % of its quiescent
-current within about 20 ns and the loop takes OUT over at full gain. OUT
+and GN where the output pair carries under 1 % of its quiescent current
+(release testbench on commit cc95dff, the design review's row X5). Once the
+stacks carry their current, one edge closes the drains and frees the gates,
+so each output device passes from 5 % to 50 % of its quiescent current
+within 18.7 ns (release_passage in the CI run of commit 27a8a2e) and the
+loop takes OUT over at full gain. OUT
 moves from its power-down value to the setpoint with a kick of at most the
 wake_excursion figure in the key-parameter table. Do not rely on OUT before
 the wake-up time has passed.
@@ -345,5 +347,6 @@ point fell to ngspice's transient run, whose servo cannot settle, the post
 script failed that run, and signoff keeps none of the row's 48 figures when
 one run gives none (the note "Operating points that tip on a capacitor").
 The run of commit 4e905b4, on the earlier release, gave 2.07 MHz or more at
-0.3 V and 3.34 MHz or more at VDD - 0.3 V at every point. The standby current rises from about 2 nA near room
+0.3 V and 3.34 MHz or more at VDD - 0.3 V at every point. In the run of
+commit 27a8a2e the standby current rises from about 2 nA near room
 temperature to 0.22 uA at 125 C and 1.98 V.
