@@ -52,15 +52,21 @@ build/model/driverail.osdi: model/driverail.va
 	@mkdir -p build/model
 	openvaf model/driverail.va -o $@
 
-# run every bench at one corner and print what each one measured
+# run every bench at one corner and print what each one measured; go on past a bench
+# that misses a row or fails, name them all at the end, and exit non-zero
 results: layout model
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/driverail.toml $$bench --corner $(CORNER) || exit 1; \
-	done
-	@for bench in $(SCHEMATIC_BENCHES); do \
-		signoff sim signoff/schematic.toml $$bench --corner $(CORNER) || exit 1; \
-	done
-	signoff sim signoff/core.toml core_gm --corner $(CORNER)
+	@failed=""; \
+	for bench in $(BENCHES); do \
+		signoff sim signoff/driverail.toml $$bench --corner $(CORNER) || failed="$$failed $$bench"; \
+	done; \
+	for bench in $(SCHEMATIC_BENCHES); do \
+		signoff sim signoff/schematic.toml $$bench --corner $(CORNER) || failed="$$failed $$bench"; \
+	done; \
+	signoff sim signoff/core.toml core_gm --corner $(CORNER) || failed="$$failed core_gm"; \
+	if [ -n "$$failed" ]; then \
+		echo "results: a row missed or a run failed in:$$failed (the rows known to miss are in signoff/pending)"; \
+		exit 1; \
+	fi
 
 # crossings outside CI, each block's shortest bench once at every crossing
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives

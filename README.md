@@ -334,6 +334,14 @@ corner is tt):
 
     make results CORNER=tt
 
+It runs every bench even when one misses a row, then names the benches that
+missed and exits non-zero. Today it does so at every locked corner but
+ss_cold for the release testbench, whose row release_residual misses at the
+rail setpoints and stands in `signoff/pending`. In a fresh clone with an
+empty HOME, on commit ab633e7, it took 11 minutes at tt while CI ran beside
+it; that commit's target still stopped at the first miss, the release
+testbench, so it did not reach core_gm.
+
 Draw the core into `build/gds/driverail_core.gds`, and redraw its picture in
 `doc/`:
 
