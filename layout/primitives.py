@@ -1,0 +1,295 @@
+"""Drawing primitives shared by driverail's layout scripts: layers, contacts, the unit
+finger, rows of diffusion islands with their buses, tap strips and rings, trunks and
+finger orders. Sizes are in nm on the 5 nm grid; gdstk takes um."""
+
+import gdstk
+
+# SKY130 layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+POLY = (66, 20)
+NPC = (95, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# Drawn sizes in nm, on the 5 nm grid
+CUT = 170
+LICON_PITCH = 340
+MCON_PITCH = 360
+STRIP = 460              # contacted source or drain
+ISLAND_GAP = 400
+GATE_CONTACT = 600       # poly contact centre below the channel
+ENDCAP = 150
+STUB = 290
+BUS = 600
+BUS_PITCH = 900
+TAP_WIDTH = 470
+RING_MARGIN = 1000
+WELL_MARGIN = 300
+WELL_GAP = 1500
+TRUNK = 400
+TRUNK_PITCH = 800
+TRUNK_SETBACK = 1000
+
+
+def um(value):
+    return value / 1000
+
+
+def snap(value):
+    return 5 * round(value / 5)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x0, y0, x1, y1):
+    rect(cell, PIN[layer], x0, y0, x1, y1)
+    cell.add(gdstk.Label(text, (um((x0 + x1) // 2), um((y0 + y1) // 2)),
+                         layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def cut_positions(start, stop, pitch):
+    count = max(1, (stop - start - CUT) // pitch + 1)
+    first = snap(start + (stop - start - CUT - (count - 1) * pitch) / 2)
+    return [first + i * pitch for i in range(count)]
+
+
+# Contacts and straps
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 75, y - 75, x + 75, y + 75)
+
+
+def via2(cell, x, y):
+    rect(cell, VIA2, x - 100, y - 100, x + 100, y + 100)
+
+
+def stub(cell, x, y0, y1):
+    rect(cell, MET1, x - STUB // 2, min(y0, y1), x + STUB // 2, max(y0, y1))
+
+
+def strip_contacts(cell, x, y, width):
+    # contact the strip from diffusion up to met1
+    licons = cut_positions(y + 120, y + width - 120, LICON_PITCH)
+    for bottom in licons:
+        rect(cell, LICON, x - CUT // 2, bottom, x + CUT // 2, bottom + CUT)
+    li_bottom, li_top = licons[0] - 80, licons[-1] + CUT + 80
+    rect(cell, LI, x - 125, li_bottom, x + 125, li_top)
+    mcons = cut_positions(li_bottom, li_top, MCON_PITCH)
+    for bottom in mcons:
+        rect(cell, MCON, x - CUT // 2, bottom, x + CUT // 2, bottom + CUT)
+    return mcons[0] - 60
+
+
+# Unit finger
+
+def finger(cell, x, y, length, width):
+    centre = x + length // 2
+    contact = y - GATE_CONTACT - CUT // 2
+
+    # draw the gate with its end cap
+    rect(cell, POLY, x, contact - 80, x + length, y + width + ENDCAP)
+
+    # contact the gate below the channel
+    rect(cell, LICON, centre - CUT // 2, contact, centre + CUT // 2, contact + CUT)
+    rect(cell, NPC, centre - CUT // 2 - 100, contact - 100, centre + CUT // 2 + 100, contact + CUT + 100)
+    rect(cell, LI, centre - 125, contact - 80, centre + 125, contact + CUT + 80)
+    rect(cell, MCON, centre - CUT // 2, contact, centre + CUT // 2, contact + CUT)
+    return contact + CUT + 60
+
+
+# Row of fingers
+
+class Row:
+    """Islands of diffusion, each listing strip and gate nets in turn: strip, gate, strip, ..."""
+
+    def __init__(self, name, device, length, width, islands, rail):
+        self.name = name
+        self.device = device
+        self.length = length
+        self.width = width
+        self.islands = islands
+        self.rail = rail
+        self.bus_y = {}
+
+    def nets(self, parity):
+        found = []
+        for island in self.islands:
+            for net in island[parity::2]:
+                if net != self.rail and net not in found:
+                    found.append(net)
+        return found
+
+    @property
+    def gate_nets(self):
+        return self.nets(1)
+
+    @property
+    def strip_nets(self):
+        return self.nets(0)
+
+    @property
+    def span(self):
+        total = ISLAND_GAP * (len(self.islands) - 1)
+        for island in self.islands:
+            total += STRIP * len(island[0::2]) + self.length * len(island[1::2])
+        return total
+
+    @property
+    def below(self):
+        return 1900 + (len(self.gate_nets) - 1) * BUS_PITCH
+
+    @property
+    def above(self):
+        return self.width + 1600 + (len(self.strip_nets) - 1) * BUS_PITCH
+
+    def bus(self, net, y):
+        if net in self.gate_nets:
+            top = y - 1000 - self.gate_nets.index(net) * BUS_PITCH
+            return top - BUS, top
+        bottom = y + self.width + 700 + self.strip_nets.index(net) * BUS_PITCH
+        return bottom, bottom + BUS
+
+
+def draw_row(cell, row, y, reach):
+    rail_below, rail_above = y - row.below, y + row.above
+    left = x = -row.span // 2
+
+    # draw islands, sending gates down and strips up to their buses or rail
+    for number, island in enumerate(row.islands):
+        if number:
+            x += ISLAND_GAP
+        start = x
+        for index, net in enumerate(island):
+            if index % 2 == 0:
+                centre = x + STRIP // 2
+                end = strip_contacts(cell, centre, y, row.width)
+                target = rail_above + TAP_WIDTH // 2
+                x += STRIP
+            else:
+                centre = x + row.length // 2
+                end = finger(cell, x, y, row.length, row.width)
+                target = rail_below - TAP_WIDTH // 2
+                x += row.length
+            if net != row.rail:
+                low, high = row.bus(net, y)
+                target = high if index % 2 == 0 else low
+                via1(cell, centre, (low + high) // 2)
+            stub(cell, centre, end, target)
+        rect(cell, DIFF, start, y, x, y + row.width)
+    right = x
+
+    # add implant and threshold marker
+    implant = PSDM if row.device.startswith("pfet") else NSDM
+    rect(cell, implant, left - 125, y - 125, right + 125, y + row.width + 125)
+    if row.device.endswith("lvt"):
+        rect(cell, LVTN, left - 250, y - 250, right + 250, y + row.width + 250)
+
+    # draw buses, out to a trunk lane where one is given
+    for net in row.gate_nets + row.strip_nets:
+        low, high = row.bus(net, y)
+        start, end = reach.get(net, (left, right))
+        rect(cell, MET2, min(left, start), low, max(right, end), high)
+        row.bus_y[net] = (low + high) // 2
+
+
+# Taps
+
+def tap_strip(cell, polarity, x0, y0, x1, y1, keep_out=(TAP_WIDTH - CUT) // 2):
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, NSDM if polarity == "p" else PSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    rect(cell, LI, x0, y0, x1, y1)
+    rect(cell, MET1, x0, y0, x1, y1)
+
+    # place cuts along the strip, clear of its ends
+    if x1 - x0 > y1 - y0:
+        middle = (y0 + y1 - CUT) // 2
+        for pitch, layer in ((LICON_PITCH, LICON), (MCON_PITCH, MCON)):
+            for position in cut_positions(x0 + keep_out, x1 - keep_out, pitch):
+                rect(cell, layer, position, middle, position + CUT, middle + CUT)
+    else:
+        middle = (x0 + x1 - CUT) // 2
+        for pitch, layer in ((LICON_PITCH, LICON), (MCON_PITCH, MCON)):
+            for position in cut_positions(y0 + keep_out, y1 - keep_out, pitch):
+                rect(cell, layer, middle, position, middle + CUT, position + CUT)
+
+
+def region(cell, rows, y, half_width, reach=None):
+    """Stacks rows upward from y inside one tap ring and returns the ring's top."""
+    polarity = rows[0].device[0]
+    left, right = -half_width, half_width
+    bottom = y
+
+    # draw a tap strip under, between and over the rows
+    tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
+    for row in rows:
+        channel = y + TAP_WIDTH + row.below
+        draw_row(cell, row, channel, reach or {})
+        y = channel + row.above
+        tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
+    top = y + TAP_WIDTH
+
+    # close the ring at both sides
+    tap_strip(cell, polarity, left, bottom, left + TAP_WIDTH, top)
+    tap_strip(cell, polarity, right - TAP_WIDTH, bottom, right, top)
+    if polarity == "p":
+        rect(cell, NWELL, left - WELL_MARGIN, bottom - WELL_MARGIN, right + WELL_MARGIN, top + WELL_MARGIN)
+    return top
+
+
+def half_width(rows):
+    return max(row.span for row in rows) // 2 + RING_MARGIN + TAP_WIDTH
+
+
+def trunk(cell, net, x, rows):
+    ys = [row.bus_y[net] for row in rows if net in row.bus_y]
+    low, high = min(ys) - 1000, max(ys) + 1000
+    rect(cell, MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
+    for y in ys:
+        via2(cell, x, y)
+    return low, high
+
+
+# Finger orders
+
+def fingers(order, devices):
+    """Islands for a string of two-finger units (source, gate, drain, gate, source)."""
+    islands = [[]]
+    for letter in order:
+        source, gate, drain = devices[letter]
+
+        # break the diffusion where the source net changes
+        if islands[-1] and islands[-1][-1] != source:
+            islands.append([])
+        island = islands[-1]
+        if not island:
+            island.append(source)
+        island += [gate, drain, gate, source]
+    return islands
+
+
+def with_dummies(islands, rail):
+    # share the end strip with a dummy where it is already the rail
+    if islands[0][0] == rail:
+        islands[0] = [rail, rail] + islands[0]
+    else:
+        islands.insert(0, [rail, rail, rail])
+    if islands[-1][-1] == rail:
+        islands[-1] = islands[-1] + [rail, rail]
+    else:
+        islands.append([rail, rail, rail])
+    return islands
