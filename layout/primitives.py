@@ -1,6 +1,4 @@
-"""Drawing primitives shared by driverail's layout scripts: layers, contacts, the unit
-finger, rows of diffusion islands with their buses, tap strips and rings, trunks and
-finger orders. Sizes are in nm on the 5 nm grid; gdstk takes um."""
+# driverail layout primitives
 
 import gdstk
 
