@@ -15,43 +15,43 @@ from primitives import (MET1, MET2, MET3, NWELL, TAP_WIDTH, TRUNK, TRUNK_PITCH, 
 def core_rows():
     # XMNT, 4 fingers of 7.5 um
     n_tail = Row("n_tail", "nfet_01v8", 4000, 7500,
-                 with_dummies(fingers("AA", {"A": ("VSS", "NBIAS", "NTAIL")}), "VSS"), "VSS")
+                 with_dummies(fingers("AA", {"A": ("VSS", "NBIAS", "NTAIL")})), "VSS")
 
     # XMN1 and XMN2, 12 fingers of 5 um each
     n_pair = Row("n_pair", "nfet_01v8_lvt", 1000, 5000,
                  with_dummies(fingers("ABBA" * 3, {"A": ("NTAIL", "INP", "ND1"),
-                                                   "B": ("NTAIL", "INN", "ND2")}), "VSS"), "VSS")
+                                                   "B": ("NTAIL", "INN", "ND2")})), "VSS")
 
     # XMNB1 and XMNB2, 12 fingers of 10 um each
     mirror = Row("mirror", "nfet_01v8", 2000, 10000,
                  with_dummies(fingers("ABBA" * 3, {"A": ("VSS", "SN", "PD1"),
-                                                   "B": ("VSS", "SN", "PD2")}), "VSS"), "VSS")
+                                                   "B": ("VSS", "SN", "PD2")})), "VSS")
 
     # XMNC1 and XMNC2, 8 fingers of 2.5 um each
     n_cascode = Row("n_cascode", "nfet_01v8_lvt", 1000, 2500,
                     with_dummies(fingers("ABBA" * 2, {"A": ("PD1", "NCASC", "GN"),
-                                                      "B": ("PD2", "NCASC", "SN")}), "VSS"), "VSS")
+                                                      "B": ("PD2", "NCASC", "SN")})), "VSS")
 
     # XMPS1 and XMPS2, 12 fingers of 20 um each over two rows
     sources = {"A": ("VDD", "PBIAS", "ND1"), "B": ("VDD", "PBIAS", "ND2")}
     sources_low = Row("sources_low", "pfet_01v8", 4000, 20000,
-                      with_dummies(fingers("ABBAAB", sources), "VDD"), "VDD")
+                      with_dummies(fingers("ABBAAB", sources)), "VDD")
     sources_high = Row("sources_high", "pfet_01v8", 4000, 20000,
-                       with_dummies(fingers("BAABBA", sources), "VDD"), "VDD")
+                       with_dummies(fingers("BAABBA", sources)), "VDD")
 
     # XMPC1 and XMPC2, 16 fingers of 10 um each
     p_cascode = Row("p_cascode", "pfet_01v8_lvt", 1000, 10000,
                     with_dummies(fingers("ABBA" * 4, {"A": ("ND1", "PCASC", "GP"),
-                                                      "B": ("ND2", "PCASC", "SP")}), "VDD"), "VDD")
+                                                      "B": ("ND2", "PCASC", "SP")})), "VDD")
 
     # XMPT, 12 fingers of 10 um
     p_tail = Row("p_tail", "pfet_01v8", 4000, 10000,
-                 with_dummies(fingers("A" * 6, {"A": ("VDD", "PBIAS", "PTAIL")}), "VDD"), "VDD")
+                 with_dummies(fingers("A" * 6, {"A": ("VDD", "PBIAS", "PTAIL")})), "VDD")
 
     # XMP1 and XMP2, 28 fingers of 12.5 um each
     p_pair = Row("p_pair", "pfet_01v8_lvt", 350, 12500,
                  with_dummies(fingers("ABBA" * 7, {"A": ("PTAIL", "INP", "PD1"),
-                                                   "B": ("PTAIL", "INN", "PD2")}), "VDD"), "VDD")
+                                                   "B": ("PTAIL", "INN", "PD2")})), "VDD")
 
     return [n_tail, n_pair, mirror, n_cascode], [sources_low, sources_high, p_cascode, p_tail], [p_pair]
 

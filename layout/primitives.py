@@ -127,8 +127,9 @@ class Row:
     def nets(self, parity):
         found = []
         for island in self.islands:
-            for net in island[parity::2]:
-                if net != self.rail and net not in found:
+            for index in range(parity, len(island), 2):
+                net = island[index]
+                if net != self.rail and net not in found and (parity == 0 or tied(island, index) is None):
                     found.append(net)
         return found
 
@@ -163,6 +164,15 @@ class Row:
         return bottom, bottom + BUS
 
 
+def tied(island, index):
+    """The strip beside a gate that is on the gate's own net, as a shorted dummy has it, the
+    island's end strip first so the tie stays clear of the next finger's gate."""
+    for side in sorted((index - 1, index + 1), key=lambda side: side not in (0, len(island) - 1)):
+        if 0 <= side < len(island) and island[side] == island[index]:
+            return side
+    return None
+
+
 def draw_row(cell, row, y, reach):
     rail_below, rail_above = y - row.below, y + row.above
     left = x = -row.span // 2
@@ -183,6 +193,15 @@ def draw_row(cell, row, y, reach):
                 end = finger(cell, x, y, row.length, row.width)
                 target = rail_below - TAP_WIDTH // 2
                 x += row.length
+            # tie a shorted dummy's gate to its strip beside the gate contact
+            side = tied(island, index) if index % 2 else None
+            if net != row.rail and side is not None:
+                strip = centre - (row.length + STRIP) // 2 if side < index else centre + (row.length + STRIP) // 2
+                contact = y - GATE_CONTACT - CUT // 2
+                rect(cell, MET1, min(centre, strip) - STUB // 2, contact - 60, max(centre, strip) + STUB // 2,
+                     contact + CUT + 60)
+                stub(cell, strip, contact - 60, y + row.width // 2)
+                continue
             if net != row.rail:
                 low, high = row.bus(net, y)
                 target = high if index % 2 == 0 else low
@@ -280,14 +299,11 @@ def fingers(order, devices):
     return islands
 
 
-def with_dummies(islands, rail):
-    # share the end strip with a dummy where it is already the rail
-    if islands[0][0] == rail:
-        islands[0] = [rail, rail] + islands[0]
-    else:
-        islands.insert(0, [rail, rail, rail])
-    if islands[-1][-1] == rail:
-        islands[-1] = islands[-1] + [rail, rail]
-    else:
-        islands.append([rail, rail, rail])
+def with_dummies(islands):
+    # Continue each end strip's diffusion with a dummy whose drain, gate and source are all on that
+    # strip's net, so the end devices see no diffusion edge and LVS drops the dummy as shorted.
+    # A gate on the rail would leave an off device with two nets, which LVS keeps.
+    first, last = islands[0][0], islands[-1][-1]
+    islands[0] = [first, first] + islands[0]
+    islands[-1] = islands[-1] + [last, last]
     return islands
