@@ -9,7 +9,7 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND = Agg
 BENCHES = openloop loopgain follower offset step short_circuit supply function psrr noise powerdown powerdown_leak en_glitch_on en_glitch_off model
-SCHEMATIC_BENCHES = bias pairs pair_mismatch release
+SCHEMATIC_BENCHES = bias pairs pair_mismatch output_current release
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 

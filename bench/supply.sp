@@ -1,4 +1,4 @@
-* driverail quiescent current and output current against common mode
+* driverail quiescent current
 .include ../ip/driverail.spice
 
 * supply, with an ammeter in the buffer's own VDD
@@ -22,48 +22,15 @@ REN ENS EN 1k
 RL OUT VMID 10k
 CL OUT 0 20p
 VMID VMID 0 {vdd/2}
-.csparam vhalf={vdd/2}
-.csparam vtop={vdd-0.15}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save i(VAMM) @m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* average the current from VDD once settled
+save i(VAMM)
 tran 20n 20u 0 20n
 meas tran iq avg i(VAMM) from=15u to=20u
 let iq_ua = 1e6*iq
 print iq_ua
-
-* output current against common mode, load returned to the setpoint so only the class-AB current flows
-setplot const
-let iout = vector(16)
-let level = vector(16)
-let k = 0
-while k < 16
-  let vset = 0.15 + k*(vtop - 0.15)/15
-  alter VIN dc = vset
-  alter VMID dc = vset
-  op
-  let const.iout[const.k] = abs(@m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
-  let const.level[const.k] = const.vset
-  let const.k = const.k + 1
-end
-alter VIN dc = vhalf
-alter VMID dc = vhalf
-op
-let inom = abs(@m.xdut.xoutput.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
-let iout_mid_ua = 1e6*inom
-let iout_ratio_min = vecmin(const.iout)/inom
-let iout_ratio_max = vecmax(const.iout)/inom
-print iout_mid_ua iout_ratio_min iout_ratio_max
-print const.level const.iout
-
-* write the sweep from a plot of its own, with the common mode as its scale
-setplot new
-let common_mode = const.level
-let output_current = const.iout
-setscale common_mode
-wrdata supply.txt output_current
 .endc
 .end

@@ -150,9 +150,9 @@ def plot_openloop(openloop_run, out):
 def plot_output_current(run, values, out):
     fig, axis = plt.subplots(figsize=(7, 4))
     for corner in run_corners(values, "output_current_low"):
-        table = read_table(run_folder(run, "supply", corner) / "supply.txt", 2)
+        table = read_table(run_folder(run, "output_current", corner) / "output_current.txt", 2)
         if len(table) != 16:
-            raise ResultError(f"supply.txt at {corner} has {len(table)} points, expected 16")
+            raise ResultError(f"output_current.txt at {corner} has {len(table)} points, expected 16")
         low = one_figure(values, "output_current_low", corner)
         high = one_figure(values, "output_current_high", corner)
         axis.plot(table[:, 0], 1e6 * table[:, 1], "o-", markersize=3,
@@ -160,7 +160,7 @@ def plot_output_current(run, values, out):
     axis.set_xlabel("Common mode (V)")
     axis.set_ylabel("Output quiescent current (uA)")
     axis.set_ylim(bottom=0)
-    axis.set_title("Output device current against common mode, core extracted", fontsize=10)
+    axis.set_title("Output device current against common mode, every block as its schematic", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="lower center")
     save(fig, out / "output_current.png")
@@ -460,7 +460,7 @@ def main():
                     {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run}, args.extra)
         plot_loop_gain(args.run, args.extra / "loopgain_rails", args.out)
         plot_openloop(args.extra / "openloop_common_mode", args.out)
-        plot_output_current(args.run, values, args.out)
+        plot_output_current(args.schematic_run, read_values(args.schematic_run / "spec" / "values.csv"), args.out)
         plot_step(args.run, values, args.out)
         if all(name in read_rows(CONFIGS["driverail"]) for name in POWERDOWN_ROWS):
             plot_wake(args.run, args.out)

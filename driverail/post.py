@@ -10,7 +10,7 @@ from driverail import measure
 
 SETTLE_BAND = 1e-3
 SWING_BOUND = 5e-3
-SUPPLY_POINTS = 16
+SWEEP_POINTS = 16
 SHUTDOWN_CURRENT = 10e-6
 
 # Release of the output stage: gate capacitances (MOP's gate and CMP, MON's gate and CMN),
@@ -66,16 +66,16 @@ def follower(folder):
     }
 
 
-def supply(folder):
-    # Check the sweep that other tools read, since the deck prints this bench's figures itself
-    table = measure.read_table(folder / "supply.txt", 2)
+def output_current(folder):
+    # Check the sweep that the datasheet plots, since the deck prints this bench's figures itself
+    table = measure.read_table(folder / "output_current.txt", 2)
     vdd = float(os.environ["SIGNOFF_VDD"])
     common_mode = table[:, 0]
-    if len(table) != SUPPLY_POINTS:
-        raise measure.MeasureError(f"supply.txt: {len(table)} common modes, {SUPPLY_POINTS} expected")
+    if len(table) != SWEEP_POINTS:
+        raise measure.MeasureError(f"output_current.txt: {len(table)} common modes, {SWEEP_POINTS} expected")
     if abs(common_mode[0] - 0.15) > 1e-6 or abs(common_mode[-1] - (vdd - 0.15)) > 1e-6:
-        raise measure.MeasureError(f"supply.txt: common mode from {common_mode[0]:g} to {common_mode[-1]:g} V, "
-                                   f"0.15 to {vdd - 0.15:g} V expected")
+        raise measure.MeasureError(f"output_current.txt: common mode from {common_mode[0]:g} to "
+                                   f"{common_mode[-1]:g} V, 0.15 to {vdd - 0.15:g} V expected")
     return {}
 
 
@@ -170,7 +170,7 @@ BENCHES = {
     "loopgain": loopgain,
     "step": step,
     "follower": follower,
-    "supply": supply,
+    "output_current": output_current,
     "powerdown": powerdown,
     "release": release,
 }

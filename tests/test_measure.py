@@ -201,7 +201,7 @@ def test_garbled_file_raises(case):
         measure.read_ac(CASES / case)
 
 
-@pytest.mark.parametrize("bench", ["openloop", "loopgain", "step", "follower", "supply", "powerdown", "release"])
+@pytest.mark.parametrize("bench", ["openloop", "loopgain", "step", "follower", "output_current", "powerdown", "release"])
 def test_missing_file_fails_post(tmp_path, bench):
     result, _ = run_post(bench, tmp_path)
     assert result.returncode == 1
@@ -479,14 +479,14 @@ def test_post_follower(tmp_path, name):
     assert figures["swing_high_v"] == pytest.approx(high, abs=1e-6)
 
 
-def test_post_supply(tmp_path):
-    result, figures = run_post("supply", case_folder(tmp_path, "supply.txt", "supply.txt"))
+def test_post_output_current(tmp_path):
+    result, figures = run_post("output_current", case_folder(tmp_path, "output_current.txt", "output_current.txt"))
     assert result.returncode == 0
     assert figures == {}
 
 
-def test_post_supply_wrong_range_fails(tmp_path):
-    result, _ = run_post("supply", case_folder(tmp_path, "supply.txt", "supply.txt"), vdd=1.62)
+def test_post_output_current_wrong_range_fails(tmp_path):
+    result, _ = run_post("output_current", case_folder(tmp_path, "output_current.txt", "output_current.txt"), vdd=1.62)
     assert result.returncode == 1
     assert "common mode" in result.stderr
 

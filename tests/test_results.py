@@ -58,16 +58,21 @@ def test_rows_carry_locked_limits():
     rows = read_rows("signoff/driverail.toml")
     assert rows["dc_gain"].minimum == 75 and rows["dc_gain"].maximum is None
     assert rows["follower_error"].maximum == 5
-    assert rows["output_current_low"].minimum == 0.5
     assert rows["quiescent_current"].corners == ("tt",)
     assert len(rows["settling"].corners) == 5
+
+
+def test_rows_of_the_schematic_configuration():
+    rows = read_rows("signoff/schematic.toml")
+    assert rows["output_current_low"].minimum == 0.5
+    assert rows["output_current_mismatch_high"].corners == ("tt", "ss_cold", "ff_hot")
 
 
 def test_misses_in_both_senses():
     rows = read_rows("signoff/driverail.toml")
     assert rows["dc_gain"].misses(74.9) and not rows["dc_gain"].misses(75.1)
     assert rows["follower_error"].misses(5.1) and not rows["follower_error"].misses(4.9)
-    assert rows["output_current_high"].misses(2.1) and not rows["output_current_high"].misses(0.1)
+    assert rows["quiescent_current"].misses(331) and not rows["quiescent_current"].misses(329)
 
 
 def write_sweep(runs, skip=None, change=None, powerdown=None):
@@ -80,8 +85,7 @@ def write_sweep(runs, skip=None, change=None, powerdown=None):
         "loopgain": [("phase_margin", "vdd/2", 66.0)],
         "follower": [("follower_error", None, 0.5)],
         "step": [("settling", None, 0.6)],
-        "supply": [("quiescent_current", None, 200.0), ("output_current_low", None, 0.8),
-                   ("output_current_high", None, 1.01)],
+        "supply": [("quiescent_current", None, 200.0)],
     }
     if powerdown:
         names["powerdown"] = [("standby_current", "vdd/2", 0.012), ("wake_time", "vdd/2", 6.5),

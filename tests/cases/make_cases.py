@@ -115,7 +115,7 @@ def follower_sweep(low_error, high_error):
     return sweep, sweep, sweep + error
 
 
-def supply_sweep():
+def output_current_sweep():
     common_mode = 0.15 + np.arange(16) * (VDD - 0.3) / 15
     return common_mode, 110e-6 * (1 + 0.2 * (common_mode - VDD / 2))
 
@@ -244,8 +244,8 @@ def cases():
     for name, (low_error, high_error) in RAIL_ERRORS.items():
         files[name] = table_text(["v-sweep", "v(inp)", "v(out)"], follower_sweep(low_error, high_error))
 
-    # supply sweep
-    files["supply.txt"] = table_text(["common_mode", "output_current"], supply_sweep())
+    # output current against common mode
+    files["output_current.txt"] = table_text(["common_mode", "output_current"], output_current_sweep())
 
     # power-down, wake, standby and wake again
     for name, wakes in POWERDOWN_WAKES.items():
