@@ -71,7 +71,7 @@ results: layout model
 # crossings outside CI, each block's shortest bench once at every crossing
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 PASSIVE_CROSSINGS = ss_cold_low_passives ff_hot_high_passives
-CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,bias pairs supply follower core_gm,$(bench).$(corner))) \
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,bias pairs supply output_current follower core_gm,$(bench).$(corner))) \
 	$(foreach corner,$(PASSIVE_CROSSINGS),$(foreach bench,loopgain step,$(bench).$(corner))) \
 	$(foreach corner,$(CROSSINGS),$(foreach bench,powerdown en_glitch_on en_glitch_off,$(bench).$(corner)))
 

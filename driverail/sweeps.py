@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 from driverail.results import ResultError, commit_state, read_rows, read_values, supply, temperature
 
 CONFIG = "signoff/driverail.toml"
+SCHEMATIC_CONFIG = "signoff/schematic.toml"
 TEMPERATURES = tuple(range(-40, 126, 15))
 SUPPLIES = (1.62, 1.98)
 
@@ -52,6 +53,16 @@ COLUMNS = (
 FIXED = {"powerdown": "--at vset=vdd/2 "}
 
 
+def read_sweep_rows():
+    """Rows of the buffer's configuration, and the schematic configuration's output-current rows."""
+    rows = read_rows(CONFIG)
+    schematic = read_rows(SCHEMATIC_CONFIG)
+    for column in COLUMNS:
+        if column.row not in rows and column.row in schematic:
+            rows[column.row] = schematic[column.row]
+    return rows
+
+
 def swept(rows):
     """Indices of the columns whose rows the configuration holds."""
     return [index for index, column in enumerate(COLUMNS) if column.row in rows]
@@ -67,16 +78,25 @@ def swept_benches(rows):
     return benches
 
 
-def command_line(bench, out):
+def bench_config(bench, rows):
+    """The configuration whose rows read the bench."""
+    for row in rows.values():
+        if row.figure.split(".")[0] == bench:
+            return row.config
+    return CONFIG
+
+
+def command_line(bench, out, rows=None):
     temps = ",".join(str(temp) for temp in TEMPERATURES)
     supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
-    return (f"signoff sim {CONFIG} {bench} --corner tt --samples 0 {FIXED.get(bench, '')}--at temp={temps} "
+    config = bench_config(bench, read_sweep_rows() if rows is None else rows)
+    return (f"signoff sim {config} {bench} --corner tt --samples 0 {FIXED.get(bench, '')}--at temp={temps} "
             f"--at vdd={supplies} -j 2 --out {out}/{bench}")
 
 
 def collect(runs, rows=None):
     """Figures by column, temperature and supply, and the runs that gave none."""
-    rows = read_rows(CONFIG) if rows is None else rows
+    rows = read_sweep_rows() if rows is None else rows
     indices = swept(rows)
     figures = {}
     for bench in swept_benches(rows):
@@ -127,6 +147,9 @@ def write_table(path, figures, missing, rows, out):
     circuit = f"the circuit of commit {commit}" + (" with uncommitted changes" if changed else "")
     benches = swept_benches(rows)
     fixed = "".join(f", with ``{FIXED[bench].strip()}`` added for {bench}" for bench in benches if bench in FIXED)
+    elsewhere = [bench for bench in benches if bench_config(bench, rows) != CONFIG]
+    configs = "".join(f"``{bench_config(bench, rows)}`` for {bench}, " for bench in elsewhere)
+    configs += f"``{CONFIG}`` for the rest" if elsewhere else f"``{CONFIG}``"
     lines = [
         "Temperature sweeps",
         "==================",
@@ -150,9 +173,9 @@ def write_table(path, figures, missing, rows, out):
         f"``driverail/sweeps.py`` from one run of ``make sweeps`` on {day.isoformat()},",
         f"on {circuit}. That target runs, for each testbench in turn::",
         "",
-        f"    {command_line('BENCH', out)}",
+        f"    {command_line('BENCH', out, rows).replace(CONFIG, 'CONFIG')}",
         "",
-        f"with BENCH one of {', '.join(benches)}{fixed}, and then",
+        f"with BENCH one of {', '.join(benches)}{fixed}, and CONFIG {configs}, and then",
         f"``python3 -m driverail.sweeps {out}``. The runs are outside CI. Each",
         f"testbench's printout is in ``{out}/BENCH.log`` and its decks and",
         f"ngspice logs in ``{out}/BENCH/spec/``. The mismatch rows are left out",
@@ -261,7 +284,7 @@ def main():
 
     # Print one bench's command for make sweeps
     try:
-        rows = read_rows(CONFIG)
+        rows = read_sweep_rows()
     except ResultError as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
@@ -274,7 +297,7 @@ def main():
         if args.command not in swept_benches(rows):
             print(f"sweeps: {args.command} is not swept", file=sys.stderr)
             return 1
-        print(command_line(args.command, args.runs))
+        print(command_line(args.command, args.runs, rows))
         return 0
 
     try:

@@ -79,13 +79,14 @@ def write_sweep(runs, skip=None, change=None, powerdown=None):
     """A full sweep of plain figures, less one point and with one figure replaced."""
     # Write the power-down figures where the configuration holds their rows, unless told
     if powerdown is None:
-        powerdown = "standby_current" in read_rows(sweeps.CONFIG)
+        powerdown = "standby_current" in sweeps.read_sweep_rows()
     names = {
         "openloop": [("dc_gain", "vdd/2", 85.0), ("ugf_near_rails", "0.3", 2.0), ("ugf_near_rails", "vdd-0.3", 4.0)],
         "loopgain": [("phase_margin", "vdd/2", 66.0)],
         "follower": [("follower_error", None, 0.5)],
         "step": [("settling", None, 0.6)],
         "supply": [("quiescent_current", None, 200.0)],
+        "output_current": [("output_current_low", None, 0.8), ("output_current_high", None, 1.01)],
     }
     if powerdown:
         names["powerdown"] = [("standby_current", "vdd/2", 0.012), ("wake_time", "vdd/2", 6.5),
@@ -114,13 +115,19 @@ def test_sweep_table_marks_misses_and_gaps(tmp_path):
     assert missing == [("Settling", 125, 1.62)]
 
     table = tmp_path / "table.rst"
-    misses = sweeps.write_table(table, figures, missing, read_rows(sweeps.CONFIG), runs)
+    misses = sweeps.write_table(table, figures, missing, sweeps.read_sweep_rows(), runs)
     text = table.read_text()
     print(text.splitlines()[-12:])
     assert len(misses) == 1 and "110 C and 1.98 V" in misses[0]
     assert "**54.0 miss**" in text
     assert "**no figure**" in text
     assert "1 figure is missing" in text
+    assert "``signoff/schematic.toml`` for output_current" in text
+
+
+def test_sweep_runs_each_bench_from_the_configuration_of_its_rows(tmp_path):
+    assert sweeps.command_line("output_current", tmp_path).startswith("signoff sim signoff/schematic.toml output_current ")
+    assert sweeps.command_line("step", tmp_path).startswith("signoff sim signoff/driverail.toml step ")
 
 
 def test_sweep_with_a_doubled_point_fails(tmp_path):
@@ -147,7 +154,7 @@ def with_powerdown_rows(rows):
 def test_sweep_reads_powerdown_where_rows_hold_it(tmp_path):
     runs = tmp_path / "sweeps"
     write_sweep(runs, change=("wake_time", 125, 1.62, 10.5), powerdown=True)
-    rows = with_powerdown_rows(read_rows(sweeps.CONFIG))
+    rows = with_powerdown_rows(sweeps.read_sweep_rows())
     print(f"swept benches: {sweeps.swept_benches(rows)}")
     assert sweeps.swept_benches(rows)[-1] == "powerdown"
     assert "--at vset=vdd/2" in sweeps.command_line("powerdown", runs)
@@ -167,4 +174,4 @@ def test_sweep_missing_powerdown_run_fails(tmp_path):
     runs = tmp_path / "sweeps"
     write_sweep(runs, powerdown=False)
     with pytest.raises(ResultError, match="powerdown"):
-        sweeps.collect(runs, with_powerdown_rows(read_rows(sweeps.CONFIG)))
+        sweeps.collect(runs, with_powerdown_rows(sweeps.read_sweep_rows()))
