@@ -245,7 +245,7 @@ def tap_strip(cell, polarity, x0, y0, x1, y1, keep_out=(TAP_WIDTH - CUT) // 2):
                 rect(cell, layer, middle, position, middle + CUT, position + CUT)
 
 
-def region(cell, rows, y, half_width, reach=None):
+def region(cell, rows, y, half_width, reach=None, draw=draw_row):
     """Stacks rows upward from y inside one tap ring and returns the ring's top."""
     polarity = rows[0].device[0]
     left, right = -half_width, half_width
@@ -255,7 +255,7 @@ def region(cell, rows, y, half_width, reach=None):
     tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
     for row in rows:
         channel = y + TAP_WIDTH + row.below
-        draw_row(cell, row, channel, reach or {})
+        draw(cell, row, channel, reach or {})
         y = channel + row.above
         tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
     top = y + TAP_WIDTH
@@ -307,3 +307,125 @@ def with_dummies(islands):
     islands[0] = [first, first] + islands[0]
     islands[-1] = islands[-1] + [last, last]
     return islands
+
+
+# Rows of islands with their own device and size
+
+LVT_GAP = 1000           # between islands of different devices, clear of the lvt marker
+
+
+class Island:
+    def __init__(self, device, length, width, nets):
+        self.device = device
+        self.length = length
+        self.width = width
+        self.nets = nets
+
+
+class MixedRow(Row):
+    """A row whose islands each carry their own device, finger length and width. A net that is a
+    gate in one island and a strip in another gets a bus on each side of the row."""
+
+    def __init__(self, name, islands, rail):
+        super().__init__(name, islands[0].device, islands[0].length,
+                         max(island.width for island in islands), [island.nets for island in islands], rail)
+        self.parts = islands
+        self.buses = {}
+
+    def gap(self, left, right):
+        return ISLAND_GAP if left.device == right.device else LVT_GAP
+
+    @property
+    def span(self):
+        total = sum(self.gap(left, right) for left, right in zip(self.parts, self.parts[1:]))
+        for part in self.parts:
+            total += STRIP * len(part.nets[0::2]) + part.length * len(part.nets[1::2])
+        return total
+
+    @property
+    def below(self):
+        return 1900 + max(0, len(self.gate_nets) - 1) * BUS_PITCH
+
+    @property
+    def above(self):
+        return self.width + 1600 + max(0, len(self.strip_nets) - 1) * BUS_PITCH
+
+    def bus_at(self, net, y, gate):
+        if gate:
+            top = y - 1000 - self.gate_nets.index(net) * BUS_PITCH
+            return top - BUS, top
+        bottom = y + self.width + 700 + self.strip_nets.index(net) * BUS_PITCH
+        return bottom, bottom + BUS
+
+
+def draw_mixed_row(cell, row, y, reach):
+    rail_below, rail_above = y - row.below, y + row.above
+    left = x = -row.span // 2
+    placed = []
+
+    # draw islands, sending gates down and strips up to their buses or rail
+    for number, part in enumerate(row.parts):
+        if number:
+            x += row.gap(row.parts[number - 1], part)
+        start = x
+        island = part.nets
+        for index, net in enumerate(island):
+            gate = index % 2 == 1
+            if gate:
+                centre = x + part.length // 2
+                end = finger(cell, x, y, part.length, part.width)
+                target = rail_below - TAP_WIDTH // 2
+                x += part.length
+            else:
+                centre = x + STRIP // 2
+                end = strip_contacts(cell, centre, y, part.width)
+                target = rail_above + TAP_WIDTH // 2
+                x += STRIP
+            side = tied(island, index) if gate else None
+            if net != row.rail and side is not None:
+                strip = centre - (part.length + STRIP) // 2 if side < index else centre + (part.length + STRIP) // 2
+                contact = y - GATE_CONTACT - CUT // 2
+                rect(cell, MET1, min(centre, strip) - STUB // 2, contact - 60, max(centre, strip) + STUB // 2,
+                     contact + CUT + 60)
+                stub(cell, strip, contact - 60, y + part.width // 2)
+                continue
+            if net != row.rail:
+                low, high = row.bus_at(net, y, gate)
+                target = low if gate else high
+                via1(cell, centre, (low + high) // 2)
+            stub(cell, centre, end, target)
+        rect(cell, DIFF, start, y, x, y + part.width)
+        placed.append((start, x, part))
+
+    # add each island's implant, meeting its neighbours halfway, and its threshold marker
+    for number, (start, end, part) in enumerate(placed):
+        west = (start - placed[number - 1][1]) // 2 if number else 125
+        east = (placed[number + 1][0] - end + 1) // 2 if number + 1 < len(placed) else 125
+        implant = PSDM if part.device.startswith("pfet") else NSDM
+        rect(cell, implant, start - west, y - 125, end + east, y + part.width + 125)
+        if part.device.endswith("lvt"):
+            rect(cell, LVTN, start - 250, y - 250, end + 250, y + part.width + 250)
+
+    # draw buses, out to a trunk lane where one is given
+    for gate, nets in ((True, row.gate_nets), (False, row.strip_nets)):
+        for net in nets:
+            low, high = row.bus_at(net, y, gate)
+            start, end = reach.get(net, (left, x))
+            rect(cell, MET2, min(left, start), low, max(x, end), high)
+            row.buses.setdefault(net, []).append((low + high) // 2)
+            row.bus_y[net] = (low + high) // 2
+
+
+def ring_tie(cell, x0, x1, y, lane):
+    """Joins a ring's strip from x0 to x1 at y (its lower edge) to a trunk lane by met2."""
+    middle = y + TAP_WIDTH // 2
+    rect(cell, MET2, min(lane - 200, x0), middle - TAP_WIDTH // 2, max(lane + 200, x1), middle + TAP_WIDTH // 2)
+    for x in range(x0 + 300, x1 - 200, 600):
+        via1(cell, x, middle)
+    via2(cell, lane, middle)
+
+
+def lane(cell, x, ys, layer=MET3):
+    low, high = min(ys) - 1000, max(ys) + 1000
+    rect(cell, layer, x - TRUNK // 2, low, x + TRUNK // 2, high)
+    return low, high
