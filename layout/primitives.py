@@ -429,3 +429,81 @@ def lane(cell, x, ys, layer=MET3):
     low, high = min(ys) - 1000, max(ys) + 1000
     rect(cell, layer, x - TRUNK // 2, low, x + TRUNK // 2, high)
     return low, high
+
+
+# MIM capacitors and poly resistors
+
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+POLYRES = (66, 13)
+PIN[MET4] = (71, 16)
+TEXT[MET4] = (71, 5)
+
+VIA3_CUT = 200
+MIM_MARGIN = 1500        # bottom plate beyond the capm
+MIM_PITCH = 1400
+RES_HEAD = 2160          # contact head, long enough for the kit's 2 um contact slot
+
+
+def via3(cell, x, y):
+    rect(cell, VIA3, x - VIA3_CUT // 2, y - VIA3_CUT // 2, x + VIA3_CUT // 2, y + VIA3_CUT // 2)
+
+
+def via3_grid(cell, x0, y0, x1, y1, pitch=MIM_PITCH):
+    for x in cut_positions(x0, x1 - VIA3_CUT + CUT, pitch):
+        for y in cut_positions(y0, y1 - VIA3_CUT + CUT, pitch):
+            rect(cell, VIA3, x, y, x + VIA3_CUT, y + VIA3_CUT)
+
+
+def mim(cell, x, y, width, length, margin=MIM_MARGIN):
+    """A cap_mim_m3_1 of width by length with its capm's lower left corner at x, y. The met3
+    bottom plate reaches margin beyond the capm, and the met4 top plate covers it."""
+    rect(cell, CAPM, x, y, x + width, y + length)
+    rect(cell, MET3, x - margin, y - margin, x + width + margin, y + length + margin)
+    rect(cell, MET4, x, y, x + width, y + length)
+
+    # keep the top plate's cuts 0.14 um and more inside the capm
+    via3_grid(cell, x + 240, y + 240, x + width - 240, y + length - 240)
+
+
+def plate_contacts(cell, x0, y0, x1, y1):
+    """Via3 cuts and met4 over a part of a bottom plate that lies 0.5 um or more from its capm."""
+    rect(cell, MET4, x0, y0, x1, y1)
+    via3_grid(cell, x0 + 100, y0 + 100, x1 - 100, y1 - 100, 600)
+
+
+def res_high_po(cell, x, y, length, width=1000):
+    """A res_high_po running up from y, with a contact head below and above its body; returns
+    the heads' met1 boxes, bottom head first."""
+    low, high = y - RES_HEAD, y + length + RES_HEAD
+    rect(cell, POLY, x, low, x + width, high)
+    rect(cell, POLYRES, x, y, x + width, y + length)
+    rect(cell, RPM, x - 200, low - 200, x + width + 200, high + 200)
+    rect(cell, PSDM, x - 110, low - 110, x + width + 110, high + 110)
+    rect(cell, NPC, x - 95, low - 95, x + width + 95, high + 95)
+
+    # contact each head with one 2 um slot, as the kit's resistor cells do
+    centre = x + width // 2
+    heads = []
+    for bottom in (low, y + length):
+        rect(cell, LICON, centre - 95, bottom + 80, centre + 95, bottom + RES_HEAD - 80)
+        rect(cell, LI, centre - 175, bottom, centre + 175, bottom + RES_HEAD)
+        for cut in cut_positions(bottom + 80, bottom + RES_HEAD - 80, MCON_PITCH):
+            rect(cell, MCON, centre - CUT // 2, cut, centre + CUT // 2, cut + CUT)
+        box = (centre - 175, bottom, centre + 175, bottom + RES_HEAD)
+        rect(cell, MET1, *box)
+        heads.append(box)
+    return heads
+
+
+def via_stack(cell, x, y, top=MET4):
+    """Climbs from met1 at x, y to met3 or met4 in three steps 0.5 um apart, upward."""
+    via1(cell, x, y)
+    rect(cell, MET2, x - 300, y - 300, x + 300, y + 800)
+    via2(cell, x, y + 500)
+    rect(cell, MET3, x - 300, y + 200, x + 300, y + 1300)
+    if top == MET4:
+        via3(cell, x, y + 1000)
+        rect(cell, MET4, x - 300, y + 700, x + 300, y + 1300)
