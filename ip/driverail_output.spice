@@ -140,15 +140,4 @@ XMR1N RELB RDNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMR2P REL RELB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMR2N REL RELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cw_vabp VABP VSS 10f
-cw_vabn VABN VSS 10f
-cw_gp GP VSS 40f
-cw_gn GN VSS 40f
-cw_out OUT VSS 80f
-cw_rdy RDY VSS 40f
-cw_rdyb RDYB VSS 40f
-cw_rel REL VSS 20f
-cw_relb RELB VSS 20f
-
 .ends driverail_output

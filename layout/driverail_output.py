@@ -1,0 +1,295 @@
+# driverail_output layout
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from primitives import (MET2, MET3, MET4, MIM_MARGIN, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH,
+                        TRUNK_SETBACK, WELL_GAP, WELL_MARGIN, Island, MixedRow, draw_mixed_row, fingers,
+                        half_width, label, lane, mim, plate_contacts, rect, region, res_high_po, ring_tie,
+                        via1, via2, via3, via_stack, with_dummies)
+
+NLVT, NSTD = "nfet_01v8_lvt", "nfet_01v8"
+PLVT, PSTD = "pfet_01v8_lvt", "pfet_01v8"
+
+
+def unit(device, length, width, source, gate, drain, count=1):
+    """One island of count fingers, sources at both ends where count is even."""
+    nets = [source]
+    for index in range(count):
+        nets += [gate, drain if index % 2 == 0 else source]
+    return Island(device, length, width, nets)
+
+
+def dummied(island):
+    island.nets = with_dummies([island.nets])[0]
+    return island
+
+
+# NMOS rows, bottom to top, body on VSS
+
+def n_rows():
+    # clamps and resets, standard-Vt
+    resets = MixedRow("n_resets", [
+        Island(NSTD, 500, 1000, ["SN", "RDYB", "VSS", "RDYB", "VABN"]),          # XMCSN, XMCVN
+        Island(NSTD, 500, 1000, ["VSS", "RDYB", "FX", "REL", "VSS"]),            # XMFAR1, XMFAR2
+        unit(NSTD, 500, 2000, "VSS", "RDNB", "RELB"),                             # XMR1N
+        unit(NSTD, 500, 2000, "DFK", "RELB", "GN"),                               # XMFBKS
+    ], "VSS")
+
+    # XMNS beside its dummies, with the detector sinks on the same NBIAS
+    sinks = MixedRow("n_sinks", [
+        dummied(unit(NSTD, 4000, 15000, "VSS", "NBIAS", "VABP")),                 # XMNS
+        unit(NSTD, 4000, 7500, "VSS", "NBIAS", "RDP"),                            # XMRPS
+        unit(NSTD, 4000, 3750, "VSS", "NBIAS", "GDP"),                            # XMDPS
+    ], "VSS")
+
+    # XMFAI and XMFBK share their sources
+    follower_sinks = MixedRow("n_follower_sinks", [
+        Island(NSTD, 4000, 15000, ["FX", "NBIAS", "VSS", "NBIAS", "DFK", "NBIAS", "VSS",
+                                   "NBIAS", "DFK", "NBIAS", "VSS"]),              # XMFAI, XMFBK
+    ], "VSS")
+
+    # switches and the detector and buffer NMOS, lvt
+    switches = MixedRow("n_switches", [
+        unit(NLVT, 500, 5000, "SN", "VDD", "DFP"),                                # XMFPS
+        unit(NLVT, 500, 5000, "SP", "VDD", "DFN"),                                # XMFNS
+        unit(NLVT, 500, 5000, "GN", "REL", "DABP"),                               # XMABPS
+        unit(NLVT, 500, 5000, "GP", "REL", "DABN"),                               # XMABNS
+        unit(NLVT, 500, 4000, "VSS", "GDP", "DBOTH"),                             # XMDB
+        unit(NLVT, 500, 2000, "SFB", "RELB", "GN"),                               # XMFBS
+        unit(NLVT, 500, 2000, "VSS", "RDP", "RBOTH"),                             # XMRB
+        unit(NLVT, 500, 4000, "VSS", "RELB", "REL"),                              # XMR2N
+        unit(NLVT, 500, 1000, "VSS", "GDN", "GDNB"),                              # XMGBN
+        unit(NLVT, 500, 1000, "VSS", "RDN", "RDNB"),                              # XMR0N
+    ], "VSS")
+
+    # XMABN and XMFN in common centroid, four fingers each, then the lone L = 1 um devices
+    control = fingers("ABBA", {"A": ("GN", "VABN", "DABN"), "B": ("SN", "VABN", "DFN")})
+    control = with_dummies(control)
+    control_row = MixedRow("n_control", [Island(NLVT, 1000, 2000, nets) for nets in control] + [
+        unit(NLVT, 1000, 8000, "DBOTH", "VABN", "GDN"),                           # XMDN
+        unit(NLVT, 1000, 2000, "VSS", "FX", "GP"),                                # XMFAO
+        unit(NLVT, 2000, 1000, "VSS", "GDN", "GN"),                               # XMCGN
+        unit(NLVT, 5500, 1000, "SFB", "VABN", "FY"),                              # XMFB
+    ], "VSS")
+
+    # XMON in unit fingers with shorted dummies, its stack and the detector copy beside it
+    output = MixedRow("n_output", [
+        dummied(unit(NLVT, 1000, 10000, "VSS", "GN", "OUT", 4)),                  # XMON
+        unit(NLVT, 1000, 1800, "VSS", "TN", "TN"),                                # XMTN1
+        unit(NLVT, 1000, 5300, "TN", "VABN", "VABN"),                             # XMTN2
+        unit(NLVT, 1000, 1800, "RBOTH", "TN", "RDN"),                             # XMRN
+    ], "VSS")
+    return [resets, sinks, follower_sinks, switches, control_row, output]
+
+
+# PMOS rows on the VDD well, bottom to top
+
+def p_rows():
+    # XMPS beside its dummies
+    sources = MixedRow("p_sources", [
+        dummied(unit(PSTD, 4000, 10000, "VDD", "PBIAS", "VABN", 6)),              # XMPS
+    ], "VDD")
+
+    # the other PBIAS sources
+    follower_sources = MixedRow("p_follower_sources", [
+        unit(PSTD, 4000, 10000, "VDD", "PBIAS", "FY", 6),                         # XMFBI
+        unit(PSTD, 4000, 15000, "VDD", "PBIAS", "GDN"),                           # XMDNS
+    ], "VDD")
+
+    # XMRNS, then the standard-Vt switches, resets and inverters
+    resets = MixedRow("p_resets", [
+        unit(PSTD, 4000, 10000, "VDD", "PBIAS", "RDN", 3),                        # XMRNS
+        unit(PSTD, 500, 5000, "SN", "VSS", "DFP"),                                # XMFPT
+        unit(PSTD, 500, 5000, "GN", "RELB", "DABP"),                              # XMABPT
+        Island(PSTD, 500, 1000, ["SP", "RDY", "VDD", "RDY", "VABP"]),             # XMCSP, XMCVP
+        Island(PSTD, 500, 1000, ["FY", "RDY", "VDD", "RELB", "FY"]),              # XMFBR1, XMFBR2
+        unit(PSTD, 500, 2000, "VDD", "GDN", "GDNB"),                              # XMGBP
+        unit(PSTD, 500, 2000, "VDD", "RDN", "RDNB"),                              # XMR0P
+        unit(PSTD, 500, 8000, "VDD", "RELB", "REL"),                              # XMR2P
+    ], "VDD")
+
+    # lvt devices with their bodies on VDD
+    switches = MixedRow("p_switches", [
+        unit(PLVT, 1000, 12000, "VDD", "VABP", "GDP", 4),                         # XMDP
+        unit(PLVT, 500, 5000, "SP", "VSS", "DFN"),                                # XMFNT
+        unit(PLVT, 500, 5000, "GP", "RELB", "DABN"),                              # XMABNT
+        unit(PLVT, 500, 2000, "GP", "REL", "SFA"),                                # XMFAS
+        unit(PLVT, 500, 1000, "VDD", "RDY", "GDN"),                               # XMDNR
+        unit(PLVT, 500, 1000, "VDD", "GDNB", "RDN"),                              # XMRNR
+        unit(PLVT, 500, 4000, "VDD", "RDNB", "RELB"),                             # XMR1P
+        unit(PLVT, 1000, 4000, "VDD", "FY", "GN"),                                # XMFBO
+        unit(PLVT, 2000, 1000, "VDD", "GDNB", "GP"),                              # XMCGP
+    ], "VDD")
+
+    # XMOP in unit fingers with shorted dummies, its stack and the detector copy beside it
+    output = MixedRow("p_output", [
+        dummied(unit(PLVT, 1000, 10000, "VDD", "GP", "OUT", 16)),                 # XMOP
+        Island(PLVT, 1000, 7300, ["TP", "TP", "VDD", "TP", "RDP"]),               # XMTP1, XMRP
+    ], "VDD")
+    return [sources, follower_sources, resets, switches, output]
+
+
+# PMOS wells of their own, bottom to top: the P stack's top device, the control and its replica
+
+def well_rows():
+    stack = MixedRow("tp_well", [unit(PLVT, 1000, 8000, "TP", "VABP", "VABP", 4)], "TP")       # XMTP2
+    control = MixedRow("gp_well", [
+        unit(PLVT, 1000, 12000, "GP", "VABP", "DABP", 4),                         # XMABP
+        unit(PLVT, 1000, 1250, "SFA", "VABP", "FX"),                              # XMFA
+    ], "GP")
+    replica = MixedRow("sp_well", [unit(PLVT, 1000, 12000, "SP", "VABP", "DFP", 4)], "SP")     # XMFP
+    return [[stack], [control], [replica]]
+
+
+PORTS = ["NBIAS", "PBIAS", "SP", "SN", "GP", "GN", "RDY", "RDYB"]
+
+# Straps for the output current. The short-circuit rows allow 20 mA, and the kit documents no
+# current density at 125 C. Its tech LEF gives 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3
+# and met4 at 90 C; the straps use the lower estimates that the kit's maintainers give for its
+# aluminium, 1.5 mA/um on met3 and met4, so OUT (met4) and VDD and VSS (met3) are 13.4 um wide.
+STRAP_CURRENT = 20.0     # mA
+STRAP_DENSITY = 1.5      # mA/um, met3 and met4
+STRAP = 13400
+assert STRAP >= 1000 * STRAP_CURRENT / STRAP_DENSITY
+
+MILLER = 45000
+MILLER_MARGIN = 3500     # room on the left of the Miller plate for the OUT contacts
+ROUTE = 1400             # met4 from a MIM or resistor to its lane
+
+# ramp, detector and inverter MIMs below the Miller pair, top plate first: (top, bottom, side)
+SMALL_MIMS = [("VABP", "VDD", 25000), ("VABN", "VSS", 25000), ("RDN", "VDD", 20000),
+              ("GDN", "VDD", 5000), ("GDNB", "VSS", 5000), ("RDNB", "VSS", 5000)]
+
+
+def output_stage(library):
+    cell = library.new_cell("driverail_output")
+    n_region, p_region, wells = n_rows(), p_rows(), well_rows()
+    regions = [n_region, p_region] + wells
+    rows = [row for stack in regions for row in stack]
+    n_output, p_output = n_region[-1], p_region[-1]
+
+    # set one trunk lane a net, all on the left of the rings; OUT has a strap instead
+    nets = []
+    for row in rows:
+        for net in row.gate_nets + row.strip_nets + [row.rail]:
+            if net not in nets and net != "OUT":
+                nets.append(net)
+    widest = max(half_width(stack) for stack in regions)
+    lanes = {net: -(widest + TRUNK_SETBACK + index * TRUNK_PITCH) for index, net in enumerate(nets)}
+    reach = {net: (x - 500, x + 500) for net, x in lanes.items()}
+
+    # stack the NMOS region, the VDD well and the wells of their own
+    ties = {net: [] for net in nets}
+    tops = []
+    y = 0
+    for number, stack in enumerate(regions):
+        half = half_width(stack)
+        top = region(cell, stack, y, half, reach, draw=draw_mixed_row)
+        rail = stack[0].rail
+        ring_tie(cell, -half, half, y, lanes[rail])
+        ties[rail].append(y + TAP_WIDTH // 2)
+        tops.append((half, top))
+        y = top + 2 * WELL_MARGIN + (WELL_GAP if number else 0)
+
+    # strap VSS and VDD over the tap strips that the output rows' sources reach
+    for net, (half, top) in zip(("VSS", "VDD"), tops):
+        strip = top - TAP_WIDTH
+        rect(cell, MET2, -half, strip, half, top)
+        for x in range(-half + 400, half - 300, 500):
+            via1(cell, x, strip + TAP_WIDTH // 2)
+            via2(cell, x + 250, strip + TAP_WIDTH // 2)
+        rect(cell, MET3, -half, strip + 70, half, strip + 70 + STRAP)
+        label(cell, MET3, net, -half, strip + 70, -half + 1000, strip + 1070)
+
+    # place the Miller pair right of the rings, one OUT bottom plate under both
+    resistor_x = widest + 3000
+    plate = resistor_x + 1000 + 2500
+    capm = plate + MILLER_MARGIN
+    bands = {}
+    for row in (n_output, p_output):
+        bus = row.buses["OUT"][0]
+        bands[row.name] = (bus + 300 - STRAP, bus + 300)
+    low = bands["n_output"][0]
+    high = bands["p_output"][1] - MILLER
+    assert high - (low + MILLER) >= 2000, "the Miller MIMs overlap"
+    mim(cell, capm, low, MILLER, MILLER)                                          # XCMN
+    mim(cell, capm, high, MILLER, MILLER)                                         # XCMP
+    rect(cell, MET3, plate, low - MIM_MARGIN, capm + MILLER + MIM_MARGIN, high + MILLER + MIM_MARGIN)
+
+    # strap OUT in met4 over each output row's drain bus and on to the plate
+    for row in (n_output, p_output):
+        bus = row.buses["OUT"][0]
+        band_low, band_high = bands[row.name]
+        left = -row.span // 2
+        rect(cell, MET3, left, bus - 165, -left, bus + 165)
+        for x in range(left + 300, -left - 450, 500):
+            via2(cell, x, bus)
+            via3(cell, x + 250, bus)
+        rect(cell, MET4, left, band_low, capm - 600, band_high)
+        plate_contacts(cell, plate + 500, band_low, capm - 600, band_high)
+    band_low, band_high = bands["p_output"]
+    label(cell, MET4, "OUT", -p_output.span // 2, band_high - 1000, -p_output.span // 2 + 1000, band_high)
+
+    # nulling resistors between the rings and the plate, clear of the OUT straps
+    routes = []
+    for gate, zero, body, miller in (("GN", "ZN", bands["n_output"][1] + 1000 + RES_HEAD, low),
+                                     ("GP", "ZP", bands["p_output"][0] - 1000 - 2 * RES_HEAD - 1500, high)):
+        heads = res_high_po(cell, resistor_x, body, 1500)                         # XRZN, XRZP
+        for net, (x0, y0, x1, y1) in zip((gate, zero), heads):
+            centre = (x0 + x1) // 2
+            via_stack(cell, centre, y0 + 400)
+            route = (y0 + 400 + 700, y0 + 400 + 1300)
+            if net == zero:
+                assert miller + 500 < route[0] and route[1] < miller + MILLER - 500
+                rect(cell, MET4, centre - 300, route[0], capm + 1000, route[1])
+            else:
+                routes.append((net, centre + 300, route))
+
+    # stack the ramp, detector and inverter MIMs below the Miller pair
+    top = low - MIM_MARGIN - 1200
+    for net, rail, side in SMALL_MIMS:
+        bottom = top - MIM_MARGIN - side
+        mim(cell, capm, bottom, side, side)                                       # XCKP, XCKN, XCRDN, XCGDN, XCGDNB, XCRDNB
+        split = bottom + side // 2
+        plate_contacts(cell, capm - MIM_MARGIN + 200, bottom - 1000, capm - 500, split - 400)
+        routes.append((rail, capm - 500, (bottom - 1000, split - 400)))
+        routes.append((net, capm + 500, (split + 400, bottom + side - 200)))
+        top = bottom - MIM_MARGIN - 1200
+
+    # run the MIM and resistor routes in met4 to their lanes
+    for net, end, (route_low, route_high) in routes:
+        x = lanes[net]
+        rect(cell, MET4, x - 300, route_low, end, route_high)
+        middle = (route_low + route_high) // 2
+        via3(cell, x, middle)
+        ties[net].append(middle)
+
+    # run trunks and label ports
+    for net, x in lanes.items():
+        ys = [bus for row in rows for bus in row.buses.get(net, [])]
+        for bus in ys:
+            via2(cell, x, bus)
+        low, high = lane(cell, x, ys + ties[net])
+        if net in PORTS:
+            label(cell, MET3, net, x - TRUNK // 2, high - 1000, x + TRUNK // 2, high)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw driverail_output in SKY130.")
+    parser.add_argument("--out", type=Path, default=Path("build/gds/driverail_output.gds"), help="GDS file to write")
+    args = parser.parse_args()
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = output_stage(library)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    (left, bottom), (right, top) = cell.bounding_box()
+    print(f"wrote {args.out}: {cell.name}, {right - left:.2f} um by {top - bottom:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
