@@ -65,22 +65,24 @@ def n_rows():
         unit(NLVT, 500, 1000, "VSS", "RDN", "RDNB"),                              # XMR0N
     ], "VSS")
 
-    # XMABN and XMFN in common centroid, four fingers each, then the lone L = 1 um devices
-    control = fingers("ABBA", {"A": ("GN", "VABN", "DABN"), "B": ("SN", "VABN", "DFN")})
-    control = with_dummies(control)
-    control_row = MixedRow("n_control", [Island(NLVT, 1000, 2000, nets) for nets in control] + [
+    # XMABN and XMFN mirrored about their sources, between dummies, then the lone L = 1 um devices.
+    # Each stays one 8 um finger as in the netlist. Four 2 um fingers of the lvt device moved the
+    # translinear loop's balance and took the loop's crossover at tt to 3.6 MHz, against 4.4 MHz.
+    control = with_dummies([["DABN", "VABN", "GN"], ["SN", "VABN", "DFN"]])
+    control_row = MixedRow("n_control", [Island(NLVT, 1000, 8000, nets) for nets in control] + [
         unit(NLVT, 1000, 8000, "DBOTH", "VABN", "GDN"),                           # XMDN
         unit(NLVT, 1000, 2000, "VSS", "FX", "GP"),                                # XMFAO
         unit(NLVT, 2000, 1000, "VSS", "GDN", "GN"),                               # XMCGN
         unit(NLVT, 5500, 1000, "SFB", "VABN", "FY"),                              # XMFB
     ], "VSS")
 
-    # XMON in unit fingers with shorted dummies, its stack and the detector copy beside it
+    # XMON in unit fingers with shorted dummies, its stack and the detector copy beside it. XMON
+    # comes last, so OUT gets the bus next to the rail strap.
     output = MixedRow("n_output", [
-        dummied(unit(NLVT, 1000, 10000, "VSS", "GN", "OUT", 4)),                  # XMON
-        unit(NLVT, 1000, 1800, "VSS", "TN", "TN"),                                # XMTN1
-        unit(NLVT, 1000, 5300, "TN", "VABN", "VABN"),                             # XMTN2
         unit(NLVT, 1000, 1800, "RBOTH", "TN", "RDN"),                             # XMRN
+        unit(NLVT, 1000, 5300, "VABN", "VABN", "TN"),                             # XMTN2
+        unit(NLVT, 1000, 1800, "TN", "TN", "VSS"),                                # XMTN1
+        dummied(unit(NLVT, 1000, 10000, "VSS", "GN", "OUT", 4)),                  # XMON
     ], "VSS")
     return [resets, sinks, follower_sinks, switches, control_row, output]
 
@@ -124,10 +126,10 @@ def p_rows():
         unit(PLVT, 2000, 1000, "VDD", "GDNB", "GP"),                              # XMCGP
     ], "VDD")
 
-    # XMOP in unit fingers with shorted dummies, its stack and the detector copy beside it
+    # XMOP likewise, last in its row
     output = MixedRow("p_output", [
+        Island(PLVT, 1000, 7300, ["RDP", "TP", "VDD", "TP", "TP"]),               # XMRP, XMTP1
         dummied(unit(PLVT, 1000, 10000, "VDD", "GP", "OUT", 16)),                 # XMOP
-        Island(PLVT, 1000, 7300, ["TP", "TP", "VDD", "TP", "RDP"]),               # XMTP1, XMRP
     ], "VDD")
     return [sources, follower_sources, resets, switches, output]
 
@@ -211,7 +213,7 @@ def output_stage(library):
     bands = {}
     for row in (n_output, p_output):
         bus = row.buses["OUT"][0]
-        bands[row.name] = (bus + 300 - STRAP, bus + 300)
+        bands[row.name] = (bus - 300, bus - 300 + STRAP)
     low = bands["n_output"][0]
     high = bands["p_output"][1] - MILLER
     assert high - (low + MILLER) >= 2000, "the Miller MIMs overlap"
@@ -219,7 +221,8 @@ def output_stage(library):
     mim(cell, capm, high, MILLER, MILLER)                                         # XCMP
     rect(cell, MET3, plate, low - MIM_MARGIN, capm + MILLER + MIM_MARGIN, high + MILLER + MIM_MARGIN)
 
-    # strap OUT in met4 over each output row's drain bus and on to the plate
+    # strap OUT in met4 from each output row's drain bus up over its rail strap, which shields
+    # the rows above, and on to the plate; over the row itself it would face GP or GN
     for row in (n_output, p_output):
         bus = row.buses["OUT"][0]
         band_low, band_high = bands[row.name]
