@@ -146,11 +146,12 @@ def well_rows():
     return [[stack], [control], [replica]]
 
 
+QUIET = ["GP", "GN", "VABP", "VABN", "SP", "SN", "TP", "TN", "FX", "FY"]
 PORTS = ["NBIAS", "PBIAS", "SP", "SN", "GP", "GN", "RDY", "RDYB"]
 
 # Straps for the output current. The short-circuit rows allow 20 mA, and the kit documents no
 # current density at 125 C. Its tech LEF gives 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3
-# and met4 at 90 C; the straps use the lower estimates that the kit's maintainers give for its
+# and met4 at 90 C. The straps use the lower figure that the kit's maintainer estimated for its
 # aluminium, 1.5 mA/um on met3 and met4, so OUT (met4) and VDD and VSS (met3) are 13.4 um wide.
 STRAP_CURRENT = 20.0     # mA
 STRAP_DENSITY = 1.5      # mA/um, met3 and met4
@@ -173,8 +174,9 @@ def output_stage(library):
     rows = [row for stack in regions for row in stack]
     n_output, p_output = n_region[-1], p_region[-1]
 
-    # set one trunk lane a net, all on the left of the rings; OUT has a strap instead
-    nets = []
+    # set one trunk lane a net, all on the left of the rings, the high-impedance nets nearest so
+    # their buses stay short; OUT has a strap instead
+    nets = list(QUIET)
     for row in rows:
         for net in row.gate_nets + row.strip_nets + [row.rail]:
             if net not in nets and net != "OUT":
@@ -196,7 +198,8 @@ def output_stage(library):
         tops.append((half, top))
         y = top + 2 * WELL_MARGIN + (WELL_GAP if number else 0)
 
-    # strap VSS and VDD over the tap strips that the output rows' sources reach
+    # strap VSS and VDD over the tap strips that the output rows' sources reach, 13.4 um of met3
+    # at 1.5 mA/um for 20 mA
     for net, (half, top) in zip(("VSS", "VDD"), tops):
         strip = top - TAP_WIDTH
         rect(cell, MET2, -half, strip, half, top)
@@ -221,8 +224,9 @@ def output_stage(library):
     mim(cell, capm, high, MILLER, MILLER)                                         # XCMP
     rect(cell, MET3, plate, low - MIM_MARGIN, capm + MILLER + MIM_MARGIN, high + MILLER + MIM_MARGIN)
 
-    # strap OUT in met4 from each output row's drain bus up over its rail strap, which shields
-    # the rows above, and on to the plate; over the row itself it would face GP or GN
+    # strap OUT in met4, 13.4 um at 1.5 mA/um for 20 mA, from each output row's drain bus up over
+    # its rail strap, which shields the rows above, and on to the plate; over the row itself it
+    # would face GP or GN
     for row in (n_output, p_output):
         bus = row.buses["OUT"][0]
         band_low, band_high = bands[row.name]
