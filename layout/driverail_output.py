@@ -5,84 +5,89 @@ from pathlib import Path
 
 import gdstk
 
-from primitives import (MET2, MET3, MET4, MIM_MARGIN, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH,
-                        TRUNK_SETBACK, WELL_GAP, WELL_MARGIN, Island, MixedRow, draw_mixed_row, fingers,
-                        half_width, label, lane, mim, plate_contacts, rect, region, res_high_po, ring_tie,
-                        via1, via2, via3, via_stack, with_dummies)
+from primitives import (MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
+                        WELL_GAP, WELL_MARGIN, Row, half_width, label, lane, mim, plate_contacts, rect, region,
+                        res_implants, res_segment, ring_tie, via1, via2, via3, via_stack, with_dummies)
 
 NLVT, NSTD = "nfet_01v8_lvt", "nfet_01v8"
 PLVT, PSTD = "pfet_01v8_lvt", "pfet_01v8"
 
 
-def unit(device, length, width, source, gate, drain, count=1):
+def unit(length, width, source, gate, drain, count=1):
     """One island of count fingers, sources at both ends where count is even."""
     nets = [source]
     for index in range(count):
         nets += [gate, drain if index % 2 == 0 else source]
-    return Island(device, length, width, nets)
+    return length, width, nets
 
 
 def dummied(island):
-    island.nets = with_dummies([island.nets])[0]
-    return island
+    length, width, nets = island
+    return length, width, with_dummies([nets])[0]
+
+
+def row(name, device, islands, rail):
+    """A row of one device type whose islands each have their own finger length and width."""
+    return Row(name, device, islands[0][0], islands[0][1], [nets for _, _, nets in islands], rail,
+               sizes=[(length, width) for length, width, _ in islands])
 
 
 # NMOS rows, bottom to top, body on VSS
 
 def n_rows():
     # clamps and resets, standard-Vt
-    resets = MixedRow("n_resets", [
-        Island(NSTD, 500, 1000, ["SN", "RDYB", "VSS", "RDYB", "VABN"]),          # XMCSN, XMCVN
-        Island(NSTD, 500, 1000, ["VSS", "RDYB", "FX", "REL", "VSS"]),            # XMFAR1, XMFAR2
-        unit(NSTD, 500, 2000, "VSS", "RDNB", "RELB"),                             # XMR1N
-        unit(NSTD, 500, 2000, "DFK", "RELB", "GN"),                               # XMFBKS
+    resets = row("n_resets", NSTD, [
+        (500, 1000, ["SN", "RDYB", "VSS", "RDYB", "VABN"]),                       # XMCSN, XMCVN
+        (500, 1000, ["VSS", "RDYB", "FX", "REL", "VSS"]),                         # XMFAR1, XMFAR2
+        unit(500, 2000, "VSS", "RDNB", "RELB"),                                   # XMR1N
+        unit(500, 2000, "DFK", "RELB", "GN"),                                     # XMFBKS
     ], "VSS")
 
     # XMNS beside its dummies, with the detector sinks on the same NBIAS
-    sinks = MixedRow("n_sinks", [
-        dummied(unit(NSTD, 4000, 15000, "VSS", "NBIAS", "VABP")),                 # XMNS
-        unit(NSTD, 4000, 7500, "VSS", "NBIAS", "RDP"),                            # XMRPS
-        unit(NSTD, 4000, 3750, "VSS", "NBIAS", "GDP"),                            # XMDPS
+    sinks = row("n_sinks", NSTD, [
+        dummied(unit(4000, 15000, "VSS", "NBIAS", "VABP")),                       # XMNS
+        unit(4000, 7500, "VSS", "NBIAS", "RDP"),                                  # XMRPS
+        unit(4000, 3750, "VSS", "NBIAS", "GDP"),                                  # XMDPS
     ], "VSS")
 
     # XMFAI and XMFBK share their sources
-    follower_sinks = MixedRow("n_follower_sinks", [
-        Island(NSTD, 4000, 15000, ["FX", "NBIAS", "VSS", "NBIAS", "DFK", "NBIAS", "VSS",
-                                   "NBIAS", "DFK", "NBIAS", "VSS"]),              # XMFAI, XMFBK
+    follower_sinks = row("n_follower_sinks", NSTD, [
+        (4000, 15000, ["FX", "NBIAS", "VSS", "NBIAS", "DFK", "NBIAS", "VSS", "NBIAS", "DFK",
+                       "NBIAS", "VSS"]),                                          # XMFAI, XMFBK
     ], "VSS")
 
     # switches and the detector and buffer NMOS, lvt
-    switches = MixedRow("n_switches", [
-        unit(NLVT, 500, 5000, "SN", "VDD", "DFP"),                                # XMFPS
-        unit(NLVT, 500, 5000, "SP", "VDD", "DFN"),                                # XMFNS
-        unit(NLVT, 500, 5000, "GN", "REL", "DABP"),                               # XMABPS
-        unit(NLVT, 500, 5000, "GP", "REL", "DABN"),                               # XMABNS
-        unit(NLVT, 500, 4000, "VSS", "GDP", "DBOTH"),                             # XMDB
-        unit(NLVT, 500, 2000, "SFB", "RELB", "GN"),                               # XMFBS
-        unit(NLVT, 500, 2000, "VSS", "RDP", "RBOTH"),                             # XMRB
-        unit(NLVT, 500, 4000, "VSS", "RELB", "REL"),                              # XMR2N
-        unit(NLVT, 500, 1000, "VSS", "GDN", "GDNB"),                              # XMGBN
-        unit(NLVT, 500, 1000, "VSS", "RDN", "RDNB"),                              # XMR0N
+    switches = row("n_switches", NLVT, [
+        unit(500, 5000, "SN", "VDD", "DFP"),                                      # XMFPS
+        unit(500, 5000, "SP", "VDD", "DFN"),                                      # XMFNS
+        unit(500, 5000, "GN", "REL", "DABP"),                                     # XMABPS
+        unit(500, 5000, "GP", "REL", "DABN"),                                     # XMABNS
+        unit(500, 4000, "VSS", "GDP", "DBOTH"),                                   # XMDB
+        unit(500, 2000, "SFB", "RELB", "GN"),                                     # XMFBS
+        unit(500, 2000, "VSS", "RDP", "RBOTH"),                                   # XMRB
+        unit(500, 4000, "VSS", "RELB", "REL"),                                    # XMR2N
+        unit(500, 1000, "VSS", "GDN", "GDNB"),                                    # XMGBN
+        unit(500, 1000, "VSS", "RDN", "RDNB"),                                    # XMR0N
     ], "VSS")
 
     # XMABN and XMFN mirrored about their sources, between dummies, then the lone L = 1 um devices.
     # Each stays one 8 um finger as in the netlist. Four 2 um fingers of the lvt device moved the
     # translinear loop's balance and took the loop's crossover at tt to 3.6 MHz, against 4.4 MHz.
     control = with_dummies([["DABN", "VABN", "GN"], ["SN", "VABN", "DFN"]])
-    control_row = MixedRow("n_control", [Island(NLVT, 1000, 8000, nets) for nets in control] + [
-        unit(NLVT, 1000, 8000, "DBOTH", "VABN", "GDN"),                           # XMDN
-        unit(NLVT, 1000, 2000, "VSS", "FX", "GP"),                                # XMFAO
-        unit(NLVT, 2000, 1000, "VSS", "GDN", "GN"),                               # XMCGN
-        unit(NLVT, 5500, 1000, "SFB", "VABN", "FY"),                              # XMFB
+    control_row = row("n_control", NLVT, [(1000, 8000, nets) for nets in control] + [
+        unit(1000, 8000, "DBOTH", "VABN", "GDN"),                                 # XMDN
+        unit(1000, 2000, "VSS", "FX", "GP"),                                      # XMFAO
+        unit(2000, 1000, "VSS", "GDN", "GN"),                                     # XMCGN
+        unit(5500, 1000, "SFB", "VABN", "FY"),                                    # XMFB
     ], "VSS")
 
     # XMON in unit fingers with shorted dummies, its stack and the detector copy beside it. XMON
     # comes last, so OUT gets the bus next to the rail strap.
-    output = MixedRow("n_output", [
-        unit(NLVT, 1000, 1800, "RBOTH", "TN", "RDN"),                             # XMRN
-        unit(NLVT, 1000, 5300, "VABN", "VABN", "TN"),                             # XMTN2
-        unit(NLVT, 1000, 1800, "TN", "TN", "VSS"),                                # XMTN1
-        dummied(unit(NLVT, 1000, 10000, "VSS", "GN", "OUT", 4)),                  # XMON
+    output = row("n_output", NLVT, [
+        unit(1000, 1800, "RBOTH", "TN", "RDN"),                                   # XMRN
+        unit(1000, 5300, "VABN", "VABN", "TN"),                                   # XMTN2
+        unit(1000, 1800, "TN", "TN", "VSS"),                                      # XMTN1
+        dummied(unit(1000, 10000, "VSS", "GN", "OUT", 4)),                        # XMON
     ], "VSS")
     return [resets, sinks, follower_sinks, switches, control_row, output]
 
@@ -91,45 +96,45 @@ def n_rows():
 
 def p_rows():
     # XMPS beside its dummies
-    sources = MixedRow("p_sources", [
-        dummied(unit(PSTD, 4000, 10000, "VDD", "PBIAS", "VABN", 6)),              # XMPS
+    sources = row("p_sources", PSTD, [
+        dummied(unit(4000, 10000, "VDD", "PBIAS", "VABN", 6)),                    # XMPS
     ], "VDD")
 
     # the other PBIAS sources
-    follower_sources = MixedRow("p_follower_sources", [
-        unit(PSTD, 4000, 10000, "VDD", "PBIAS", "FY", 6),                         # XMFBI
-        unit(PSTD, 4000, 15000, "VDD", "PBIAS", "GDN"),                           # XMDNS
+    follower_sources = row("p_follower_sources", PSTD, [
+        unit(4000, 10000, "VDD", "PBIAS", "FY", 6),                               # XMFBI
+        unit(4000, 15000, "VDD", "PBIAS", "GDN"),                                 # XMDNS
     ], "VDD")
 
     # XMRNS, then the standard-Vt switches, resets and inverters
-    resets = MixedRow("p_resets", [
-        unit(PSTD, 4000, 10000, "VDD", "PBIAS", "RDN", 3),                        # XMRNS
-        unit(PSTD, 500, 5000, "SN", "VSS", "DFP"),                                # XMFPT
-        unit(PSTD, 500, 5000, "GN", "RELB", "DABP"),                              # XMABPT
-        Island(PSTD, 500, 1000, ["SP", "RDY", "VDD", "RDY", "VABP"]),             # XMCSP, XMCVP
-        Island(PSTD, 500, 1000, ["FY", "RDY", "VDD", "RELB", "FY"]),              # XMFBR1, XMFBR2
-        unit(PSTD, 500, 2000, "VDD", "GDN", "GDNB"),                              # XMGBP
-        unit(PSTD, 500, 2000, "VDD", "RDN", "RDNB"),                              # XMR0P
-        unit(PSTD, 500, 8000, "VDD", "RELB", "REL"),                              # XMR2P
+    resets = row("p_resets", PSTD, [
+        unit(4000, 10000, "VDD", "PBIAS", "RDN", 3),                              # XMRNS
+        unit(500, 5000, "SN", "VSS", "DFP"),                                      # XMFPT
+        unit(500, 5000, "GN", "RELB", "DABP"),                                    # XMABPT
+        (500, 1000, ["SP", "RDY", "VDD", "RDY", "VABP"]),                         # XMCSP, XMCVP
+        (500, 1000, ["FY", "RDY", "VDD", "RELB", "FY"]),                          # XMFBR1, XMFBR2
+        unit(500, 2000, "VDD", "GDN", "GDNB"),                                    # XMGBP
+        unit(500, 2000, "VDD", "RDN", "RDNB"),                                    # XMR0P
+        unit(500, 8000, "VDD", "RELB", "REL"),                                    # XMR2P
     ], "VDD")
 
     # lvt devices with their bodies on VDD
-    switches = MixedRow("p_switches", [
-        unit(PLVT, 1000, 12000, "VDD", "VABP", "GDP", 4),                         # XMDP
-        unit(PLVT, 500, 5000, "SP", "VSS", "DFN"),                                # XMFNT
-        unit(PLVT, 500, 5000, "GP", "RELB", "DABN"),                              # XMABNT
-        unit(PLVT, 500, 2000, "GP", "REL", "SFA"),                                # XMFAS
-        unit(PLVT, 500, 1000, "VDD", "RDY", "GDN"),                               # XMDNR
-        unit(PLVT, 500, 1000, "VDD", "GDNB", "RDN"),                              # XMRNR
-        unit(PLVT, 500, 4000, "VDD", "RDNB", "RELB"),                             # XMR1P
-        unit(PLVT, 1000, 4000, "VDD", "FY", "GN"),                                # XMFBO
-        unit(PLVT, 2000, 1000, "VDD", "GDNB", "GP"),                              # XMCGP
+    switches = row("p_switches", PLVT, [
+        unit(1000, 12000, "VDD", "VABP", "GDP", 4),                               # XMDP
+        unit(500, 5000, "SP", "VSS", "DFN"),                                      # XMFNT
+        unit(500, 5000, "GP", "RELB", "DABN"),                                    # XMABNT
+        unit(500, 2000, "GP", "REL", "SFA"),                                      # XMFAS
+        unit(500, 1000, "VDD", "RDY", "GDN"),                                     # XMDNR
+        unit(500, 1000, "VDD", "GDNB", "RDN"),                                    # XMRNR
+        unit(500, 4000, "VDD", "RDNB", "RELB"),                                   # XMR1P
+        unit(1000, 4000, "VDD", "FY", "GN"),                                      # XMFBO
+        unit(2000, 1000, "VDD", "GDNB", "GP"),                                    # XMCGP
     ], "VDD")
 
     # XMOP likewise, last in its row
-    output = MixedRow("p_output", [
-        Island(PLVT, 1000, 7300, ["RDP", "TP", "VDD", "TP", "TP"]),               # XMRP, XMTP1
-        dummied(unit(PLVT, 1000, 10000, "VDD", "GP", "OUT", 16)),                 # XMOP
+    output = row("p_output", PLVT, [
+        (1000, 7300, ["RDP", "TP", "VDD", "TP", "TP"]),                           # XMRP, XMTP1
+        dummied(unit(1000, 10000, "VDD", "GP", "OUT", 16)),                       # XMOP
     ], "VDD")
     return [sources, follower_sources, resets, switches, output]
 
@@ -137,12 +142,12 @@ def p_rows():
 # PMOS wells of their own, bottom to top: the P stack's top device, the control and its replica
 
 def well_rows():
-    stack = MixedRow("tp_well", [unit(PLVT, 1000, 8000, "TP", "VABP", "VABP", 4)], "TP")       # XMTP2
-    control = MixedRow("gp_well", [
-        unit(PLVT, 1000, 12000, "GP", "VABP", "DABP", 4),                         # XMABP
-        unit(PLVT, 1000, 1250, "SFA", "VABP", "FX"),                              # XMFA
+    stack = row("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")  # XMTP2
+    control = row("gp_well", PLVT, [
+        unit(1000, 12000, "GP", "VABP", "DABP", 4),                               # XMABP
+        unit(1000, 1250, "SFA", "VABP", "FX"),                                    # XMFA
     ], "GP")
-    replica = MixedRow("sp_well", [unit(PLVT, 1000, 12000, "SP", "VABP", "DFP", 4)], "SP")     # XMFP
+    replica = row("sp_well", PLVT, [unit(1000, 12000, "SP", "VABP", "DFP", 4)], "SP")  # XMFP
     return [[stack], [control], [replica]]
 
 
@@ -159,6 +164,7 @@ STRAP = 13400
 assert STRAP >= 1000 * STRAP_CURRENT / STRAP_DENSITY
 
 MILLER = 45000
+PLATE = 1500             # bottom plate beyond its capm, room for the plate's own contacts
 MILLER_MARGIN = 3500     # room on the left of the Miller plate for the OUT contacts
 ROUTE = 1400             # met4 from a MIM or resistor to its lane
 
@@ -191,7 +197,7 @@ def output_stage(library):
     y = 0
     for number, stack in enumerate(regions):
         half = half_width(stack)
-        top = region(cell, stack, y, half, reach, draw=draw_mixed_row)
+        top = region(cell, stack, y, half, reach)
         rail = stack[0].rail
         ring_tie(cell, -half, half, y, lanes[rail])
         ties[rail].append(y + TAP_WIDTH // 2)
@@ -215,20 +221,20 @@ def output_stage(library):
     capm = plate + MILLER_MARGIN
     bands = {}
     for row in (n_output, p_output):
-        bus = row.buses["OUT"][0]
+        bus = row.bus_y["OUT"]
         bands[row.name] = (bus - 300, bus - 300 + STRAP)
     low = bands["n_output"][0]
     high = bands["p_output"][1] - MILLER
     assert high - (low + MILLER) >= 2000, "the Miller MIMs overlap"
     mim(cell, capm, low, MILLER, MILLER)                                          # XCMN
     mim(cell, capm, high, MILLER, MILLER)                                         # XCMP
-    rect(cell, MET3, plate, low - MIM_MARGIN, capm + MILLER + MIM_MARGIN, high + MILLER + MIM_MARGIN)
+    rect(cell, MET3, plate, low - PLATE, capm + MILLER + PLATE, high + MILLER + PLATE)
 
     # strap OUT in met4, 13.4 um at 1.5 mA/um for 20 mA, from each output row's drain bus up over
     # its rail strap, which shields the rows above, and on to the plate; over the row itself it
     # would face GP or GN
     for row in (n_output, p_output):
-        bus = row.buses["OUT"][0]
+        bus = row.bus_y["OUT"]
         band_low, band_high = bands[row.name]
         left = -row.span // 2
         rect(cell, MET3, left, bus - 165, -left, bus + 165)
@@ -244,11 +250,12 @@ def output_stage(library):
     routes = []
     for gate, zero, body, miller in (("GN", "ZN", bands["n_output"][1] + 1000 + RES_HEAD, low),
                                      ("GP", "ZP", bands["p_output"][0] - 1000 - 2 * RES_HEAD - 1500, high)):
-        heads = res_high_po(cell, resistor_x, body, 1500)                         # XRZN, XRZP
-        for net, (x0, y0, x1, y1) in zip((gate, zero), heads):
-            centre = (x0 + x1) // 2
-            via_stack(cell, centre, y0 + 400)
-            route = (y0 + 400 + 700, y0 + 400 + 1300)
+        heads = res_segment(cell, resistor_x, body, 1500, width=1000)             # XRZN, XRZP
+        res_implants(cell, resistor_x, body - RES_HEAD, resistor_x + 1000, body + 1500 + RES_HEAD)
+        for net, (centre, middle) in zip((gate, zero), heads):
+            via_stack(cell, centre, middle, MET4)
+            rect(cell, MET3, centre - 300, middle - 300, centre + 300, middle + 300)
+            route = (middle - 300, middle + 300)
             if net == zero:
                 assert miller + 500 < route[0] and route[1] < miller + MILLER - 500
                 rect(cell, MET4, centre - 300, route[0], capm + 1000, route[1])
@@ -256,15 +263,16 @@ def output_stage(library):
                 routes.append((net, centre + 300, route))
 
     # stack the ramp, detector and inverter MIMs below the Miller pair
-    top = low - MIM_MARGIN - 1200
+    top = low - PLATE - 1200
     for net, rail, side in SMALL_MIMS:
-        bottom = top - MIM_MARGIN - side
+        bottom = top - PLATE - side
         mim(cell, capm, bottom, side, side)                                       # XCKP, XCKN, XCRDN, XCGDN, XCGDNB, XCRDNB
+        rect(cell, MET3, capm - PLATE, bottom - PLATE, capm + side + PLATE, bottom + side + PLATE)
         split = bottom + side // 2
-        plate_contacts(cell, capm - MIM_MARGIN + 200, bottom - 1000, capm - 500, split - 400)
+        plate_contacts(cell, capm - PLATE + 200, bottom - 1000, capm - 500, split - 400)
         routes.append((rail, capm - 500, (bottom - 1000, split - 400)))
         routes.append((net, capm + 500, (split + 400, bottom + side - 200)))
-        top = bottom - MIM_MARGIN - 1200
+        top = bottom - PLATE - 1200
 
     # run the MIM and resistor routes in met4 to their lanes
     for net, end, (route_low, route_high) in routes:
@@ -276,7 +284,7 @@ def output_stage(library):
 
     # run trunks and label ports
     for net, x in lanes.items():
-        ys = [bus for row in rows for bus in row.buses.get(net, [])]
+        ys = [row.bus_y[net] for row in rows if net in row.bus_y]
         for bus in ys:
             via2(cell, x, bus)
         low, high = lane(cell, x, ys + ties[net])

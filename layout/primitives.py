@@ -253,7 +253,7 @@ def tap_strip(cell, polarity, x0, y0, x1, y1, keep_out=(TAP_WIDTH - CUT) // 2):
                 rect(cell, layer, middle, position, middle + CUT, position + CUT)
 
 
-def region(cell, rows, y, half_width, reach=None, draw=draw_row):
+def region(cell, rows, y, half_width, reach=None):
     """Stacks rows upward from y inside one tap ring and returns the ring's top."""
     polarity = rows[0].device[0]
     left, right = -half_width, half_width
@@ -263,7 +263,7 @@ def region(cell, rows, y, half_width, reach=None, draw=draw_row):
     tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
     for row in rows:
         channel = y + TAP_WIDTH + row.below
-        draw(cell, row, channel, reach or {})
+        draw_row(cell, row, channel, reach or {})
         y = channel + row.above
         tap_strip(cell, polarity, left, y, right, y + TAP_WIDTH, TAP_WIDTH + 200)
     top = y + TAP_WIDTH
@@ -372,14 +372,14 @@ def mim(cell, x0, y0, width, length):
     return x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE
 
 
-def res_segment(cell, x, y, length):
-    """A straight res_high_po body of 0.35 um by length from (x, y) upward, with a contact head
+def res_segment(cell, x, y, length, width=RES_WIDTH):
+    """A straight res_high_po body of width by length from (x, y) upward, with a contact head
     at each end. Magic reports the body's drawn length (the poly.res marker) as l. Returns the
     centres of the bottom and top heads on met1."""
-    centre = x + RES_WIDTH // 2
+    centre = x + width // 2
     top = y + length
-    rect(cell, POLY, x, y - RES_HEAD, x + RES_WIDTH, top + RES_HEAD)
-    rect(cell, POLY_RES, x, y, x + RES_WIDTH, top)
+    rect(cell, POLY, x, y - RES_HEAD, x + width, top + RES_HEAD)
+    rect(cell, POLY_RES, x, y, x + width, top)
 
     # contact each head by one 2 um licon slot, li and met1
     heads = []
@@ -387,7 +387,7 @@ def res_segment(cell, x, y, length):
         low, high = min(inner, outer), max(inner, outer)
         slot = (low + 80, low + 2080) if outer < inner else (high - 2080, high - 80)
         rect(cell, LICON, centre - 95, slot[0], centre + 95, slot[1])
-        rect(cell, LI, x, low, x + RES_WIDTH, high)
+        rect(cell, LI, x, low, x + width, high)
         for position in cut_positions(slot[0], slot[1], MCON_PITCH):
             rect(cell, MCON, centre - CUT // 2, position, centre + CUT // 2, position + CUT)
         rect(cell, MET1, centre - 125, slot[0] - 55, centre + 125, slot[1] + 50)
@@ -416,112 +416,7 @@ def res_chain(cell, x, y, length, count):
     return ends[0][0], ends[-1][count % 2]
 
 
-# Rows of islands with their own device and size
-
-LVT_GAP = 1000           # between islands of different devices, clear of the lvt marker
-
-
-class Island:
-    def __init__(self, device, length, width, nets):
-        self.device = device
-        self.length = length
-        self.width = width
-        self.nets = nets
-
-
-class MixedRow(Row):
-    """A row whose islands each carry their own device, finger length and width. A net that is a
-    gate in one island and a strip in another gets a bus on each side of the row."""
-
-    def __init__(self, name, islands, rail):
-        super().__init__(name, islands[0].device, islands[0].length,
-                         max(island.width for island in islands), [island.nets for island in islands], rail)
-        self.parts = islands
-        self.buses = {}
-
-    def gap(self, left, right):
-        return ISLAND_GAP if left.device == right.device else LVT_GAP
-
-    @property
-    def span(self):
-        total = sum(self.gap(left, right) for left, right in zip(self.parts, self.parts[1:]))
-        for part in self.parts:
-            total += STRIP * len(part.nets[0::2]) + part.length * len(part.nets[1::2])
-        return total
-
-    @property
-    def below(self):
-        return 1900 + max(0, len(self.gate_nets) - 1) * BUS_PITCH
-
-    @property
-    def above(self):
-        return self.width + 1600 + max(0, len(self.strip_nets) - 1) * BUS_PITCH
-
-    def bus_at(self, net, y, gate):
-        if gate:
-            top = y - 1000 - self.gate_nets.index(net) * BUS_PITCH
-            return top - BUS, top
-        bottom = y + self.width + 700 + self.strip_nets.index(net) * BUS_PITCH
-        return bottom, bottom + BUS
-
-
-def draw_mixed_row(cell, row, y, reach):
-    rail_below, rail_above = y - row.below, y + row.above
-    left = x = -row.span // 2
-    placed = []
-
-    # draw islands, sending gates down and strips up to their buses or rail
-    for number, part in enumerate(row.parts):
-        if number:
-            x += row.gap(row.parts[number - 1], part)
-        start = x
-        island = part.nets
-        for index, net in enumerate(island):
-            gate = index % 2 == 1
-            if gate:
-                centre = x + part.length // 2
-                end = finger(cell, x, y, part.length, part.width)
-                target = rail_below - TAP_WIDTH // 2
-                x += part.length
-            else:
-                centre = x + STRIP // 2
-                end = strip_contacts(cell, centre, y, part.width)
-                target = rail_above + TAP_WIDTH // 2
-                x += STRIP
-            side = tied(island, index) if gate else None
-            if net != row.rail and side is not None:
-                strip = centre - (part.length + STRIP) // 2 if side < index else centre + (part.length + STRIP) // 2
-                contact = y - GATE_CONTACT - CUT // 2
-                rect(cell, MET1, min(centre, strip) - STUB // 2, contact - 60, max(centre, strip) + STUB // 2,
-                     contact + CUT + 60)
-                stub(cell, strip, contact - 60, y + part.width // 2)
-                continue
-            if net != row.rail:
-                low, high = row.bus_at(net, y, gate)
-                target = low if gate else high
-                via1(cell, centre, (low + high) // 2)
-            stub(cell, centre, end, target)
-        rect(cell, DIFF, start, y, x, y + part.width)
-        placed.append((start, x, part))
-
-    # add each island's implant, meeting its neighbours halfway, and its threshold marker
-    for number, (start, end, part) in enumerate(placed):
-        west = (start - placed[number - 1][1]) // 2 if number else 125
-        east = (placed[number + 1][0] - end + 1) // 2 if number + 1 < len(placed) else 125
-        implant = PSDM if part.device.startswith("pfet") else NSDM
-        rect(cell, implant, start - west, y - 125, end + east, y + part.width + 125)
-        if part.device.endswith("lvt"):
-            rect(cell, LVTN, start - 250, y - 250, end + 250, y + part.width + 250)
-
-    # draw buses, out to a trunk lane where one is given
-    for gate, nets in ((True, row.gate_nets), (False, row.strip_nets)):
-        for net in nets:
-            low, high = row.bus_at(net, y, gate)
-            start, end = reach.get(net, (left, x))
-            rect(cell, MET2, min(left, start), low, max(x, end), high)
-            row.buses.setdefault(net, []).append((low + high) // 2)
-            row.bus_y[net] = (low + high) // 2
-
+# Ties, lanes and plate contacts
 
 def ring_tie(cell, x0, x1, y, lane):
     """Joins a ring's strip from x0 to x1 at y (its lower edge) to a trunk lane by met2."""
@@ -538,79 +433,9 @@ def lane(cell, x, ys, layer=MET3):
     return low, high
 
 
-# MIM capacitors and poly resistors
-
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-RPM = (86, 20)
-POLYRES = (66, 13)
-PIN[MET4] = (71, 16)
-TEXT[MET4] = (71, 5)
-
-VIA3_CUT = 200
-MIM_MARGIN = 1500        # bottom plate beyond the capm
-MIM_PITCH = 1400
-RES_HEAD = 2160          # contact head, long enough for the kit's 2 um contact slot
-
-
-def via3(cell, x, y):
-    rect(cell, VIA3, x - VIA3_CUT // 2, y - VIA3_CUT // 2, x + VIA3_CUT // 2, y + VIA3_CUT // 2)
-
-
-def via3_grid(cell, x0, y0, x1, y1, pitch=MIM_PITCH):
-    for x in cut_positions(x0, x1 - VIA3_CUT + CUT, pitch):
-        for y in cut_positions(y0, y1 - VIA3_CUT + CUT, pitch):
-            rect(cell, VIA3, x, y, x + VIA3_CUT, y + VIA3_CUT)
-
-
-def mim(cell, x, y, width, length, margin=MIM_MARGIN):
-    """A cap_mim_m3_1 of width by length with its capm's lower left corner at x, y. The met3
-    bottom plate reaches margin beyond the capm, and the met4 top plate covers it."""
-    rect(cell, CAPM, x, y, x + width, y + length)
-    rect(cell, MET3, x - margin, y - margin, x + width + margin, y + length + margin)
-    rect(cell, MET4, x, y, x + width, y + length)
-
-    # keep the top plate's cuts 0.14 um and more inside the capm
-    via3_grid(cell, x + 240, y + 240, x + width - 240, y + length - 240)
-
-
 def plate_contacts(cell, x0, y0, x1, y1):
     """Via3 cuts and met4 over a part of a bottom plate that lies 0.5 um or more from its capm."""
     rect(cell, MET4, x0, y0, x1, y1)
-    via3_grid(cell, x0 + 100, y0 + 100, x1 - 100, y1 - 100, 600)
-
-
-def res_high_po(cell, x, y, length, width=1000):
-    """A res_high_po running up from y, with a contact head below and above its body; returns
-    the heads' met1 boxes, bottom head first."""
-    low, high = y - RES_HEAD, y + length + RES_HEAD
-    rect(cell, POLY, x, low, x + width, high)
-    rect(cell, POLYRES, x, y, x + width, y + length)
-    rect(cell, RPM, x - 200, low - 200, x + width + 200, high + 200)
-    rect(cell, PSDM, x - 110, low - 110, x + width + 110, high + 110)
-    rect(cell, NPC, x - 95, low - 95, x + width + 95, high + 95)
-
-    # contact each head with one 2 um slot, as the kit's resistor cells do
-    centre = x + width // 2
-    heads = []
-    for bottom in (low, y + length):
-        rect(cell, LICON, centre - 95, bottom + 80, centre + 95, bottom + RES_HEAD - 80)
-        rect(cell, LI, centre - 175, bottom, centre + 175, bottom + RES_HEAD)
-        for cut in cut_positions(bottom + 80, bottom + RES_HEAD - 80, MCON_PITCH):
-            rect(cell, MCON, centre - CUT // 2, cut, centre + CUT // 2, cut + CUT)
-        box = (centre - 175, bottom, centre + 175, bottom + RES_HEAD)
-        rect(cell, MET1, *box)
-        heads.append(box)
-    return heads
-
-
-def via_stack(cell, x, y, top=MET4):
-    """Climbs from met1 at x, y to met3 or met4 in three steps 0.5 um apart, upward."""
-    via1(cell, x, y)
-    rect(cell, MET2, x - 300, y - 300, x + 300, y + 800)
-    via2(cell, x, y + 500)
-    rect(cell, MET3, x - 300, y + 200, x + 300, y + 1300)
-    if top == MET4:
-        via3(cell, x, y + 1000)
-        rect(cell, MET4, x - 300, y + 700, x + 300, y + 1300)
+    for x in cuts(x0 + 100, x1 - 100, 200, 600):
+        for y in cuts(y0 + 100, y1 - 100, 200, 600):
+            rect(cell, VIA3, x, y, x + 200, y + 200)
