@@ -174,21 +174,45 @@ SMALL_MIMS = [("VABP", "VDD", 25000), ("VABN", "VSS", 25000), ("RDN", "VDD", 200
 
 
 def output_stage(library):
+    # draw once with a lane a net to find how far each lane runs, then again on shared lanes
+    spans, widest = draw(gdstk.Cell("trial"), None)
     cell = library.new_cell("driverail_output")
+    draw(cell, pack(spans, widest))
+    return cell
+
+
+def pack(spans, widest):
+    """Puts nets whose lanes do not meet on one line, the high-impedance nets nearest the rings."""
+    columns, lanes = [], {}
+    for net in sorted(spans, key=lambda net: QUIET.index(net) if net in QUIET else len(QUIET)):
+        low, high = spans[net]
+        for index, column in enumerate(columns):
+            if all(high + 600 <= start or low >= end + 600 for start, end in column):
+                break
+        else:
+            index = len(columns)
+            columns.append([])
+        columns[index].append((low, high))
+        lanes[net] = -(widest + TRUNK_SETBACK + index * TRUNK_PITCH)
+    return lanes
+
+
+def draw(cell, lanes):
     n_region, p_region, wells = n_rows(), p_rows(), well_rows()
     regions = [n_region, p_region] + wells
     rows = [row for stack in regions for row in stack]
     n_output, p_output = n_region[-1], p_region[-1]
 
-    # set one trunk lane a net, all on the left of the rings, the high-impedance nets nearest so
-    # their buses stay short; OUT has a strap instead
+    # set the trunk lanes on the left of the rings, one a net until they are packed; OUT has a
+    # strap instead
     nets = list(QUIET)
     for row in rows:
         for net in row.gate_nets + row.strip_nets + [row.rail]:
             if net not in nets and net != "OUT":
                 nets.append(net)
     widest = max(half_width(stack) for stack in regions)
-    lanes = {net: -(widest + TRUNK_SETBACK + index * TRUNK_PITCH) for index, net in enumerate(nets)}
+    if lanes is None:
+        lanes = {net: -(widest + TRUNK_SETBACK + index * TRUNK_PITCH) for index, net in enumerate(nets)}
     reach = {net: (x - 500, x + 500) for net, x in lanes.items()}
 
     # stack the NMOS region, the VDD well and the wells of their own
@@ -283,14 +307,15 @@ def output_stage(library):
         ties[net].append(middle)
 
     # run trunks and label ports
+    spans = {}
     for net, x in lanes.items():
         ys = [row.bus_y[net] for row in rows if net in row.bus_y]
         for bus in ys:
             via2(cell, x, bus)
-        low, high = lane(cell, x, ys + ties[net])
+        spans[net] = lane(cell, x, ys + ties[net])
         if net in PORTS:
-            label(cell, MET3, net, x - TRUNK // 2, high - 1000, x + TRUNK // 2, high)
-    return cell
+            label(cell, MET3, net, x - TRUNK // 2, spans[net][1] - 1000, x + TRUNK // 2, spans[net][1])
+    return spans, widest
 
 
 def main():
