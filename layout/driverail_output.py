@@ -26,7 +26,7 @@ def dummied(island):
     return length, width, with_dummies([nets])[0]
 
 
-def row(name, device, islands, rail):
+def row_of(name, device, islands, rail):
     """A row of one device type whose islands each have their own finger length and width."""
     return Row(name, device, islands[0][0], islands[0][1], [nets for _, _, nets in islands], rail,
                sizes=[(length, width) for length, width, _ in islands])
@@ -36,7 +36,7 @@ def row(name, device, islands, rail):
 
 def n_rows():
     # clamps and resets, standard-Vt
-    resets = row("n_resets", NSTD, [
+    resets = row_of("n_resets", NSTD, [
         (500, 1000, ["SN", "RDYB", "VSS", "RDYB", "VABN"]),                       # XMCSN, XMCVN
         (500, 1000, ["VSS", "RDYB", "FX", "REL", "VSS"]),                         # XMFAR1, XMFAR2
         unit(500, 2000, "VSS", "RDNB", "RELB"),                                   # XMR1N
@@ -44,20 +44,20 @@ def n_rows():
     ], "VSS")
 
     # XMNS beside its dummies, with the detector sinks on the same NBIAS
-    sinks = row("n_sinks", NSTD, [
+    sinks = row_of("n_sinks", NSTD, [
         dummied(unit(4000, 15000, "VSS", "NBIAS", "VABP")),                       # XMNS
         unit(4000, 7500, "VSS", "NBIAS", "RDP"),                                  # XMRPS
         unit(4000, 3750, "VSS", "NBIAS", "GDP"),                                  # XMDPS
     ], "VSS")
 
     # XMFAI and XMFBK share their sources
-    follower_sinks = row("n_follower_sinks", NSTD, [
+    follower_sinks = row_of("n_follower_sinks", NSTD, [
         (4000, 15000, ["FX", "NBIAS", "VSS", "NBIAS", "DFK", "NBIAS", "VSS", "NBIAS", "DFK",
                        "NBIAS", "VSS"]),                                          # XMFAI, XMFBK
     ], "VSS")
 
     # switches and the detector and buffer NMOS, lvt
-    switches = row("n_switches", NLVT, [
+    switches = row_of("n_switches", NLVT, [
         unit(500, 5000, "SN", "VDD", "DFP"),                                      # XMFPS
         unit(500, 5000, "SP", "VDD", "DFN"),                                      # XMFNS
         unit(500, 5000, "GN", "REL", "DABP"),                                     # XMABPS
@@ -74,7 +74,7 @@ def n_rows():
     # Each stays one 8 um finger as in the netlist. Four 2 um fingers of the lvt device moved the
     # translinear loop's balance and took the loop's crossover at tt to 3.6 MHz, against 4.4 MHz.
     control = with_dummies([["DABN", "VABN", "GN"], ["SN", "VABN", "DFN"]])
-    control_row = row("n_control", NLVT, [(1000, 8000, nets) for nets in control] + [
+    control_row = row_of("n_control", NLVT, [(1000, 8000, nets) for nets in control] + [
         unit(1000, 8000, "DBOTH", "VABN", "GDN"),                                 # XMDN
         unit(1000, 2000, "VSS", "FX", "GP"),                                      # XMFAO
         unit(2000, 1000, "VSS", "GDN", "GN"),                                     # XMCGN
@@ -83,7 +83,7 @@ def n_rows():
 
     # XMON in unit fingers with shorted dummies, its stack and the detector copy beside it. XMON
     # comes last, so OUT gets the bus next to the rail strap.
-    output = row("n_output", NLVT, [
+    output = row_of("n_output", NLVT, [
         unit(1000, 1800, "RBOTH", "TN", "RDN"),                                   # XMRN
         unit(1000, 5300, "VABN", "VABN", "TN"),                                   # XMTN2
         unit(1000, 1800, "TN", "TN", "VSS"),                                      # XMTN1
@@ -96,18 +96,18 @@ def n_rows():
 
 def p_rows():
     # XMPS beside its dummies
-    sources = row("p_sources", PSTD, [
+    sources = row_of("p_sources", PSTD, [
         dummied(unit(4000, 10000, "VDD", "PBIAS", "VABN", 6)),                    # XMPS
     ], "VDD")
 
     # the other PBIAS sources
-    follower_sources = row("p_follower_sources", PSTD, [
+    follower_sources = row_of("p_follower_sources", PSTD, [
         unit(4000, 10000, "VDD", "PBIAS", "FY", 6),                               # XMFBI
         unit(4000, 15000, "VDD", "PBIAS", "GDN"),                                 # XMDNS
     ], "VDD")
 
     # XMRNS, then the standard-Vt switches, resets and inverters
-    resets = row("p_resets", PSTD, [
+    resets = row_of("p_resets", PSTD, [
         unit(4000, 10000, "VDD", "PBIAS", "RDN", 3),                              # XMRNS
         unit(500, 5000, "SN", "VSS", "DFP"),                                      # XMFPT
         unit(500, 5000, "GN", "RELB", "DABP"),                                    # XMABPT
@@ -119,7 +119,7 @@ def p_rows():
     ], "VDD")
 
     # lvt devices with their bodies on VDD
-    switches = row("p_switches", PLVT, [
+    switches = row_of("p_switches", PLVT, [
         unit(1000, 12000, "VDD", "VABP", "GDP", 4),                               # XMDP
         unit(500, 5000, "SP", "VSS", "DFN"),                                      # XMFNT
         unit(500, 5000, "GP", "RELB", "DABN"),                                    # XMABNT
@@ -132,7 +132,7 @@ def p_rows():
     ], "VDD")
 
     # XMOP likewise, last in its row
-    output = row("p_output", PLVT, [
+    output = row_of("p_output", PLVT, [
         (1000, 7300, ["RDP", "TP", "VDD", "TP", "TP"]),                           # XMRP, XMTP1
         dummied(unit(1000, 10000, "VDD", "GP", "OUT", 16)),                       # XMOP
     ], "VDD")
@@ -142,12 +142,12 @@ def p_rows():
 # PMOS wells of their own, bottom to top: the P stack's top device, the control and its replica
 
 def well_rows():
-    stack = row("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")  # XMTP2
-    control = row("gp_well", PLVT, [
+    stack = row_of("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")  # XMTP2
+    control = row_of("gp_well", PLVT, [
         unit(1000, 12000, "GP", "VABP", "DABP", 4),                               # XMABP
         unit(1000, 1250, "SFA", "VABP", "FX"),                                    # XMFA
     ], "GP")
-    replica = row("sp_well", PLVT, [unit(1000, 12000, "SP", "VABP", "DFP", 4)], "SP")  # XMFP
+    replica = row_of("sp_well", PLVT, [unit(1000, 12000, "SP", "VABP", "DFP", 4)], "SP")  # XMFP
     return [[stack], [control], [replica]]
 
 
@@ -156,8 +156,9 @@ PORTS = ["NBIAS", "PBIAS", "SP", "SN", "GP", "GN", "RDY", "RDYB"]
 
 # Straps for the output current. The short-circuit rows allow 20 mA, and the kit documents no
 # current density at 125 C. Its tech LEF gives 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3
-# and met4 at 90 C. The straps use the lower figure that the kit's maintainer estimated for its
-# aluminium, 1.5 mA/um on met3 and met4, so OUT (met4) and VDD and VSS (met3) are 13.4 um wide.
+# and met4 at 90 C. The straps use the lower figure of the estimated electromigration rules that
+# the open_pdks maintainer publishes for the kit's aluminium, 1.5 mA/um on met3 and met4, so OUT
+# (met4) and VDD and VSS (met3) are 13.4 um wide.
 STRAP_CURRENT = 20.0     # mA
 STRAP_DENSITY = 1.5      # mA/um, met3 and met4
 STRAP = 13400
@@ -166,7 +167,6 @@ assert STRAP >= 1000 * STRAP_CURRENT / STRAP_DENSITY
 MILLER = 45000
 PLATE = 1500             # bottom plate beyond its capm, room for the plate's own contacts
 MILLER_MARGIN = 3500     # room on the left of the Miller plate for the OUT contacts
-ROUTE = 1400             # met4 from a MIM or resistor to its lane
 
 # ramp, detector and inverter MIMs below the Miller pair, top plate first: (top, bottom, side)
 SMALL_MIMS = [("VABP", "VDD", 25000), ("VABN", "VSS", 25000), ("RDN", "VDD", 20000),
