@@ -5,9 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-from primitives import (MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
+from primitives import (BUS, MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
                         WELL_GAP, WELL_MARGIN, Row, half_width, label, lane, mim, plate_contacts, rect, region,
-                        res_implants, res_segment, ring_tie, via1, via2, via3, via_stack, with_dummies)
+                        res_implants, res_segment, ring_tie, um, via1, via2, via3, via_stack, with_dummies)
 
 NLVT, NSTD = "nfet_01v8_lvt", "nfet_01v8"
 PLVT, PSTD = "pfet_01v8_lvt", "pfet_01v8"
@@ -139,16 +139,67 @@ def p_rows():
     return [sources, follower_sources, resets, switches, output]
 
 
-# PMOS wells of their own, bottom to top: the P stack's top device, the control and its replica
+# PMOS wells of their own: the P stack's top device on TP, and XMFA on GP
 
 def well_rows():
     stack = row_of("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")  # XMTP2
-    control = row_of("gp_well", PLVT, [
-        unit(1000, 12000, "GP", "VABP", "DABP", 4),                               # XMABP
-        unit(1000, 1250, "SFA", "VABP", "FX"),                                    # XMFA
-    ], "GP")
-    replica = row_of("sp_well", PLVT, [unit(1000, 12000, "SP", "VABP", "DFP", 4)], "SP")  # XMFP
-    return [[stack], [control], [replica]]
+    follower = row_of("fa_well", PLVT, [unit(1000, 1250, "SFA", "VABP", "FX")], "GP")  # XMFA
+    return [[stack], [follower]]
+
+
+class Bank(Row):
+    """One well's part of a row that runs over several wells, with the buses of the whole row."""
+
+    def __init__(self, name, device, island, gates, strips):
+        length, width, nets = island
+        super().__init__(name, device, length, width, [nets], "")
+        self.gates = gates
+        self.strips = strips
+
+    @property
+    def gate_nets(self):
+        return self.gates
+
+    @property
+    def strip_nets(self):
+        return self.strips
+
+
+# XMABP and XMFP in common centroid over three wells side by side, because their bodies sit on
+# GP and SP: half of XMABP, XMFP, the other half of XMABP, each between shorted dummies
+CONTROL = [("GP", unit(1000, 12000, "GP", "VABP", "DABP", 2)),                   # XMABP
+           ("SP", unit(1000, 12000, "SP", "VABP", "DFP", 4)),                    # XMFP
+           ("GP", unit(1000, 12000, "GP", "VABP", "DABP", 2))]                   # XMABP
+WELL_SPACE = 2000
+
+
+def control_bank():
+    return [(net, Bank(f"control_{number}", PLVT, dummied(island), ["VABP"], ["GP", "DABP", "SP", "DFP"]))
+            for number, (net, island) in enumerate(CONTROL)]
+
+
+def draw_bank(cell, bank, y, lanes):
+    """Draws the bank's wells from y, centred on the rings, and returns its top and bus heights."""
+    widths = [2 * half_width([row]) for _, row in bank]
+    x = -(sum(widths) + WELL_SPACE * (len(bank) - 1)) // 2
+    for (net, row), width in zip(bank, widths):
+        part = gdstk.Cell(row.name)
+        top = region(part, [row], 0, width // 2)
+
+        # tie the well's ring to its own net's bus at both sides
+        for side in (-width // 2 + TAP_WIDTH // 2, width // 2 - TAP_WIDTH // 2):
+            via1(part, side, row.bus_y[net])
+        cell.add(gdstk.Reference(part, (um(x + width // 2), um(y))))
+        x += width + WELL_SPACE
+
+    # run each bus over all wells and out to its lane
+    buses = {}
+    for net, middle in bank[0][1].bus_y.items():
+        middle += y
+        rect(cell, MET2, lanes[net] - 500, middle - BUS // 2, x - WELL_SPACE, middle + BUS // 2)
+        via2(cell, lanes[net], middle)
+        buses[net] = middle
+    return y + top, buses
 
 
 QUIET = ["GP", "GN", "VABP", "VABN", "SP", "SN", "TP", "TN", "FX", "FY"]
@@ -178,7 +229,7 @@ def output_stage(library):
     spans, widest = draw(gdstk.Cell("trial"), None)
     cell = library.new_cell("driverail_output")
     draw(cell, pack(spans, widest))
-    return cell
+    return cell.flatten()
 
 
 def pack(spans, widest):
@@ -198,28 +249,33 @@ def pack(spans, widest):
 
 
 def draw(cell, lanes):
-    n_region, p_region, wells = n_rows(), p_rows(), well_rows()
-    regions = [n_region, p_region] + wells
+    n_region, p_region, (stack, follower), bank = n_rows(), p_rows(), well_rows(), control_bank()
+    regions = [n_region, p_region, stack, follower]
     rows = [row for stack in regions for row in stack]
     n_output, p_output = n_region[-1], p_region[-1]
 
     # set the trunk lanes on the left of the rings, one a net until they are packed; OUT has a
     # strap instead
     nets = list(QUIET)
-    for row in rows:
+    for row in rows + [row for _, row in bank]:
         for net in row.gate_nets + row.strip_nets + [row.rail]:
-            if net not in nets and net != "OUT":
+            if net not in nets and net not in ("OUT", ""):
                 nets.append(net)
     widest = max(half_width(stack) for stack in regions)
     if lanes is None:
         lanes = {net: -(widest + TRUNK_SETBACK + index * TRUNK_PITCH) for index, net in enumerate(nets)}
     reach = {net: (x - 500, x + 500) for net, x in lanes.items()}
 
-    # stack the NMOS region, the VDD well and the wells of their own
+    # stack the NMOS region, the VDD well, the TP well, the control's wells and XMFA's well
     ties = {net: [] for net in nets}
     tops = []
     y = 0
     for number, stack in enumerate(regions):
+        if stack is follower:
+            y, buses = draw_bank(cell, bank, y, lanes)
+            for net, middle in buses.items():
+                ties[net].append(middle)
+            y += 2 * WELL_MARGIN + WELL_GAP
         half = half_width(stack)
         top = region(cell, stack, y, half, reach)
         rail = stack[0].rail
