@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from primitives import (BUS, MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
+from primitives import (MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
                         WELL_GAP, WELL_MARGIN, Row, half_width, label, lane, mim, plate_contacts, rect, region,
                         res_implants, res_segment, ring_tie, um, via1, via2, via3, via_stack, with_dummies)
 
@@ -26,10 +26,33 @@ def dummied(island):
     return length, width, with_dummies([nets])[0]
 
 
+class Tight(Row):
+    """A row whose buses are 0.4 um wide on a 0.7 um pitch, because most rows here carry ten or
+    more nets and the buses set their height."""
+
+    pitch = 700
+    width_of_bus = 400
+
+    @property
+    def below(self):
+        return 1700 + (len(self.gate_nets) - 1) * self.pitch
+
+    @property
+    def above(self):
+        return self.width + 1400 + (len(self.strip_nets) - 1) * self.pitch
+
+    def bus(self, net, y):
+        if net in self.gate_nets:
+            top = y - 1000 - self.gate_nets.index(net) * self.pitch
+            return top - self.width_of_bus, top
+        bottom = y + self.width + 700 + self.strip_nets.index(net) * self.pitch
+        return bottom, bottom + self.width_of_bus
+
+
 def row_of(name, device, islands, rail):
     """A row of one device type whose islands each have their own finger length and width."""
-    return Row(name, device, islands[0][0], islands[0][1], [nets for _, _, nets in islands], rail,
-               sizes=[(length, width) for length, width, _ in islands])
+    return Tight(name, device, islands[0][0], islands[0][1], [nets for _, _, nets in islands], rail,
+                 sizes=[(length, width) for length, width, _ in islands])
 
 
 # NMOS rows, bottom to top, body on VSS
@@ -147,7 +170,7 @@ def well_rows():
     return [[stack], [follower]]
 
 
-class Bank(Row):
+class Bank(Tight):
     """One well's part of a row that runs over several wells, with the buses of the whole row."""
 
     def __init__(self, name, device, island, gates, strips):
@@ -196,7 +219,8 @@ def draw_bank(cell, bank, y, lanes):
     buses = {}
     for net, middle in bank[0][1].bus_y.items():
         middle += y
-        rect(cell, MET2, lanes[net] - 500, middle - BUS // 2, x - WELL_SPACE, middle + BUS // 2)
+        rect(cell, MET2, lanes[net] - 500, middle - Tight.width_of_bus // 2, x - WELL_SPACE,
+             middle + Tight.width_of_bus // 2)
         via2(cell, lanes[net], middle)
         buses[net] = middle
     return y + top, buses
