@@ -366,17 +366,18 @@ def draw(cell, lanes):
             else:
                 routes.append((net, centre + 300, route))
 
-    # stack the ramp, detector and inverter MIMs below the Miller pair
+    # stack the ramp, detector and inverter MIMs below the Miller pair, each plate contacted on
+    # its left margin below the top plate's route
     top = low - PLATE - 1200
     for net, rail, side in SMALL_MIMS:
-        bottom = top - PLATE - side
+        bottom = top - 500 - side
         mim(cell, capm, bottom, side, side)                                       # XCKP, XCKN, XCRDN, XCGDN, XCGDNB, XCRDNB
-        rect(cell, MET3, capm - PLATE, bottom - PLATE, capm + side + PLATE, bottom + side + PLATE)
+        rect(cell, MET3, capm - PLATE, bottom - 500, capm + side + 500, bottom + side + 500)
         split = bottom + side // 2
-        plate_contacts(cell, capm - PLATE + 200, bottom - 1000, capm - 500, split - 400)
-        routes.append((rail, capm - 500, (bottom - 1000, split - 400)))
+        plate_contacts(cell, capm - PLATE + 200, bottom + 200, capm - 500, split - 400)
+        routes.append((rail, capm - 500, (bottom + 200, split - 400)))
         routes.append((net, capm + 500, (split + 400, bottom + side - 200)))
-        top = bottom - PLATE - 1200
+        top = bottom - 500 - 1200
 
     # run the MIM and resistor routes in met4 to their lanes
     for net, end, (route_low, route_high) in routes:
