@@ -162,20 +162,18 @@ def p_rows():
     return [sources, follower_sources, resets, switches, output]
 
 
-# PMOS wells of their own: the P stack's top device on TP, and XMFA on GP
+# the P stack's top device in a well of its own on TP
 
-def well_rows():
-    stack = row_of("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")  # XMTP2
-    follower = row_of("fa_well", PLVT, [unit(1000, 1250, "SFA", "VABP", "FX")], "GP")  # XMFA
-    return [[stack], [follower]]
+def tp_rows():
+    return [row_of("tp_well", PLVT, [unit(1000, 8000, "TP", "VABP", "VABP", 4)], "TP")]  # XMTP2
 
 
 class Bank(Tight):
     """One well's part of a row that runs over several wells, with the buses of the whole row."""
 
-    def __init__(self, name, device, island, gates, strips):
-        length, width, nets = island
-        super().__init__(name, device, length, width, [nets], "")
+    def __init__(self, name, device, islands, gates, strips):
+        super().__init__(name, device, islands[0][0], islands[0][1], [nets for _, _, nets in islands], "",
+                         sizes=[(length, width) for length, width, _ in islands])
         self.gates = gates
         self.strips = strips
 
@@ -189,16 +187,19 @@ class Bank(Tight):
 
 
 # XMABP and XMFP in common centroid over three wells side by side, because their bodies sit on
-# GP and SP: half of XMABP, XMFP, the other half of XMABP, each between shorted dummies
-CONTROL = [("GP", unit(1000, 12000, "GP", "VABP", "DABP", 2)),                   # XMABP
-           ("SP", unit(1000, 12000, "SP", "VABP", "DFP", 4)),                    # XMFP
-           ("GP", unit(1000, 12000, "GP", "VABP", "DABP", 2))]                   # XMABP
+# GP and SP: half of XMABP, XMFP, the other half of XMABP, each between shorted dummies. XMFA,
+# on GP too, sits in the first well, and a shorted copy of it in the last keeps the two alike.
+CONTROL = [("GP", [dummied(unit(1000, 12000, "GP", "VABP", "DABP", 2)),          # XMABP
+                   unit(1000, 1250, "SFA", "VABP", "FX")]),                      # XMFA
+           ("SP", [dummied(unit(1000, 12000, "SP", "VABP", "DFP", 4))]),         # XMFP
+           ("GP", [(1000, 1250, ["GP", "GP", "GP"]),
+                   dummied(unit(1000, 12000, "GP", "VABP", "DABP", 2))])]        # XMABP
 WELL_SPACE = 2000
 
 
 def control_bank():
-    return [(net, Bank(f"control_{number}", PLVT, dummied(island), ["VABP"], ["GP", "DABP", "SP", "DFP"]))
-            for number, (net, island) in enumerate(CONTROL)]
+    return [(net, Bank(f"control_{number}", PLVT, islands, ["VABP"], ["GP", "DABP", "SP", "DFP", "SFA", "FX"]))
+            for number, (net, islands) in enumerate(CONTROL)]
 
 
 def draw_bank(cell, bank, y, lanes):
@@ -273,8 +274,8 @@ def pack(spans, widest):
 
 
 def draw(cell, lanes):
-    n_region, p_region, (stack, follower), bank = n_rows(), p_rows(), well_rows(), control_bank()
-    regions = [n_region, p_region, stack, follower]
+    n_region, p_region, bank = n_rows(), p_rows(), control_bank()
+    regions = [n_region, p_region, tp_rows()]
     rows = [row for stack in regions for row in stack]
     n_output, p_output = n_region[-1], p_region[-1]
 
@@ -290,16 +291,11 @@ def draw(cell, lanes):
         lanes = {net: -(widest + TRUNK_SETBACK + index * TRUNK_PITCH) for index, net in enumerate(nets)}
     reach = {net: (x - 500, x + 500) for net, x in lanes.items()}
 
-    # stack the NMOS region, the VDD well, the TP well, the control's wells and XMFA's well
+    # stack the NMOS region, the VDD well, the TP well and the control's wells
     ties = {net: [] for net in nets}
     tops = []
     y = 0
     for number, stack in enumerate(regions):
-        if stack is follower:
-            y, buses = draw_bank(cell, bank, y, lanes)
-            for net, middle in buses.items():
-                ties[net].append(middle)
-            y += 2 * WELL_MARGIN + WELL_GAP
         half = half_width(stack)
         top = region(cell, stack, y, half, reach)
         rail = stack[0].rail
@@ -307,6 +303,9 @@ def draw(cell, lanes):
         ties[rail].append(y + TAP_WIDTH // 2)
         tops.append((half, top))
         y = top + 2 * WELL_MARGIN + (WELL_GAP if number else 0)
+    y, buses = draw_bank(cell, bank, y, lanes)
+    for net, middle in buses.items():
+        ties[net].append(middle)
 
     # strap VSS and VDD over the tap strips that the output rows' sources reach, 13.4 um of met3
     # at 1.5 mA/um for 20 mA
