@@ -250,7 +250,7 @@ SMALL_MIMS = [("VABP", "VDD", 25000), ("VABN", "VSS", 25000), ("RDN", "VDD", 200
 
 
 def output_stage(library):
-    # draw once with a lane a net to find how far each lane runs, then again on shared lanes
+    # draw once to find each lane's extent, then again with lanes shared
     spans, widest = draw(gdstk.Cell("trial"), None)
     cell = library.new_cell("driverail_output")
     draw(cell, pack(spans, widest))
@@ -279,8 +279,7 @@ def draw(cell, lanes):
     rows = [row for stack in regions for row in stack]
     n_output, p_output = n_region[-1], p_region[-1]
 
-    # set the trunk lanes on the left of the rings, one a net until they are packed; OUT has a
-    # strap instead
+    # set trunk lanes left of the rings, one a net until packed, and none for OUT, which has a strap
     nets = list(QUIET)
     for row in rows + [row for _, row in bank]:
         for net in row.gate_nets + row.strip_nets + [row.rail]:
@@ -349,7 +348,7 @@ def draw(cell, lanes):
     band_low, band_high = bands["p_output"]
     label(cell, MET4, "OUT", -p_output.span // 2, band_high - 1000, -p_output.span // 2 + 1000, band_high)
 
-    # nulling resistors between the rings and the plate, clear of the OUT straps
+    # place the nulling resistors between the rings and the plate, clear of the OUT straps
     routes = []
     for gate, zero, body, miller in (("GN", "ZN", bands["n_output"][1] + 1000 + RES_HEAD, low),
                                      ("GP", "ZP", bands["p_output"][0] - 1000 - 2 * RES_HEAD - 1500, high)):
@@ -365,8 +364,7 @@ def draw(cell, lanes):
             else:
                 routes.append((net, centre + 300, route))
 
-    # stack the ramp, detector and inverter MIMs below the Miller pair, each plate contacted on
-    # its left margin below the top plate's route
+    # stack the small MIMs below the Miller pair, each bottom plate contacted on its left margin
     top = low - PLATE - 1200
     for net, rail, side in SMALL_MIMS:
         bottom = top - 500 - side
