@@ -115,7 +115,7 @@ def finger(cell, x, y, length, width):
 class Row:
     """Islands of diffusion, each listing strip and gate nets in turn: strip, gate, strip, ..."""
 
-    def __init__(self, name, device, length, width, islands, rail):
+    def __init__(self, name, device, length, width, islands, rail, sizes=None):
         self.name = name
         self.device = device
         self.length = length
@@ -123,6 +123,11 @@ class Row:
         self.islands = islands
         self.rail = rail
         self.bus_y = {}
+
+        # give each island its own gate length and width where sizes lists them
+        self.sizes = sizes or [(length, width)] * len(islands)
+        if sizes:
+            self.width = max(size[1] for size in sizes)
 
     def nets(self, parity):
         found = []
@@ -144,8 +149,8 @@ class Row:
     @property
     def span(self):
         total = ISLAND_GAP * (len(self.islands) - 1)
-        for island in self.islands:
-            total += STRIP * len(island[0::2]) + self.length * len(island[1::2])
+        for island, (length, _) in zip(self.islands, self.sizes):
+            total += STRIP * len(island[0::2]) + length * len(island[1::2])
         return total
 
     @property
@@ -178,36 +183,39 @@ def draw_row(cell, row, y, reach):
     left = x = -row.span // 2
 
     # draw islands, sending gates down and strips up to their buses or rail
-    for number, island in enumerate(row.islands):
+    for number, (island, (length, width)) in enumerate(zip(row.islands, row.sizes)):
         if number:
             x += ISLAND_GAP
         start = x
         for index, net in enumerate(island):
             if index % 2 == 0:
                 centre = x + STRIP // 2
-                end = strip_contacts(cell, centre, y, row.width)
+                end = strip_contacts(cell, centre, y, width)
                 target = rail_above + TAP_WIDTH // 2
                 x += STRIP
             else:
-                centre = x + row.length // 2
-                end = finger(cell, x, y, row.length, row.width)
+                centre = x + length // 2
+                end = finger(cell, x, y, length, width)
                 target = rail_below - TAP_WIDTH // 2
-                x += row.length
+                x += length
             # tie a shorted dummy's gate to its strip beside the gate contact
             side = tied(island, index) if index % 2 else None
             if net != row.rail and side is not None:
-                strip = centre - (row.length + STRIP) // 2 if side < index else centre + (row.length + STRIP) // 2
+                strip = centre - (length + STRIP) // 2 if side < index else centre + (length + STRIP) // 2
                 contact = y - GATE_CONTACT - CUT // 2
                 rect(cell, MET1, min(centre, strip) - STUB // 2, contact - 60, max(centre, strip) + STUB // 2,
                      contact + CUT + 60)
-                stub(cell, strip, contact - 60, y + row.width // 2)
+                stub(cell, strip, contact - 60, y + width // 2)
                 continue
             if net != row.rail:
                 low, high = row.bus(net, y)
-                target = high if index % 2 == 0 else low
+                # a strip whose net is also a gate of the row runs down to that gate bus
+                target = high if low > y else low
                 via1(cell, centre, (low + high) // 2)
+                if index % 2 == 0 and target < y:
+                    end = y + width
             stub(cell, centre, end, target)
-        rect(cell, DIFF, start, y, x, y + row.width)
+        rect(cell, DIFF, start, y, x, y + width)
     right = x
 
     # add implant and threshold marker
@@ -307,3 +315,102 @@ def with_dummies(islands):
     islands[0] = [first, first] + islands[0]
     islands[-1] = islands[-1] + [last, last]
     return islands
+
+
+# Passive devices
+
+MET4 = (71, 20)
+VIA3 = (70, 44)
+CAPM = (89, 44)
+RPM = (86, 20)
+POLY_RES = (66, 13)
+PIN[MET4] = (71, 16)
+TEXT[MET4] = (71, 5)
+
+MIM_PLATE = 200          # met3 bottom plate beyond capm
+MIM_TOP_INSET = 195      # met4 top plate inside capm
+VIA3_PITCH = 400
+RES_WIDTH = 350
+RES_HEAD = 2080          # poly beyond the body at each end, holding the 2 um contact
+RES_PITCH = 850
+
+
+def cuts(start, stop, size, pitch):
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = snap(start + (stop - start - size - (count - 1) * pitch) / 2)
+    return [first + i * pitch for i in range(count)]
+
+
+def via3(cell, x, y):
+    rect(cell, VIA3, x - 100, y - 100, x + 100, y + 100)
+
+
+def via_stack(cell, x, y, top=MET3):
+    """Vias from met1 up to met3 (or met4) at one point, with their pads."""
+    rect(cell, MET1, x - 200, y - 200, x + 200, y + 200)
+    via1(cell, x, y)
+    rect(cell, MET2, x - 200, y - 200, x + 200, y + 200)
+    via2(cell, x, y)
+    if top == MET4:
+        rect(cell, MET3, x - 200, y - 200, x + 200, y + 200)
+        via3(cell, x, y)
+
+
+def mim(cell, x0, y0, width, length):
+    """A cap_mim_m3_1 of width by length with its corner at (x0, y0): the bottom plate on met3,
+    the top plate (the netlist's first terminal) contacted by via3 up to met4 over the whole capm."""
+    x1, y1 = x0 + width, y0 + length
+    rect(cell, CAPM, x0, y0, x1, y1)
+    rect(cell, MET3, x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE)
+    rect(cell, MET4, x0 + MIM_TOP_INSET, y0 + MIM_TOP_INSET, x1 - MIM_TOP_INSET, y1 - MIM_TOP_INSET)
+
+    # fill the top plate with via3, clear of the capm edge
+    inset = MIM_TOP_INSET + 105
+    for x in cuts(x0 + inset, x1 - inset, 200, VIA3_PITCH):
+        for y in cuts(y0 + inset, y1 - inset, 200, VIA3_PITCH):
+            rect(cell, VIA3, x, y, x + 200, y + 200)
+    return x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE
+
+
+def res_segment(cell, x, y, length):
+    """A straight res_high_po body of 0.35 um by length from (x, y) upward, with a contact head
+    at each end. Magic reports the body's drawn length (the poly.res marker) as l. Returns the
+    centres of the bottom and top heads on met1."""
+    centre = x + RES_WIDTH // 2
+    top = y + length
+    rect(cell, POLY, x, y - RES_HEAD, x + RES_WIDTH, top + RES_HEAD)
+    rect(cell, POLY_RES, x, y, x + RES_WIDTH, top)
+
+    # contact each head by one 2 um licon slot, li and met1
+    heads = []
+    for inner, outer in ((y, y - RES_HEAD), (top, top + RES_HEAD)):
+        low, high = min(inner, outer), max(inner, outer)
+        slot = (low + 80, low + 2080) if outer < inner else (high - 2080, high - 80)
+        rect(cell, LICON, centre - 95, slot[0], centre + 95, slot[1])
+        rect(cell, LI, x, low, x + RES_WIDTH, high)
+        for position in cut_positions(slot[0], slot[1], MCON_PITCH):
+            rect(cell, MCON, centre - CUT // 2, position, centre + CUT // 2, position + CUT)
+        rect(cell, MET1, centre - 125, slot[0] - 55, centre + 125, slot[1] + 50)
+        heads.append((centre, (slot[0] + slot[1]) // 2))
+    return heads
+
+
+def res_implants(cell, x0, y0, x1, y1):
+    """Resistor implant, p+ select and NPC over a group of segments whose poly spans x0..x1, y0..y1."""
+    rect(cell, PSDM, x0 - 110, y0 - 110, x1 + 110, y1 + 110)
+    rect(cell, NPC, x0 - 95, y0 - 95, x1 + 95, y1 + 95)
+    rect(cell, RPM, x0 - 460, y0 - 200, x1 + 460, y1 + 200)
+
+
+def res_chain(cell, x, y, length, count):
+    """Equal segments side by side, joined head to head on met1 in a meander, so that LVS merges
+    them into one resistor. Returns the centres of the two free heads."""
+    ends = [res_segment(cell, x + number * RES_PITCH, y, length) for number in range(count)]
+
+    # join tops after even segments and bottoms after odd ones
+    for number in range(count - 1):
+        side = 1 - number % 2
+        (x0, y0), (x1, _) = ends[number][side], ends[number + 1][side]
+        rect(cell, MET1, x0 - 125, y0 - 150, x1 + 125, y0 + 150)
+    res_implants(cell, x, y - RES_HEAD, x + (count - 1) * RES_PITCH + RES_WIDTH, y + length + RES_HEAD)
+    return ends[0][0], ends[-1][count % 2]
