@@ -19,9 +19,12 @@ XMP1 PREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=
 XMP2 PCASC PCASC PREP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 PCASC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NCASC generator, an NMOS unit 3.2 times as wide pushed into triode
-* NREP sits low so the bottom mirror stays 54 to 67 mV above VDsat and the P pair keeps drain room at 0.15 V
-XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+* NCASC generator, an NMOS unit three times as wide pushed into triode
+* NREP sits low so the bottom mirror stays 54 to 67 mV above VDsat and the P pair keeps drain room at 0.15 V.
+* Three 15 um fingers, the NMOS unit's, so the row matches and every NBIAS mirror stays in the
+* unit's model bin; 3 um fingers kept W = 48 um but moved the units' current (12 mV of stack margin
+* at ss_cold, 19 uA more quiescent current), while W = 45 um costs 2.3 mV of P pair drain room at ff_hot.
+XMN3 NREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=4 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 * lvt diode at about four times the cascode's current density
 XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
