@@ -4,8 +4,12 @@
 
 * reference diode and NMOS unit, 5 uA at gm/ID 16 (0.33 uA/um) for a low VDsat
 XMN0 IREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* gate filter, no DC current, keeps the reference's noise off the tails and sources
-XRNB IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* gate filter, no DC current, keeps the reference's noise off the tails and sources.
+* Magic extracts a 0.35 um res_high_po as res_high_po_0p35 with l the drawn body, and that model
+* gives 11 to 14 % more than the generic one at equal l, so the netlist names the 0p35 model.
+* Two segments of 8.635 um, as drawn, keep about the generic l = 20 um's 20.4 kOhm at tt.
+XRNB1 IREF NBR VSS sky130_fd_pr__res_high_po_0p35 l=8.635
+XRNB2 NBR NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=8.635
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PMOS unit: the diode is 5/6 of a unit's width, so every W = 60 um PMOS mirror carries 6 uA
@@ -33,7 +37,12 @@ XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd
 * state. 220 kOhm and 1 pF at tt. At ff_cold (163 ns) the shortest pulse that switches the
 * trigger is about 210 ns, twice the 100 ns, and the delay of about 0.4 us at ss keeps
 * shutdown within 1 us.
-XREN EN ENRC VSS sky130_fd_pr__res_high_po w=0.35 l=220
+* Four segments in series, as drawn, each with its own contact heads; 47.72 um each keeps the
+* 214.7 kOhm of the generic l = 220 um at tt.
+XREN1 EN EN1 VSS sky130_fd_pr__res_high_po_0p35 l=47.72
+XREN2 EN1 EN2 VSS sky130_fd_pr__res_high_po_0p35 l=47.72
+XREN3 EN2 EN3 VSS sky130_fd_pr__res_high_po_0p35 l=47.72
+XREN4 EN3 ENRC VSS sky130_fd_pr__res_high_po_0p35 l=47.72
 XCEN ENRC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Schmitt trigger, ENFB high in power-down
@@ -95,16 +104,5 @@ XCRDY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * 1.8 us to 2.9 us over the corners and setpoints, inside the 5 us goal.
 XMNA PAID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=4 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 XMSA PBIAS RDYB PAID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw_nbias NBIAS VSS 80f
-cw_pbias PBIAS VSS 120f
-cw_ncasc NCASC VSS 30f
-cw_pcasc PCASC VSS 40f
-cw_ibias IBIAS VSS 10f
-cw_en EN VSS 20f
-cw_enfb ENFB VSS 10f
-cw_rdy RDY VSS 40f
-cw_rdyb RDYB VSS 40f
 
 .ends driverail_bias
