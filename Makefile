@@ -38,12 +38,16 @@ tables: venv
 budget: venv
 	$(PYTHON) -m driverail.budget
 
-# drawn core into build/gds, and its picture in doc/
+# drawn blocks into build/gds, and their pictures in doc/
+BLOCKS = driverail_bias driverail_core driverail_output
+
 layout: venv
-	$(PYTHON) layout/driverail_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/driverail_core.gds doc/driverail_core_layout.png
+	@for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/driverail.osdi
