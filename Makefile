@@ -67,6 +67,8 @@ results: layout model
 		signoff sim signoff/schematic.toml $$bench --corner $(CORNER) || failed="$$failed $$bench"; \
 	done; \
 	signoff sim signoff/core.toml core_gm --corner $(CORNER) || failed="$$failed core_gm"; \
+	signoff sim signoff/bias.toml bias_units --corner $(CORNER) || failed="$$failed bias_units"; \
+	signoff sim signoff/output.toml output_quiescent --corner $(CORNER) || failed="$$failed output_quiescent"; \
 	if [ -n "$$failed" ]; then \
 		echo "results: a row missed or a run failed in:$$failed (the rows known to miss are in signoff/pending)"; \
 		exit 1; \
