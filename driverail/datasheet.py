@@ -1,6 +1,7 @@
 """Datasheet plots and key-parameter table"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -19,8 +20,12 @@ CONFIGS = {
     "driverail": "signoff/driverail.toml",
     "schematic": "signoff/schematic.toml",
     "core": "signoff/core.toml",
+    "bias": "signoff/bias.toml",
+    "output": "signoff/output.toml",
 }
-TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "extracted"}
+TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "block extracted", "bias": "block extracted",
+        "output": "block extracted"}
+BLOCKS = ("bias", "core", "output")
 MODEL_ROWS = ("model_phase_margin", "model_ugf", "model_standby_current_typical", "model_standby_current")
 COMPARISON_ROWS = ("model_agreement", "model_step_settling", "model_ugf_low", "model_ugf_high", "model_dc_gain",
                    "model_follower_low", "model_follower_high", "model_wake_time")
@@ -112,7 +117,7 @@ def plot_loop_gain(run, rails_run, out):
     gain_axis.set_ylabel("Loop gain (dB)")
     phase_axis.set_ylabel("Phase (deg)")
     phase_axis.set_xlabel("Frequency (Hz)")
-    gain_axis.set_title("Follower loop gain at tt, 1.8 V, 27 C, rated load, core extracted", fontsize=10)
+    gain_axis.set_title("Follower loop gain at tt, 1.8 V, 27 C, rated load, blocks extracted", fontsize=10)
     gain_axis.legend(fontsize=8)
     phase_axis.legend(fontsize=8, title="Phase margin", title_fontsize=8, loc="lower left")
     for axis in (gain_axis, phase_axis):
@@ -138,7 +143,7 @@ def plot_openloop(openloop_run, out):
     ugf_axis.set_ylabel("Unity-gain frequency (MHz)")
     ugf_axis.set_xlabel("Common mode (V)")
     ugf_axis.set_ylim(bottom=0)
-    gain_axis.set_title("Open-loop gain at tt, 1.8 V, 27 C, rated load, core extracted", fontsize=10)
+    gain_axis.set_title("Open-loop gain at tt, 1.8 V, 27 C, rated load, blocks extracted", fontsize=10)
     for axis in (gain_axis, ugf_axis):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
@@ -189,7 +194,7 @@ def plot_step(run, values, out):
     wave_axis.set_xlabel("Time (us)")
     error_axis.set_ylabel("OUT - final (mV)")
     error_axis.set_xlabel("Time (us), rising step at 2 us")
-    wave_axis.set_title("Follower step 0.4 V to 1.4 V and back, rated load, core extracted", fontsize=10)
+    wave_axis.set_title("Follower step 0.4 V to 1.4 V and back, rated load, blocks extracted", fontsize=10)
     wave_axis.legend(fontsize=7)
     error_axis.legend(fontsize=7, ncol=2)
     for axis in (wave_axis, error_axis):
@@ -221,64 +226,34 @@ def plot_wake(run, out):
 
 # Area
 
-def device_areas(path):
-    """Transistor active area (gate, source and drain), MIM plate area and resistor body area, um2."""
-    areas = {"transistors": 0.0, "mim": 0.0, "resistors": 0.0}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if not words or not words[0].upper().startswith("X") or not models:
-            continue
-        sizes = dict(word.split("=", 1) for word in words if "=" in word)
-        try:
-            if "fet" in models[0]:
-                areas["transistors"] += (float(sizes["w"]) * float(sizes["l"]) + float(sizes["ad"])
-                                         + float(sizes["as"]))
-            elif "cap_mim" in models[0]:
-                areas["mim"] += float(sizes["w"]) * float(sizes["l"])
-            elif "res_" in models[0]:
-                areas["resistors"] += float(sizes["w"]) * float(sizes["l"])
-            else:
-                raise ResultError(f"{path}: no area rule for {models[0]}")
-        except (KeyError, ValueError) as error:
-            raise ResultError(f"{path}: unreadable size in '{line}'") from error
-    return areas
-
-
-def area_lines(gds=Path("build/gds/driverail_core.gds")):
-    # Measure the drawn core
-    try:
-        library = gdstk.read_gds(str(gds))
-    except (OSError, RuntimeError) as error:
-        raise ResultError(f"{gds}: {error}") from error
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise ResultError(f"{gds}: {len(tops)} top cells")
-    (left, bottom), (right, top) = tops[0].bounding_box()
-    core_area = (right - left) * (top - bottom)
-
-    # Scale the undrawn blocks by the core's layout overhead
-    core_devices = sum(device_areas(f"ip/driverail_{block}.spice")["transistors"] for block in ("input", "summing"))
-    overhead = core_area / core_devices
+def area_lines(runs):
+    """Each drawn block's area as its configuration's lvs printed it, and its outline from the GDS."""
     lines = [
-        "| Block | Area (um2) | Source |",
-        "|---|---|---|",
-        f"| driverail_core | {core_area:.0f} | drawn, bounding box of {gds} |",
+        "| Block | Area (um2) | Outline (um) | Source |",
+        "|---|---|---|---|",
     ]
-    total = core_area
-    for block in ("bias", "output"):
-        areas = device_areas(f"ip/driverail_{block}.spice")
-        estimate = overhead * (areas["transistors"] + areas["resistors"]) + areas["mim"]
-        total += estimate
-        lines.append(f"| driverail_{block} | {estimate:.0f} | estimate: {overhead:.2f} x "
-                     f"{areas['transistors'] + areas['resistors']:.0f} um2 of devices + {areas['mim']:.0f} um2 of MIM |")
+    total = 0.0
+    for block in BLOCKS:
+        cell = f"driverail_{block}"
+        report = Path(runs[block]) / "report.json"
+        try:
+            figures = json.loads(report.read_text())["figures"]
+            area = float(figures[f"{cell}.area_um2"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ResultError(f"{report}: no {cell}.area_um2 ({error})") from error
+        gds = Path(f"build/gds/{cell}.gds")
+        try:
+            tops = gdstk.read_gds(str(gds)).top_level()
+        except (OSError, RuntimeError) as error:
+            raise ResultError(f"{gds}: {error}") from error
+        if len(tops) != 1:
+            raise ResultError(f"{gds}: {len(tops)} top cells")
+        (left, bottom), (right, top) = tops[0].bounding_box()
+        total += area
+        lines.append(f"| {cell} | {area:.0f} | {right - left:.2f} x {top - bottom:.2f} | "
+                     f"`{run_command(runs[block], CONFIGS[block])}` |")
     lines += [
-        f"| driverail | {total:.0f} | estimate, sum of the three |",
-        "",
-        f"The estimate scales each undrawn block's transistor active area (W x L plus source and drain areas "
-        f"from its netlist) and resistor area by the drawn core's ratio of area to the same device area "
-        f"({core_area:.0f} um2 over {core_devices:.0f} um2), and adds the MIM capacitors' plate area without "
-        f"overhead.",
+        f"| three blocks | {total:.0f} | | sum; the top cell that joins them is not drawn yet |",
     ]
     return lines
 
@@ -400,13 +375,15 @@ def write_table(path, runs, extra):
               "The slew rates are measured on the step testbench's waveform by driverail/measure.py, between "
               "20 % and 80 % of each edge, and the worst of each power-down row is given.", ""]
     lines += corner_lines(run, values, read_rows(CONFIGS["driverail"]))
-    lines += ["", "## Area", ""] + area_lines() + [
+    lines += ["", "## Area", ""] + area_lines(runs) + [
         "",
         "## Notes",
         "",
         "Min and Max are taken over every corner, common mode and sample that the run holds, and Typ "
-        "is the worst figure at tt. Netlist extracted means driverail_core extracted from its layout, "
-        "with driverail_bias and driverail_output as schematics (the core alone in the core rows). "
+        "is the worst figure at tt. Netlist extracted means driverail_bias, driverail_core and "
+        "driverail_output each extracted from its layout by Magic (wire capacitance, no wire resistance) "
+        "and joined by the schematic top level; the top cell is not drawn yet, so the wires between the "
+        "blocks are not in it. Block extracted means that block alone extracted, in its own configuration. "
         "Schematic means every block as its schematic, and model the Verilog-A model. Model against "
         "extracted rows compare the model with the extracted netlist at the same corner, in the model bench.",
         "",
@@ -433,17 +410,21 @@ def main():
     parser.add_argument("--run", type=Path, default=Path("build/signoff/driverail"))
     parser.add_argument("--schematic-run", type=Path, default=Path("build/signoff/schematic"))
     parser.add_argument("--core-run", type=Path, default=Path("build/signoff/core"))
+    parser.add_argument("--bias-run", type=Path, default=Path("build/signoff/bias"))
+    parser.add_argument("--output-run", type=Path, default=Path("build/signoff/output"))
     parser.add_argument("--extra", type=Path, default=Path("build/datasheet"),
                         help="folder of the extra runs at tt")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--commands", action="store_true", help="print the extra runs' commands and stop")
     parser.add_argument("--area", action="store_true", help="print the area table and stop")
     args = parser.parse_args()
+    runs = {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run,
+            "bias": args.bias_run, "output": args.output_run}
 
     # Print the area alone
     if args.area:
         try:
-            print("\n".join(area_lines()))
+            print("\n".join(area_lines(runs)))
         except ResultError as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
@@ -456,8 +437,7 @@ def main():
 
     try:
         values = read_values(args.run / "spec" / "values.csv")
-        write_table(args.out / "datasheet_table.md",
-                    {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run}, args.extra)
+        write_table(args.out / "datasheet_table.md", runs, args.extra)
         plot_loop_gain(args.run, args.extra / "loopgain_rails", args.out)
         plot_openloop(args.extra / "openloop_common_mode", args.out)
         plot_output_current(args.schematic_run, read_values(args.schematic_run / "spec" / "values.csv"), args.out)
