@@ -314,10 +314,17 @@ core extracted and the bias and output blocks as schematics.
      - The plan put the stack sink and source in the bias block's rows, and
        XMN3 and XMP1 have no finger width common to their rows.
      - serious
-     - XMNS and XMPS stay in driverail_output. The common finger width
-       waits for the drawn bias block.
-     - Open in signoff/pending (review_P5) until the bias and output blocks
-       are drawn and pass lvs.
+     - XMNS and XMPS are drawn in driverail_output, each beside its stack
+       with a dummy. XMN3 is three 15 um fingers, the NMOS unit's finger
+       (W = 45 um instead of 48 um). Sixteen 3 um fingers would have kept
+       W, but put the units in another model bin than the output block's
+       15 um NBIAS mirrors: the supply current rose by 19 uA and
+       stack_sources at ss_cold fell from 42.3 mV to 12.2 mV. XMP1 already
+       had the PMOS units' 10 um fingers.
+     - lvs of signoff/bias.toml and signoff/output.toml. With W = 45 um,
+       p_pair_headroom at ff_hot went from 91.5 mV to 89.2 mV and the
+       other schematic rows and the supply current did not move (``signoff
+       sim`` of the bias and supply testbenches before and after).
    * - N1
      - The README's two commands failed in a fresh clone, because only
        .ci/run built the Python environment.
@@ -370,8 +377,12 @@ core extracted and the bias and output blocks as schematics.
    * - N6
      - The core's dummies sit on diffusion islands of their own.
      - minor
-     - Not done yet; it comes with the drawing of the other blocks.
-     - Open in signoff/pending (review_N6).
+     - Each dummy continues its row's end strip, with drain, gate and source
+       on that strip's net, its gate tied beside its contact. A gate on the
+       rail, as first planned, leaves an off device between two nets, which
+       LVS keeps (doc/failures/dummy-gate-on-rail-kept-by-lvs.rst).
+     - lvs of signoff/core.toml. The core's figures before and after, in
+       the README's section Layout.
 
 Review of the buffer with power-down and of the release, EN filter and top-cell plan
 -----------------------------------------------------------------------------------
@@ -420,20 +431,24 @@ driverail.toml.
      - Benches that probe devices fail once a block has a layout key, and
        the model bench's wrapper does not fit the top cell.
      - serious
-     - The release testbench was placed in signoff/schematic.toml. The
-       supply testbench still reads XMOP's current, and the model bench
-       still names the three blocks, because driverail_output has no
-       layout yet.
-     - The drawing of driverail_output and the top cell, which are open in
-       signoff/pending (output_layout, top_layout).
+     - The supply testbench keeps iq_ua from its ammeter alone. The
+       output-current sweep and its five rows moved to
+       bench/output_current.sp in signoff/schematic.toml, beside the
+       release testbench. The model bench still names the three blocks,
+       which stays right until the top cell is listed alone.
+     - quiescent_current in signoff/driverail.toml and the output-current
+       rows in signoff/schematic.toml. The model bench's wrapper waits for
+       the top cell (top_layout in signoff/pending).
    * - X2
      - Planted circuit faults in a drawn block stop reaching the netlist.
      - serious
-     - Not needed yet, because no patched block is drawn. The new fault
-       patches ip/driverail_bias.spice, which must gain a layout-script
-       patch with build = "make layout" when the bias block is drawn.
-     - The drawing of driverail_bias and driverail_output (bias_layout,
-       output_layout in signoff/pending).
+     - The GP clamp, the half-area Miller capacitors and the EN filter's
+       capacitor each patch the block's layout script with its netlist,
+       and rebuild with ``make layout``. Each patched copy matches its
+       schematic.
+     - The faults check of signoff/driverail.toml. On copies of commit
+       1a2e4ca at tt: standby_current 12.3 uA, phase_margin 43.5 deg and
+       en_glitch_on 756 mV.
    * - X3
      - A 5 ns arrival window cannot be met and is the wrong measure.
      - serious
@@ -487,9 +502,21 @@ Plan changes
 * The P translinear stack keeps its sink in saturation at ss_cold but not the
   plan's 0.1 V reserve (R3). The row stack_sources is its guard.
 * The bottom mirror is W = 120 um, L = 2 um, not 60 um by 4 um (D1).
-* The core is judged extracted in signoff/driverail.toml, the device-probing
-  rows run in signoff/schematic.toml, and signoff/core.toml holds the core's
-  DRC, LVS, extraction and least-transconductance row.
+* All three blocks are judged extracted in signoff/driverail.toml, the
+  device-probing rows run in signoff/schematic.toml, and signoff/core.toml,
+  signoff/bias.toml and signoff/output.toml hold each block's DRC, LVS,
+  extraction and one row of its own.
+* The res_high_po resistors of the bias block are chains of drawn segments
+  of the kit's 0.35 um device (sky130_fd_pr__res_high_po_0p35), which is
+  what Magic extracts; the generic device reads 11 % to 14 % lower at equal
+  length, so the segments are 8.635 um and 47.72 um long to keep the tt
+  values (doc/failures/res-high-po-extracted-model.rst).
+* OUT and the output block's supply straps are drawn 13.4 um wide in met4 and
+  met3 for 20 mA at 1.5 mA/um. The kit's technology LEF gives 6.8 mA/um for
+  met3 and met4 at 90 C and no figure at 125 C, so the straps use a lower
+  density than the kit's. The drain and source stubs inside the output rows
+  are drawn for the quiescent and load currents, not for a lasting short
+  (see the datasheet's section Layout).
 * The model carries the poles beyond the first as a coincident pair, so it
   has three poles in all where the plan named two, because one pole
   overshot the transistors (doc/failures/model-single-second-pole.rst).
