@@ -150,16 +150,7 @@ section Power-down below.
 | release_residual | 0.35 pC max | 0.66 pC (0.15 V), missed at 6 of 15 runs | ff_hot | schematic | schematic |
 
 The short-circuit rows' 20 mA is the current that OUT and the output block's
-supply straps are to be drawn for, because the output has no current limit.
-
-The drawn core, input pairs and summing stage, is 79.96 um by 151.26 um:
-its area is 12095 um2 (driverail_core.area_um2 from `signoff run
-signoff/core.toml`, same CI run). In that run it had no violation in Magic's
-DRC nor in the kit's KLayout DRC (density and antenna rules were not run),
-and Netgen matched it to the schematic. The picture is
-`doc/driverail_core_layout.png`, made by `make layout-plot`.
-
-![driverail_core layout](doc/driverail_core_layout.png)
+supply straps are drawn for, because the output has no current limit.
 
 In the same CI run core.toml and driverail.toml ended SIGNOFF PASS, and
 schematic.toml ended SIGNOFF OPEN on one row, release_residual, which three
@@ -179,6 +170,66 @@ The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
 temperature sweeps from -40 C to 125 C at both ends of the supply range are in
 `doc/temperature_sweeps.rst`.
+
+## Layout
+
+Each of the three blocks is drawn by a short gdstk script in `layout/`
+(`driverail_bias.py`, `driverail_core.py`, `driverail_output.py`), which
+share the drawing primitives of `layout/primitives.py`: the unit finger,
+rows of diffusion islands with their gate and strip buses, tap strips and
+rings, met3 trunks, the MIM unit and the res_high_po segment. `make layout`
+writes `build/gds/BLOCK.gds`, and `make layout-plot` the pictures below.
+Matched devices sit in interdigitated or common-centroid rows, and each row
+ends in shorted dummies that continue its end strip (drain, gate and source
+on the end strip's net, so LVS drops them).
+
+| Block | Outline (um) | Area (um2) | Contents |
+|---|---|---|---|
+| driverail_bias | 132.30 x 119.78 | 15846 | NMOS units XMN0 to XMN3 in one row of 15 um fingers, PMOS units XMP0, XMP1, XMP3 and XMPD in one row of 10 um fingers, the gate filter beside the reference, the EN filter, trigger, buffers and ready detector at the edges |
+| driverail_core | 79.96 x 151.26 | 12095 | input pairs and summing stage, common-centroid rows with matched tail routes |
+| driverail_output | 116.28 x 244.95 | 28483 | output pair as unit-finger rows, each translinear stack beside its output device, the class-AB control in common centroid with the floating source, the Miller MIMs on one OUT plate beside the output rows, the release and power-down devices |
+| three blocks | | 56425 | the top cell that joins them is not drawn yet |
+
+The areas are each block's area_um2 from `signoff run signoff/BLOCK.toml`
+in the CI run named in the section Results. In that run every block had no
+violation in Magic's DRC nor in the kit's KLayout DRC (density and antenna
+rules are not run), and Netgen matched each to its schematic.
+
+OUT is strapped in met4 and VDD and VSS in met3, 13.4 um wide, for the
+short-circuit rows' 20 mA at 1.5 mA/um. The kit's technology LEF gives
+6.8 mA/um for met3 and met4 at 90 C and nothing at 125 C, so the straps use
+a lower density than the kit's. The drain and source stubs inside the output
+rows (one via1 and a 0.29 um met1 stub a strip) are drawn for the quiescent
+and load currents: at 10.6 mA sunk, a strip of XMON carries about 5 mA
+against 0.8 mA for its stub at 2.8 mA/um. A short on OUT is meant to be a
+fault that the chip clears, not a lasting load.
+
+![driverail_bias layout](doc/driverail_bias_layout.png)
+![driverail_core layout](doc/driverail_core_layout.png)
+![driverail_output layout](doc/driverail_output_layout.png)
+
+The core's dummies moved from islands of their own onto the end strips of
+their rows (review N6). Before and after, on commits bcb0432 and 65f8b00,
+with `signoff sim signoff/core.toml core_gm` at the five corners,
+`signoff run signoff/core.toml --only drc,lvs,pex` and `signoff sim
+signoff/driverail.toml follower loopgain openloop --corner tt` (bias and
+output then as schematics):
+
+| Figure | Before | After |
+|---|---|---|
+| core_gm_min, ff_hot | 90.585 uS | 90.593 uS |
+| core_gm_min at the other corners | 107.11 to 143.68 uS | 107.12 to 143.68 uS |
+| area | 12095 um2 | 12095 um2 |
+| wiring capacitance | 1599.4 fF | 1596.2 fF |
+| DC gain at VDD/2, tt | 85.94 dB | 85.94 dB |
+| unity-gain frequency at 0.3 V, tt | 2.614 MHz | 2.613 MHz |
+| phase margin, tt | 65.89 deg | 65.49 deg |
+| follower error, tt | 0.258 mV | 0.258 mV |
+
+The dummies of the N and P cascode rows now add their diffusion to PD1 and
+ND1, the end strips' nets, which costs 0.4 deg of phase margin at tt.
+Capacitance-only extraction cannot show the diffusion-edge effect that the
+move removes.
 
 ## Power-down
 
@@ -321,9 +372,11 @@ other decks' ideal 5 uA would drive it far above the supply.
 
 | File | Kind | What it judges |
 |---|---|---|
-| signoff/driverail.toml | models | every locked row, the output current, slew rate and short-circuit rows, the power-down rows and the model's rows, with the core extracted and bias and output as schematics; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin) and the GP clamp left out (aimed at standby_current) |
-| signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch, the output stage's release), on the schematics of all four leaf blocks; its core leaves run without wire loads |
+| signoff/driverail.toml | models | every locked row, the slew rate and short-circuit rows, the power-down rows and the model's rows, with all three blocks extracted and joined by the schematic top level; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin), the GP clamp left out (aimed at standby_current) and the EN filter's capacitor left out (aimed at en_glitch_on), each drawn into its block's layout as well |
+| signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch, the output current over common mode, the output stage's release), on the schematics of all four leaf blocks, which carry no estimated wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
+| signoff/bias.toml | analog | driverail_bias alone: DRC, LVS, extraction, and the ratio of the PMOS and NMOS unit currents that it sets in replica units, loaded by the core and output schematics |
+| signoff/output.toml | analog | driverail_output alone: DRC, LVS, extraction, its quiescent current over common mode from its own VDD, fed by the bias and core schematics, and the planted Miller MIM with its plates swapped, caught by LVS |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
 | estimates/standby.toml | models | the leakage estimate of the off devices in power-down, which sets the limits of standby_current and output_leakage; run by hand, not by CI |
 
@@ -423,13 +476,13 @@ supply-current budget.
 
 ## Measurements
 
-The openloop, loopgain, step, follower, supply, powerdown and release testbenches write their
+The openloop, loopgain, step, follower, output_current, powerdown and release testbenches write their
 waveforms into their run folder. Each has a post script in the
 configurations, `python3 -m driverail.post BENCH`, which reads that file,
 measures it with `driverail/measure.py` and prints the figures. A result file
 that is missing or cannot be read makes the post script exit non-zero, and
-signoff then fails the run. The supply testbench prints its own figures, and
-its post script only checks the sweep that it writes.
+signoff then fails the run. The output_current testbench prints its own
+figures, and its post script only checks the sweep that it writes.
 
 | Testbench | File | Columns | Figures |
 |---|---|---|---|
@@ -437,7 +490,7 @@ its post script only checks the sweep that it writes.
 | loopgain | loopgain.txt | frequency, -v(OUT)/v(INN) as real and imaginary part | pm_deg, f_loop_mhz |
 | step | step.txt | time, v(INS), v(OUT) | settle_us and settle_fall_us, slew_rise_v_us and slew_fall_v_us, and slew_v_us, the lesser of the two |
 | follower | follower.txt | swept source, v(INP), v(OUT) | error_mv, swing_low_v, swing_high_v |
-| supply | supply.txt | common mode (V), output device current (A) | none beyond the deck's own |
+| output_current | output_current.txt | common mode (V), output device current (A) | none beyond the deck's own |
 | powerdown | powerdown.txt | time, v(EN), v(OUT), current drawn from VDD (A) | wake_us, wake_excursion_mv, shutdown_us, standby_ua |
 | release | release.txt | time, v(EN), v(REL) inside driverail_output, v(GP), v(GN), MOP's and MON's drain currents (A) | passage_ns, mop_passage_ns and mon_passage_ns with their second readings, residual_pc, abs_residual_pc, residual_rails_pc, release_us, the gates' levels and the quiescent currents |
 
@@ -473,7 +526,7 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 | ip/ | the circuit, one hand-written SPICE subcircuit a block |
 | bench/ | plain ngspice testbenches |
 | model/ | the Verilog-A model |
-| layout/ | the gdstk script that draws driverail_core, and the plot script |
+| layout/ | the gdstk scripts that draw driverail_bias, driverail_core and driverail_output, their shared primitives, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
 | estimates/ | the configuration of the standby leakage estimate, outside CI |

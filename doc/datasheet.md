@@ -10,8 +10,9 @@ capacitors with nulling resistors compensate the loop.
 
 The IP contains three blocks. driverail_bias turns the 5 uA reference into the
 cascode bias voltages, driverail_core holds the input pairs and the summing
-stage and is the drawn part, and driverail_output holds the class-AB control,
-the output pair and the compensation. Offset is not trimmed. A power-down pin
+stage, and driverail_output holds the class-AB control, the output pair and
+the compensation. Each block is drawn and checked alone; the top cell that
+joins them is not drawn yet. Offset is not trimmed. A power-down pin
 (EN) turns every current off and leaves OUT at high impedance.
 
 ## Ports
@@ -80,9 +81,14 @@ the key-parameter table give it at every corner, with OUT held at VSS while
 the setpoint asks for VDD (sourced) and OUT held at VDD while the setpoint
 asks for VSS (sunk). The largest of them, at ff_cold, is the current that
 the OUT route and the VDD and VSS routes to the buffer must carry. The rows
-hold it under 20 mA, the current that the output block's own metal will be
-sized for. The IP does not protect itself against a lasting short, so the
-chip must.
+hold it under 20 mA, the current that the output block's straps are drawn
+for: OUT in met4 and VDD and VSS in met3, 13.4 um wide at 1.5 mA/um. The
+drain and source stubs inside the output rows are drawn for the quiescent
+and load currents, and a lasting short loads them past the kit's current
+density (about 5 mA in one of XMON's drain strips at the largest sunk
+current, against 0.8 mA for its 0.29 um met1 stub at the technology LEF's
+2.8 mA/um for 90 C). The IP does not protect itself against a lasting
+short, so the chip must clear it.
 
 The slew rate is the slope of the 0.4 V to 1.4 V follower step between 20 %
 and 80 % of each edge, with the rated load. The table's slew_rate row gives
@@ -207,17 +213,20 @@ regenerate it, with the plots below, after the sign-off runs:
     signoff run signoff/driverail.toml
     signoff run signoff/schematic.toml
     signoff run signoff/core.toml
+    signoff run signoff/bias.toml
+    signoff run signoff/output.toml
     make datasheet
 
 `make datasheet` reads each run's `spec/values.csv` and the waveforms that the
-testbenches write into their run folders. It gives every row of the three
+testbenches write into their run folders. It gives every row of the five
 configurations with its least figure, its figure at tt and its largest figure
 over the five corners, the limit and a verdict. Each figure is tagged by the
 netlist that made it:
 
 | Tag | Netlist |
 |---|---|
-| extracted | driverail_core extracted from its layout (Magic, wire capacitance only), with driverail_bias and driverail_output as schematics. The rows of `signoff/driverail.toml` and `signoff/core.toml` |
+| extracted | driverail_bias, driverail_core and driverail_output, each extracted from its layout (Magic, wire capacitance only) and joined by the schematic top level, without the wires between the blocks. The rows of `signoff/driverail.toml` |
+| block extracted | one block alone, extracted, with the blocks around it as schematics. The rows of `signoff/core.toml`, `signoff/bias.toml` and `signoff/output.toml` |
 | schematic | every block as its schematic. The rows of `signoff/schematic.toml`, which probe devices inside the blocks |
 | model | the Verilog-A model alone. The model bench's own rows, model_phase_margin, model_ugf, model_standby_current_typical and model_standby_current |
 | model against extracted | the Verilog-A model and the extracted netlist, run side by side by the model bench at the same corner. The rows model_agreement, model_step_settling, model_ugf_low, model_ugf_high, model_dc_gain, model_follower_low, model_follower_high and model_wake_time |
@@ -229,29 +238,21 @@ at 125 C with low ones.
 
 ## Area
 
-| Block | Area (um2) | Source |
+| Block | Outline (um) | Area (um2) |
 |---|---|---|
-| driverail_core | 12095 | drawn, 79.96 um by 151.26 um |
-| driverail_bias | 5722 (estimate) | 2.77 x 1808 um2 of devices + 709 um2 of MIM |
-| driverail_output | 10947 (estimate) | 2.77 x 1865 um2 of devices + 5775 um2 of MIM |
-| driverail | 28764 (estimate) | sum of the three |
+| driverail_bias | 132.30 x 119.78 | 15846 |
+| driverail_core | 79.96 x 151.26 | 12095 |
+| driverail_output | 116.28 x 244.95 | 28483 |
+| three blocks | | 56425 |
 
-The core's area is driverail_core.area_um2 as printed by
-`signoff run signoff/core.toml`, and agrees with the bounding box of
-`build/gds/driverail_core.gds` as drawn by `make layout`. The bias and output
-blocks are not drawn yet, so their areas are estimates, printed by
-`python3 -m driverail.datasheet --area` on commit e7ea897. Each transistor's
-active area (W x L plus the source and drain areas of its netlist) and each
-resistor's body area are scaled by the drawn core's ratio of layout area to
-device area (2.77). The MIM capacitors are added at their plate area without
-overhead. Most of the output block is MIM: the two 45 um by 45 um Miller
-capacitors, the two 25 um by 25 um ramps of the class-AB control's release
-and the 20 um by 20 um delay of the gate release. The ramps were 50 um by
-50 um before the release with gate presets, and the devices that it added
-(drain switches, presets and the gate-release detector) took the output
-block's transistor area from 997 um2 to 1862 um2 (same script, on the output
-block of commits 9094c0c and e7ea897). The bias block's MIM is the EN filter's
-22 um by 22 um capacitor, its power-up capacitors and the gate filter's.
+Each area is the block's area_um2 as `signoff run signoff/BLOCK.toml` printed
+it, and each outline is the bounding box of `build/gds/BLOCK.gds` as drawn by
+`make layout`. The top cell that places the three blocks and routes between
+them is not drawn yet, so the IP's own outline is not known; it will be
+larger than the sum. Half of the output block is MIM: the two 45 um by
+45 um Miller capacitors on one OUT plate beside the output rows, the two
+25 um by 25 um ramps of the class-AB control's release and the 20 um by
+20 um delay of the gate release.
 
 ## Plots
 
