@@ -8,7 +8,7 @@ import gdstk
 
 from primitives import (MET1, MET2, MET3, MET4, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
                         WELL_MARGIN, Row, half_width, label, mim, rect, region, res_chain, tap_strip, via1,
-                        snap, via2, via3, via_stack, with_dummies)
+                        snap, via2, via3, via_stack, with_dummies, write)
 
 
 # driverail_bias
@@ -275,10 +275,7 @@ def main():
     else:
         cell = bias(library)
         out = args.out or Path("build/gds/driverail_bias.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = cell.bounding_box()
-    print(f"wrote {out}: {cell.name}, {right - left:.2f} um by {top - bottom:.2f} um")
+    write(library, cell, out)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import gdstk
 
 from primitives import (MET1, MET2, MET3, NWELL, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
                         WELL_GAP, WELL_MARGIN, Row, fingers, half_width, label, rect, region, trunk,
-                        with_dummies)
+                        with_dummies, write)
 
 
 # driverail_core
@@ -137,10 +137,7 @@ def main():
     else:
         cell = core(library)
         out = args.out or Path("build/gds/driverail_core.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = cell.bounding_box()
-    print(f"wrote {out}: {cell.name}, {right - left:.2f} um by {top - bottom:.2f} um")
+    write(library, cell, out)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ import gdstk
 
 from primitives import (MET2, MET3, MET4, RES_HEAD, TAP_WIDTH, TRUNK, TRUNK_PITCH, TRUNK_SETBACK,
                         WELL_GAP, WELL_MARGIN, Row, half_width, label, lane, mim, plate_contacts, rect, region,
-                        res_implants, res_segment, ring_tie, um, via1, via2, via3, via_stack, with_dummies)
+                        res_implants, res_segment, ring_tie, um, via1, via2, via3, via_stack, with_dummies,
+                        write)
 
 NLVT, NSTD = "nfet_01v8_lvt", "nfet_01v8"
 PLVT, PSTD = "pfet_01v8_lvt", "pfet_01v8"
@@ -403,10 +404,7 @@ def main():
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = output_stage(library)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (left, bottom), (right, top) = cell.bounding_box()
-    print(f"wrote {args.out}: {cell.name}, {right - left:.2f} um by {top - bottom:.2f} um")
+    write(library, cell, args.out)
 
 
 if __name__ == "__main__":

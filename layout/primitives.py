@@ -439,3 +439,13 @@ def plate_contacts(cell, x0, y0, x1, y1):
     for x in cuts(x0 + 100, x1 - 100, 200, 600):
         for y in cuts(y0 + 100, y1 - 100, 200, 600):
             rect(cell, VIA3, x, y, x + 200, y + 200)
+
+
+# Output
+
+def write(library, cell, out):
+    """Writes the library to out and reports the cell's outline."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (left, bottom), (right, top) = cell.bounding_box()
+    print(f"wrote {out}: {cell.name}, {right - left:.2f} um by {top - bottom:.2f} um")
