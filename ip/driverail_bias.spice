@@ -34,7 +34,7 @@ XMN4 NCASC NCASC NREP VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 nf=1 ad=0.377 as
 XMP3 NCASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * EN filter, an RC into a Schmitt trigger, so that a 100 ns pulse on EN leaves the buffer in its
-* state. 220 kOhm and 1 pF at tt. At ff_cold (163 ns) the shortest pulse that switches the
+* state. 215 kOhm and 1 pF at tt. At ff_cold (163 ns) the shortest pulse that switches the
 * trigger is about 210 ns, twice the 100 ns, and the delay of about 0.4 us at ss keeps
 * shutdown within 1 us.
 * Four segments in series, as drawn, each with its own contact heads; 47.72 um each keeps the
