@@ -516,10 +516,13 @@ Plan changes
   met3 and met4 at 90 C and no figure at 125 C, so the straps use a lower
   density than the kit's. The drain and source stubs inside the output rows
   are drawn for the quiescent and load currents, not for a lasting short
-  (see the datasheet's section Layout).
-* The model carries the poles beyond the first as a coincident pair, so it
-  has three poles in all where the plan named two, because one pole
-  overshot the transistors (doc/failures/model-single-second-pole.rst).
+  (see the datasheet's section Output drive and short circuit).
+* The model carries two poles beyond the first, so it has three poles in
+  all where the plan named two, because one pole overshot the transistors
+  (doc/failures/model-single-second-pole.rst). They are fitted to the
+  follower's closed loop, because a coincident pair fitted to the open loop
+  undershot the extracted transistors at ss_cold
+  (doc/failures/model-overshoot-under-the-settling-band.rst).
 * The output idles at 137 uA at tt, not 110 uA, and the whole buffer draws
   229 uA (CI run of commit 4e905b4, core extracted), 9 uA over the plan's
   220 uA budget, because the PMOS unit carries 6 uA (N3) and the power-down

@@ -520,23 +520,27 @@ def follower_error(parameters, output, vdd):
 
 # extraction
 
-def high_poles(frequency, response, ugf):
-    """fp2 = fp3 and gm/cc from the open-loop response from half to twice the unity-gain frequency."""
-    chosen = (frequency > 0.5 * ugf) & (frequency < 2 * ugf)
+def high_poles(frequency, response, ugf, a0):
+    """fp2 and fp3 from the follower's closed loop, A/(1 + A), from a tenth of to three times the
+    unity-gain frequency, with the open loop A taken from the transistors' open-loop response."""
+    chosen = (frequency > 0.1 * ugf) & (frequency < 3 * ugf)
     if np.count_nonzero(chosen) < 8:
         raise MeasureError(f"only {np.count_nonzero(chosen)} points near the unity-gain frequency")
     frequency, response = frequency[chosen], response[chosen]
+    closed = response / (1 + response)
 
     def residual(x):
         s = 2j * math.pi * frequency
-        ratio = np.log(2 * math.pi * x[0] / s / (1 + s / (2 * math.pi * x[1])) ** 2 / response)
+        model = a0 / (1 + s * a0 / (2 * math.pi * x[0])) / (1 + s / (2 * math.pi * x[1])) / (1 + s / (2 * math.pi * x[2]))
+        ratio = np.log(model / (1 + model) / closed)
         return np.concatenate([ratio.real, ratio.imag])
 
-    fit = least_squares(residual, [ugf, 4 * ugf], bounds=([0.2 * ugf, 0.5 * ugf], [5 * ugf, 100 * ugf]),
-                        x_scale=[ugf, ugf])
+    fit = least_squares(residual, [ugf, 3 * ugf, 8 * ugf],
+                        bounds=([0.2 * ugf, 0.5 * ugf, 0.5 * ugf], [5 * ugf, 100 * ugf, 100 * ugf]),
+                        x_scale=[ugf, ugf, ugf])
     if not fit.success or np.sqrt(np.mean(fit.fun ** 2)) > 0.1:
         raise MeasureError(f"poles beyond the unity-gain frequency do not fit: {fit.message}")
-    return float(fit.x[1])
+    return tuple(sorted(float(pole) for pole in fit.x[1:]))
 
 
 def fit_transconductance(common_modes, gm, vdd):
@@ -604,15 +608,16 @@ def extract(transistors, vdd):
     parameters.update({"ilow": 0.0, "vlow": 0.0, "klow": 0.02, "ihigh": 0.0, "vhigh": 0.0, "khigh": 0.02,
                        "vos": 0.0, "dvosp": 0.0, "dvosn": 0.0})
 
-    # Fit two equal poles beyond the unity-gain frequency at mid-supply. A single pole matched to the
-    # phase margin gave a 2 mV step 3.1% of overshoot at tt against the transistors' 2.0%, whereas
-    # two equal poles follow their loop gain closely from half to twice the unity-gain frequency.
-    fp2 = high_poles(*transistors.openloop, lookup(transistors.ugf, mid))
-    parameters.update({"fp2": fp2, "fp3": fp2})
+    # Fit two poles beyond the unity-gain frequency at mid-supply to the follower's closed loop. A
+    # single pole matched to the phase margin gave a 2 mV step 3.1% of overshoot at tt against the
+    # transistors' 2.0%. Two equal poles fitted to the open loop then undershot the extracted
+    # transistors' 1.10% overshoot at ss_cold with 0.74%, across the 1% settling band.
+    fp2, fp3 = high_poles(*transistors.openloop, lookup(transistors.ugf, mid), parameters["a0"])
+    parameters.update({"fp2": fp2, "fp3": fp3})
 
     # take gm at each common mode from its unity-gain frequency, then fit the pairs to it
     common_modes = sorted(transistors.ugf)
-    gm = [2 * math.pi * MILLER_CAPACITANCE * f * (1 + (f / fp2) ** 2)
+    gm = [2 * math.pi * MILLER_CAPACITANCE * f * math.sqrt((1 + (f / fp2) ** 2) * (1 + (f / fp3) ** 2))
           for f in (transistors.ugf[v] for v in common_modes)]
     parameters.update(fit_transconductance(common_modes, gm, vdd))
 

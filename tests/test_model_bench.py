@@ -128,14 +128,27 @@ def test_slew_rate_of_a_ramp():
         model_bench.slew_rate(times, ramp[::-1], 0, 1e-6, 0.4, 1.4)
 
 
+def test_two_poles_are_recovered():
+    frequency = np.logspace(4, 9, 201)
+    s = 2j * math.pi * frequency
+    a0 = 2e4
+    response = a0 / (1 + s * a0 / (2 * math.pi * 5e6)) / (1 + s / (2 * math.pi * 15e6)) / (1 + s / (2 * math.pi * 40e6))
+    ugf = measure.unity_gain_frequency(frequency, response)
+    poles = model_bench.high_poles(frequency, response, ugf, a0)
+    print(f"unity-gain frequency {ugf / 1e6:.3f} MHz, poles at {poles[0] / 1e6:.3f} and {poles[1] / 1e6:.3f} MHz")
+    assert poles[0] == pytest.approx(15e6, rel=1e-3)
+    assert poles[1] == pytest.approx(40e6, rel=1e-3)
+
+
 def test_double_pole_is_recovered():
     frequency = np.logspace(4, 9, 201)
     s = 2j * math.pi * frequency
-    response = 2 * math.pi * 5e6 / s / (1 + s / (2 * math.pi * 20e6)) ** 2
+    a0 = 2e4
+    response = a0 / (1 + s * a0 / (2 * math.pi * 5e6)) / (1 + s / (2 * math.pi * 20e6)) ** 2
     ugf = measure.unity_gain_frequency(frequency, response)
-    pole = model_bench.high_poles(frequency, response, ugf)
-    print(f"unity-gain frequency {ugf / 1e6:.3f} MHz, poles at {pole / 1e6:.3f} MHz")
-    assert pole == pytest.approx(20e6, rel=1e-3)
+    poles = model_bench.high_poles(frequency, response, ugf, a0)
+    print(f"unity-gain frequency {ugf / 1e6:.3f} MHz, poles at {poles[0] / 1e6:.3f} and {poles[1] / 1e6:.3f} MHz")
+    assert poles == pytest.approx((20e6, 20e6), rel=1e-2)
 
 
 def test_transconductance_fit_recovers_pairs():

@@ -310,7 +310,7 @@ simulation, compiled by OpenVAF (`make model` writes
 `build/model/driverail.osdi`). It has the ports of the transistor buffer, EN
 included, and carries the input transconductance of each pair against common
 mode, the offset with both pairs on and its shift where one pair works alone,
-the DC gain, the dominant pole, the poles beyond it as a coincident pair, the
+the DC gain, the dominant pole, two poles beyond it, the
 slew rate, the output swing, the supply current and the power-down mode. Every
 function is smooth, so the model holds no event.
 

@@ -305,7 +305,7 @@ its run folder, for example
 | vos, dvosp, dvosn | offset with both pairs on, and its shift where the P or the N pair works alone |
 | a0 | DC gain at mid-supply |
 | cc | internal compensation capacitance, which scales gm and the slew current alike |
-| fp2, fp3 | the poles beyond the first, fitted as a coincident pair |
+| fp2, fp3 | the poles beyond the first, fitted to the follower's closed loop from a tenth of to three times the unity-gain frequency at mid-supply |
 | slew_rate | slew rate, from the 20 % to 80 % slope of the 0.4 V to 1.4 V step |
 | vlow, klow, ilow, vhigh, khigh, ihigh | the output swing walls near VSS and VDD |
 | rbias | load that IBIAS sees |
