@@ -395,7 +395,7 @@ empty HOME, on commit ab633e7, it took 11 minutes at tt while CI ran beside
 it; that commit's target still stopped at the first miss, the release
 testbench, so it did not reach core_gm.
 
-Draw the core into `build/gds/driverail_core.gds`, and redraw its picture in
+Draw the three blocks into `build/gds/BLOCK.gds`, and redraw their pictures in
 `doc/`:
 
     make layout
@@ -433,7 +433,8 @@ its plot:
 Write the datasheet's key-parameter table and plots from finished sign-off
 runs (by default those under `build/signoff/`):
 
-    make datasheet RUN=build/signoff/driverail RUN_SCHEMATIC=build/signoff/schematic RUN_CORE=build/signoff/core
+    make datasheet RUN=build/signoff/driverail RUN_SCHEMATIC=build/signoff/schematic RUN_CORE=build/signoff/core \
+        RUN_BIAS=build/signoff/bias RUN_OUTPUT=build/signoff/output
 
 Run the tests as CI does (gm/ID tables, error budget, pytest, sign-off of every
 configuration in `signoff/`, then the open items):
@@ -456,12 +457,12 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 | ngspice 45 | every bench and the gm/ID sweeps |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off; its last line is the verdict |
-| Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn core |
-| Python 3.11 | design inputs, block scripts, the layout script and tests, in `build/venv` with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and gdstk) |
-| KLayout's Python module (`$PYTHON_EXE`) | the layout picture (`make layout-plot`) |
+| Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn blocks |
+| Python 3.11 | design inputs, block scripts, the layout scripts and tests, in `build/venv` with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and gdstk) |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout pictures (`make layout-plot`) |
 
 `signoff run signoff/driverail.toml` runs every bench at the five locked
-corners, with the core extracted from its layout, and holds each figure to its
+corners, with the three blocks extracted from their layouts, and holds each figure to its
 row. Only a last line of SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
