@@ -38,133 +38,125 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-26: `.ci/run` on a
-clean clone of commit 27a8a2e with an empty HOME, which runs `signoff run`
-on each configuration in `signoff/`. It took 1780 s: core.toml 157 s,
-driverail.toml 1379 s, schematic.toml 205 s, and the tests and build the
-rest. `make sweeps` ran on the same machine at the same time; the CI run of
-commit c797b9a, alone on the machine, took 1029 s (core.toml 97 s,
-driverail.toml 679 s, schematic.toml 217 s). The column "Netlist" says what was
-simulated. "Core extracted" means driverail_core as drawn by
-`layout/driverail_core.py`, extracted by Magic with wire capacitance (no wire
-resistance), with driverail_bias and driverail_output as their schematics,
-which are not drawn yet; signoff's own table calls such a mixed run "met on
-the schematic" because two of its three cells have no layout. The worst
-corner is given, with tt beside it. The column "Model" gives the Verilog-A
-model's figure at the same corner, as the model bench printed it in the same
-run beside the transistors' figure. The model's DC gain at mid-supply is the
-transistors' by construction, because the fit takes it there. The model has
-no mismatch, supply rejection or noise, and the function bench is not run on
-it, so those rows have no model figure.
+clean clone of commit c1677a2 with an empty HOME, which runs `signoff run`
+on each configuration in `signoff/`. It took 1863 s: bias.toml 6 s,
+core.toml 118 s, driverail.toml 1382 s, output.toml 17 s, schematic.toml
+302 s, and the tests and build the rest, with `make results` running beside
+it for its first 12 minutes. pytest passed 204 tests, with the one listed
+expected failure (the supply-current budget). The column "Netlist" says what
+was simulated:
+
+| Netlist | Meaning |
+|---|---|
+| three blocks extracted | driverail_bias, driverail_core and driverail_output, each as drawn by its script in `layout/` and extracted by Magic with wire capacitance (no wire resistance), joined by the schematic top level; the top cell is not drawn yet, so the wires between the blocks are not in it |
+| BLOCK alone extracted | that block extracted, in its own configuration, with the blocks around it as schematics |
+| schematic | every block as its schematic, without wire loads |
+
+The worst corner is given, with tt beside it. The column "Model" gives the
+Verilog-A model's figure at the same corner, as the model bench printed it in
+the same run beside the transistors' figure. The model's DC gain at
+mid-supply is the transistors' by construction, because the fit takes it
+there. The model has no mismatch, supply rejection or noise, and the
+function bench is not run on it, so those rows have no model figure.
 
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 78.4 dB | ff_hot | 85.9 dB | 78.4 dB (fitted) | core extracted | openloop |
-| ugf_near_rails | 1 MHz min | 2.12 MHz (0.3 V) | ss_hot | 2.61 MHz | 2.13 MHz | core extracted | openloop |
-| phase_margin | 55 deg min | 62.7 deg | ff_cold | 65.9 deg | 63.1 deg | core extracted | loopgain |
-| follower_error | 5 mV max | 1.17 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | core extracted | follower |
-| offset_sigma | 3 mV max | 1.78 mV (0.3 V) | tt, 40 samples | 1.78 mV | | core extracted | offset |
-| settling | 3 us max | 0.72 us | ss_cold | 0.52 us | 0.71 us | core extracted | step |
-| quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | core extracted | supply |
-| function_typical | 5 mV max | 0.24 mV | tt only | 0.24 mV | | core extracted | function |
-| function | 5 mV max | 1.17 mV | ff_hot | 0.24 mV | | core extracted | function |
-| model_agreement | 20 % max | 3.9 % | tt | 3.9 % | 130 ns against 135 ns | model against core extracted | model |
-| psrr (stretch) | 40 dB min | 56.2 dB | ss_hot | 58.9 dB | | core extracted | psrr |
-| input_noise (stretch) | 40 nV/rtHz max | 39.5 nV/rtHz | ss_hot | 32.0 nV/rtHz | | core extracted | noise |
+| dc_gain | 75 dB min | 78.5 dB | ff_hot | 86.0 dB | 78.5 dB (fitted) | three blocks extracted | openloop |
+| ugf_near_rails | 1 MHz min | 2.04 MHz (0.3 V) | ss_hot | 2.49 MHz | 2.04 MHz | three blocks extracted | openloop |
+| phase_margin | 55 deg min | 61.3 deg | ff_cold | 64.4 deg | 61.7 deg | three blocks extracted | loopgain |
+| follower_error | 5 mV max | 1.18 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | three blocks extracted | follower |
+| offset_sigma | 3 mV max | 1.82 mV (0.3 V) | tt, 40 samples | 1.82 mV | | three blocks extracted | offset |
+| settling | 3 us max | 0.75 us | ss_cold | 0.57 us | 0.74 us | three blocks extracted | step |
+| quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | three blocks extracted | supply |
+| function_typical | 5 mV max | 0.23 mV | tt only | 0.23 mV | | three blocks extracted | function |
+| function | 5 mV max | 1.18 mV | ff_hot | 0.23 mV | | three blocks extracted | function |
+| model_agreement | 20 % max | 3.1 % | tt | 3.1 % | 147 ns against 151 ns | model against three blocks extracted | model |
+| psrr (stretch) | 40 dB min | 55.7 dB | ss_hot | 58.4 dB | | three blocks extracted | psrr |
+| input_noise (stretch) | 40 nV/rtHz max | 39.6 nV/rtHz | ss_hot | 32.0 nV/rtHz | | three blocks extracted | noise |
 
 quiescent_current is the current drawn from VDD. The 5 uA reference that
 enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
 ammeter in VDD, as the reference's own supply would.
 
-Against the CI run of commit 4e905b4, the last before the release with gate
-presets and the EN filter, the quiescent current rose from 229.1 uA by the
-5.5 uA of the gate-release detector. The other locked rows moved by less
-than a tenth of their margins: phase margin at ff_cold from 63.4 to
-62.7 deg, DC gain at ff_hot from 78.5 to 78.4 dB, the unity-gain frequency
-at ss_hot from 2.13 to 2.12 MHz, settling at ss_cold from 0.73 to 0.72 us,
-supply rejection from 56.3 to 56.2 dB, and noise not at all (39.5 nV/rtHz).
-The follower error at ff_hot fell from 1.45 mV to 1.17 mV, and the offset
-sigma at 0.3 V from 1.86 mV to 1.78 mV, as the new devices draw other
-mismatch samples. The two runs differ in circuit only by the output stage's
-release (drain switches, each a transmission gate, with their always-on
-copies in the floating source, gate presets and the gate-release detector,
-and ramps cut from 5 pF to 1.25 pF) and by the EN filter, which is static
-while EN is high; no run split the moves between those parts. The sunk
-short-circuit current is back where it was only because GN's drain switch
-became a transmission gate after the release's first CI run, in which an NMOS
-alone had cut it to 1.28 mA at ss_cold
-(`doc/failures/sink-drive-capped-by-drain-switch.rst`).
-
-Before that, the quiescent current had risen from 208 uA in the CI run of
-commit a120c95, because every PMOS mirror now carries 6 uA instead of 5 uA
-(the third attempt at the crossing's core gm, in `doc/crossings.rst`) and
-the power-down ready and release detectors draw 5 uA. The same change
-lowered the DC gain at ff_hot from 81.0 dB and raised the follower error
-there from 1.07 mV. Before and after runs of every bench at the five corners,
-on the power-down circuit of commit b566e38 with the 5 uA unit, showed what
-the power-down devices alone moved: phase margin by 0.5 deg at ff_cold (the
-two 5 pF release ramps of that time), DC gain by 0.1 dB, the follower error
-by 0.03 mV, the quiescent current by 5 uA (the detectors), and offset sigma
-at 0.3 V from 1.68 to 1.86 mV, because the new devices draw other mismatch
-samples (the systematic offset did not move).
-
-The function bench ramps VDD from 0 V in 10 us and then steps the setpoint
-through VDD/2, 0.15 V, VDD - 0.15 V, 0.4 V and 1.4 V, so every run of it also
-shows power-up.
+Against the CI run of commit 27a8a2e, in which only the core was extracted
+and the bias and output blocks ran as schematics with estimated wire loads,
+these locked rows moved by more than a tenth of their margins. The phase
+margin at ff_cold fell from 62.7 to 61.3 deg and the unity-gain frequency at
+ss_hot from 2.12 to 2.04 MHz: the output block's wiring adds about 180 fF
+from OUT to each Miller capacitor's inner plate and 107 fF to 185 fF on GP,
+GN and the control lines, against the 40 fF and 10 fF estimated before, and
+the core's dummies now load the folding nodes PD1 and ND1 (0.4 deg at tt,
+section Layout). Settling at ss_cold rose from 0.72 to 0.75 us with the
+slower loop. The offset sigma at 0.3 V rose from 1.78 to 1.82 mV, because
+the drawn resistors and XMN3's new fingers draw other mismatch samples. The
+other locked rows moved by less than a tenth of their margins (DC gain
+78.4 to 78.5 dB, follower error 1.17 to 1.18 mV, quiescent current unchanged
+at 234.6 uA, supply rejection 56.2 to 55.7 dB, noise 39.5 to 39.6 nV/rtHz).
+The power-down rows are compared in the section Power-down. The model's
+agreement row first missed in this step (26.7 % at ss_cold), and the model
+bench now fits its two upper poles to the follower's closed loop
+(`doc/failures/model-overshoot-under-the-settling-band.rst`).
 
 The design's own rows, from the same CI run. The output current rows, with
-and without mismatch, read the supply bench's sweep of common mode from
-0.15 V to VDD - 0.15 V in 15 equal steps. The power-down rows are in the
+and without mismatch, read the output_current testbench's sweep of common
+mode from 0.15 V to VDD - 0.15 V in 15 equal steps, on the schematics,
+because they probe the output devices. The power-down rows are in the
 section Power-down below.
 
 | Row | Limit | Worst figure | Corner | Netlist | Configuration |
 |---|---|---|---|---|---|
-| core_gm_min | 72 uS min | 90.6 uS | ff_hot | core extracted, alone | core |
-| output_current_low | 0.5 min | 0.784 | ss_hot | core extracted | driverail |
-| output_current_high | 2 max | 1.024 | ff_cold | core extracted | driverail |
-| output_current_mismatch_low | 0.5 min | 0.783 | ff_hot, 30 samples | core extracted | driverail |
-| output_current_mismatch_high | 2 max | 1.024 | ss_cold, 30 samples | core extracted | driverail |
-| output_current_spread | 0.12 max (sigma/mean) | 0.044 | ss_cold, 30 samples | core extracted | driverail |
-| openloop_drive_check | -40 dB max | -258.3 dB | ff_cold | core extracted | driverail |
-| slew_rate | 0.5 V/us min | 2.08 V/us | ss_cold | core extracted | driverail |
-| short_circuit_source | 20 mA max | 15.0 mA | ff_cold | core extracted | driverail |
-| short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | core extracted | driverail |
-| model_step_settling | 20 % max | 4.8 % | tt | model against core extracted | driverail |
-| model_ugf_low | 20 % max | 1.8 % (0.25 V) | ff_hot | model against core extracted | driverail |
-| model_ugf_high | 20 % max | 2.2 % (VDD - 0.25 V) | ss_cold | model against core extracted | driverail |
-| model_dc_gain | 3 dB max | 1.95 dB (VDD/2 +- 0.45 V) | ss_cold | model against core extracted | driverail |
-| model_follower_low | 0.1 mV max | 0.013 mV | ff_hot | model against core extracted | driverail |
-| model_follower_high | 0.1 mV max | 0.015 mV | ff_cold | model against core extracted | driverail |
-| model_wake_time | 20 % max | 6.1 % | ff_hot | model against core extracted | driverail |
-| model_standby_current_typical | 0.1 uA max | 0.0023 uA | tt only | model | driverail |
-| model_standby_current | 2 uA max | 1.03 uA | ff_hot | model | driverail |
-| model_phase_margin | 55 deg min | 63.1 deg | ff_cold | model | driverail |
-| model_ugf | 1 MHz min | 2.13 MHz | ss_hot | model | driverail |
+| core_gm_min | 72 uS min | 89.9 uS | ff_hot | core alone extracted | core |
+| bias_unit_ratio | 1 min | 1.18 | ss_cold | bias alone extracted | bias |
+| output_quiescent_window | 2 max | 1.23 | ss_hot | output alone extracted | output |
+| openloop_drive_check | -40 dB max | -258.3 dB | ff_cold | three blocks extracted | driverail |
+| slew_rate | 0.5 V/us min | 1.97 V/us | ss_cold | three blocks extracted | driverail |
+| short_circuit_source | 20 mA max | 15.0 mA | ff_cold | three blocks extracted | driverail |
+| short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | three blocks extracted | driverail |
+| model_step_settling | 20 % max | 5.6 % | tt | model against three blocks extracted | driverail |
+| model_ugf_low | 20 % max | 1.7 % (0.25 V) | ff_hot | model against three blocks extracted | driverail |
+| model_ugf_high | 20 % max | 2.3 % (VDD - 0.25 V) | ss_cold | model against three blocks extracted | driverail |
+| model_dc_gain | 3 dB max | 1.91 dB (VDD/2 +- 0.45 V) | ss_cold | model against three blocks extracted | driverail |
+| model_follower_low | 0.1 mV max | 0.012 mV | ff_hot | model against three blocks extracted | driverail |
+| model_follower_high | 0.1 mV max | 0.020 mV | ff_cold | model against three blocks extracted | driverail |
+| model_wake_time | 20 % max | 6.0 % | ff_hot | model against three blocks extracted | driverail |
+| model_standby_current_typical | 0.1 uA max | 0.0032 uA | tt only | model | driverail |
+| model_standby_current | 2 uA max | 1.05 uA | ff_hot | model | driverail |
+| model_phase_margin | 55 deg min | 61.7 deg | ff_cold | model | driverail |
+| model_ugf | 1 MHz min | 2.04 MHz | ss_hot | model | driverail |
+| output_current_low | 0.5 min | 0.786 | ss_hot | schematic | schematic |
+| output_current_high | 2 max | 1.023 | ff_cold | schematic | schematic |
+| output_current_mismatch_low | 0.5 min | 0.780 | ff_hot, 30 samples | schematic | schematic |
+| output_current_mismatch_high | 2 max | 1.025 | ss_cold, 30 samples | schematic | schematic |
+| output_current_spread | 0.12 max (sigma/mean) | 0.061 | ss_cold, 30 samples | schematic | schematic |
 | cascode_margin | 50 mV min | 54.3 mV | ss_cold | schematic | schematic |
 | stack_sources | 0 mV min | 42.3 mV | ss_cold | schematic | schematic |
 | class_ab_saturation | 0 mV min | 59.2 mV | ss_cold | schematic | schematic |
-| p_pair_headroom | 0 mV min | 91.5 mV | ff_hot | schematic | schematic |
-| p_pair_headroom_low_supply | 0 mV min | 56.4 mV | ff_hot at 1.62 V | schematic | schematic |
-| pair_gm_range | 72 uS min | 109.3 uS | ff_hot | schematic | schematic |
+| p_pair_headroom | 0 mV min | 89.2 mV | ff_hot | schematic | schematic |
+| p_pair_headroom_low_supply | 0 mV min | 54.1 mV | ff_hot at 1.62 V | schematic | schematic |
+| pair_gm_range | 72 uS min | 109.0 uS | ff_hot | schematic | schematic |
 | p_pair_sigma | 1.4 mV max | 1.29 mV | tt, 100 seeds | schematic | schematic |
-| release_passage | 30 ns max | 18.7 ns (VDD - 0.15 V) | ss_hot | schematic | schematic |
-| release_residual | 0.35 pC max | 0.66 pC (0.15 V), missed at 6 of 15 runs | ff_hot | schematic | schematic |
+| release_passage | 30 ns max | 18.6 ns (VDD - 0.15 V) | ss_hot | schematic | schematic |
+| release_residual | 0.35 pC max | 0.67 pC (0.15 V), missed at 6 of 15 runs | ff_hot | schematic | schematic |
 
 The short-circuit rows' 20 mA is the current that OUT and the output block's
 supply straps are drawn for, because the output has no current limit.
 
-In the same CI run core.toml and driverail.toml ended SIGNOFF PASS, and
-schematic.toml ended SIGNOFF OPEN on one row, release_residual, which three
-recorded attempts left out of reach and which stands in `signoff/pending`
-(section Power-down). Every other row was met, and each planted fault was
-caught: the P pair's well on its common source by follower_error (8.52 mV at
-ff_hot), both Miller capacitors at half area by phase_margin (40.3 deg at
-ff_cold) and by model_phase_margin (41.3 deg at ff_cold), the GP clamp left
-out by standby_current (14.1 uA at ff_hot, and 8.9 uA or more at every
-corner), the EN filter's capacitor left out by en_glitch_on (654 mV to
-851 mV at every corner), and a dummy's gate left on a signal net by LVS. The
-runs at the crossings of corner, supply and temperature outside the locked
-corners are in `doc/crossings.rst`; they ran on the release of commit
-cc95dff, before GN's drain switch became a transmission gate.
+In the same CI run bias.toml, core.toml, driverail.toml and output.toml
+ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN on one row,
+release_residual, which three recorded attempts left out of reach and which
+stands in `signoff/pending` (section Power-down). Every other row was met, and
+each planted fault was caught, the circuit faults drawn into the layouts as
+well as the netlists: the P pair's well on its common source by
+follower_error (8.86 mV at ff_hot), both Miller capacitors at half area by
+phase_margin (39.6 deg at ff_cold) and by model_phase_margin (40.7 deg at
+ff_cold), the GP clamp left out by standby_current (15.3 uA at ff_hot, and
+9.9 uA or more at every corner), the EN filter's capacitor left out by
+en_glitch_on (655 mV to 845 mV at every corner), a dummy's gate left on a
+signal net by the core's LVS, and a Miller MIM with its plates swapped by the
+output block's LVS. The runs at the crossings of corner, supply and
+temperature outside the locked corners are in `doc/crossings.rst`; they ran
+on the release of commit cc95dff, before GN's drain switch became a
+transmission gate and before the bias and output blocks were drawn.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
@@ -240,7 +232,7 @@ the clamped gates. EN is appended to the ports, `driverail VDD VSS IBIAS INP
 INN OUT EN`, and every bench but the power-down benches ties it high through
 1 kOhm from a source referred to VDD.
 
-EN passes through an RC of 220 kOhm and 1 pF (kit res_high_po and MIM) into a
+EN passes through an RC of 215 kOhm and 1 pF (kit res_high_po and MIM) into a
 Schmitt trigger before the EN buffer, so a pulse of up to 100 ns in either
 direction leaves the buffer in its state. The shortest pulse that switches it
 is 209 ns (ff_cold) to 389 ns (ss_hot), and the filter delays EN by 220 ns to
@@ -264,32 +256,45 @@ voltage followers hold GP and GN where MOP and MON carry under 1 % of their
 quiescent current (release testbench on commit cc95dff, the design review's
 row X5). Once the stacks carry their current, REL closes the drains and frees
 the gates in one edge, so each output device passes from 5 % to 50 % of its
-current within 18.7 ns (release_passage, worst of every corner and setpoint
-in the CI run of commit 27a8a2e). The buffers for EN and ready, and the GP
+current within 18.6 ns (release_passage, worst of every corner and setpoint
+in the CI run of commit c1677a2, on the schematics). The buffers for EN and ready, and the GP
 and GN clamps, hold their power-down state from the first few hundred mV of a
 supply ramp.
 
-These figures come from the CI run of commit 27a8a2e above, with the core
-extracted. wake_time and wake_excursion are read at the setpoints 0.15 V,
-VDD/2 and VDD - 0.15 V, the other rows at VDD/2. Run at all three setpoints
-(`signoff sim -j 2 signoff/driverail.toml powerdown --corner
+These figures come from the CI run of commit c1677a2 above, with the three
+blocks extracted. wake_time and wake_excursion are read at the setpoints
+0.15 V, VDD/2 and VDD - 0.15 V, the other rows at VDD/2. Run at all three
+setpoints (`signoff sim -j 2 signoff/driverail.toml powerdown --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` on the
-circuit of commit e7ea897), shutdown_time is longest at VDD - 0.15 V,
-0.76 us at ss_hot.
+circuit of commit e7ea897, before the blocks were drawn), shutdown_time was
+longest at VDD - 0.15 V, 0.76 us at ss_hot; that run was not repeated on the
+drawn blocks.
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| standby_current_typical | 0.1 uA max, tt | 0.0020 uA | tt |
-| standby_current | 2 uA max | 1.03 uA | ff_hot |
-| standby_ibias | 10 nA max | 0.144 nA | ff_hot |
-| output_leakage | 1.5 uA max | 0.91 uA | ff_hot |
-| wake_time | 10 us max (goal 5 us) | 2.96 us (0.15 V) | ss_cold |
-| wake_excursion | 50 mV max | 28.1 mV (VDD/2) | ss_hot |
-| powerup_excursion | 50 mV max | 31.5 mV | ss_cold |
-| shutdown_time | 1 us max | 0.55 us | ss_cold |
-| en_glitch_on | 1 mV max | 0.0005 mV | ff_cold |
-| en_glitch_off | 1 mV max | 0.012 mV | ss_hot |
-| en_glitch_off_current | 2 uA max | 1.20 uA | ff_hot |
+| Row | Limit | Worst figure | Corner | CI run of 27a8a2e |
+|---|---|---|---|---|
+| standby_current_typical | 0.1 uA max, tt | 0.0026 uA | tt | 0.0020 uA |
+| standby_current | 2 uA max | 1.05 uA | ff_hot | 1.03 uA |
+| standby_ibias | 10 nA max | 0.163 nA | ff_hot | 0.144 nA |
+| output_leakage | 1.5 uA max | 0.93 uA | ff_hot | 0.91 uA |
+| wake_time | 10 us max (goal 5 us) | 3.25 us (0.15 V) | ss_cold | 2.96 us |
+| wake_excursion | 50 mV max | 40.4 mV (0.15 V) | ff_cold | 28.1 mV (ss_hot, VDD/2) |
+| powerup_excursion | 50 mV max | 37.1 mV | ss_cold | 31.5 mV |
+| shutdown_time | 1 us max | 0.58 us | ss_cold | 0.55 us |
+| en_glitch_on | 1 mV max | 0.096 mV | ff_cold | 0.0005 mV |
+| en_glitch_off | 1 mV max | 0.015 mV | ss_hot | 0.012 mV |
+| en_glitch_off_current | 2 uA max | 1.26 uA | ff_hot | 1.20 uA |
+
+The last column is the CI run of commit 27a8a2e, with only the core
+extracted. Every row is met, but three moved by more than a tenth of their
+margins. wake_excursion at ff_cold rose from 17.0 mV to 37.6 mV at VDD/2 and
+to 40.4 mV at 0.15 V. Runs at ff_cold with each block left as its schematic
+in turn, and with the extracted capacitances placed on the bias schematic one
+group at a time, trace most of it to the 69 fF of wiring on DET, the bias
+ready detector's output, which delays ready, so the wake-up aid pulls PBIAS
+further before the output stage is released
+(`doc/failures/wake-excursion-ready-detector-wiring.rst`). wake_time at
+ss_cold rose from 2.96 to 3.25 us, and powerup_excursion at ss_cold from 31.5
+to 37.1 mV; these two were not traced further.
 
 The release's two transition figures are rows of `signoff/schematic.toml`
 (release testbench). release_passage is met at every corner and setpoint.
@@ -323,14 +328,14 @@ them, and the first node is held at OUT. On waking, the model therefore waits
 about `wake_delay`, then slews and settles as the buffer does. It does not
 carry the transistors' release disturbance: with the setpoint at VDD/2, where
 the load already holds OUT, the model is settled at once, whereas the
-transistors' OUT moves by 17.0 mV (ff_cold) to 28.1 mV (ss_hot) as the
+transistors' OUT moves by 15.4 mV (tt) to 37.6 mV (ff_cold) as the
 output stage is released (wake_excursion at VDD/2), and settles within 1 mV
-1.83 us to 2.39 us after EN rises (the model bench's transistor wake at
-VDD/2), both in the CI run of commit 27a8a2e.
+1.93 us to 2.64 us after EN rises (the model bench's transistor wake at
+VDD/2), both in the CI run of commit c1677a2.
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
-the transistor buffer, with the core extracted, in an open-loop sweep of 15
+the transistor buffer, with the three blocks extracted, in an open-loop sweep of 15
 common modes plus four that only the comparison reads, a loop-gain run,
 follower points near each rail, one transient with a 20 mV step at mid-supply
 and a 0.4 V to 1.4 V step, and five wake-up runs. Each wake-up run sleeps the
@@ -342,7 +347,11 @@ other deck ties EN high through 1 kOhm from VDD. The decks include the netlist
 that signoff gives it and place the blocks after it, and include no file from
 `ip/`, so they always simulate the netlist being judged. The poles beyond the
 first are a pair because one pole overshot the transistors
-(`doc/failures/model-single-second-pole.rst`), and the fit keeps the swing
+(`doc/failures/model-single-second-pole.rst`), fitted to the follower's closed
+loop, A/(1 + A), from a tenth of to three times the unity-gain frequency,
+because a coincident pair fitted to the open loop undershot the extracted
+transistors at ss_cold
+(`doc/failures/model-overshoot-under-the-settling-band.rst`), and the fit keeps the swing
 walls 5 mV wide or wider because a sharper wall lost the model's operating
 point at ff_cold (`doc/failures/model-sharp-swing-wall.rst`).
 
@@ -391,9 +400,8 @@ It runs every bench even when one misses a row, then names the benches that
 missed and exits non-zero. Today it does so at every locked corner but
 ss_cold for the release testbench, whose row release_residual misses at the
 rail setpoints and stands in `signoff/pending`. In a fresh clone with an
-empty HOME, on commit ab633e7, it took 11 minutes at tt while CI ran beside
-it; that commit's target still stopped at the first miss, the release
-testbench, so it did not reach core_gm.
+empty HOME, on commit 8517c37, it took 744 s at tt while CI ran beside it,
+printed every row, and named the release testbench alone.
 
 Draw the three blocks into `build/gds/BLOCK.gds`, and redraw their pictures in
 `doc/`:
