@@ -121,14 +121,16 @@ output and class-AB devices, so they grow steeply with temperature and are
 largest at ff_hot. The temperature sweeps give the standby current and the
 wake-up time at VDD/2 from -40 C to 125 C.
 
-EN reaches the buffer through a filter: 220 kOhm and 1 pF of kit resistor
+EN reaches the buffer through a filter: 215 kOhm and 1 pF of kit resistor
 and MIM into a Schmitt trigger. A pulse on EN of up to 100 ns in either
 direction leaves the buffer in its state at every corner (rows en_glitch_on
 and en_glitch_off). The filter also delays every change of EN, so the wake-up
 and shutdown times above include it. The figures below are from the
 en_glitch testbenches' trials on the circuit of the EN filter, recorded in
 `doc/en_filter.rst` with their runs. The delay runs from EN's 50 % crossing
-to the filter output's.
+to the filter output's. Those trials ran on the schematic before the bias
+block was drawn; the drawn filter adds about 85 fF of wiring to its 1 pF, so
+expect pulses and delays about a tenth longer. They were not measured again.
 
 | Corner | Shortest low pulse that shuts down | Shortest high pulse that wakes | Delay, EN falling | Delay, EN rising |
 |---|---|---|---|---|
@@ -150,7 +152,8 @@ and GN where the output pair carries under 1 % of its quiescent current
 (release testbench on commit cc95dff, the design review's row X5). Once the
 stacks carry their current, one edge closes the drains and frees the gates,
 so each output device passes from 5 % to 50 % of its quiescent current
-within 18.7 ns (release_passage in the CI run of commit 27a8a2e) and the
+within 18.6 ns (release_passage in the CI run of commit c1677a2, on the
+schematics) and the
 loop takes OUT over at full gain. OUT
 moves from its power-down value to the setpoint with a kick of at most the
 wake_excursion figure in the key-parameter table. Do not rely on OUT before
@@ -175,13 +178,13 @@ The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
 `driverail/datasheet.py`. Its first line names the sign-off runs that made it
 by their command and commit, and its section By corner gives the slew rates,
 short-circuit currents and power-down figures at each corner. The committed
-table and plots come from the CI run of commit 27a8a2e on 2026-12-26
+table and plots come from the CI run of commit c1677a2 on 2026-12-26
 (`.ci/run` on a clean clone with an empty HOME), read by `make datasheet` in
-that clone. In that run core.toml and driverail.toml ended SIGNOFF PASS, and
-schematic.toml ended SIGNOFF OPEN, because release_residual, one of the two
-figures by which the output stage's release is judged, misses at the rail
-setpoints (0.66 pC at worst against 0.35 pC) after three recorded attempts
-and stands in `signoff/pending`. The wake-up excursion that it stands for is
+that clone. In that run bias.toml, core.toml, driverail.toml and output.toml
+ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN, because
+release_residual, one of the two figures by which the output stage's release
+is judged, misses at the rail setpoints (0.67 pC at worst against 0.35 pC)
+after three recorded attempts and stands in `signoff/pending`. The wake-up excursion that it stands for is
 met at every corner and setpoint. Every other row was met.
 
 At a glance, from that run (least figure over the five corners where the row
@@ -189,23 +192,23 @@ has a minimum, largest where it has a maximum):
 
 | Parameter | Figure | Corner | Limit | Netlist |
 |---|---|---|---|---|
-| Open-loop DC gain at mid-supply | 78.4 dB | ff_hot | 75 dB min | extracted |
-| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.12 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
-| Phase margin at mid-supply | 62.7 deg | ff_cold | 55 deg min | extracted |
-| Follower error, 0.15 V to VDD - 0.15 V | 1.17 mV | ff_hot | 5 mV max | extracted |
-| Input offset sigma, 40 samples | 1.78 mV | tt, 0.3 V | 3 mV max | extracted |
-| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.72 us | ss_cold | 3 us max | extracted |
-| Slew rate, lesser edge | 2.08 V/us | ss_cold | 0.5 V/us min | extracted |
+| Open-loop DC gain at mid-supply | 78.5 dB | ff_hot | 75 dB min | extracted |
+| Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.04 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
+| Phase margin at mid-supply | 61.3 deg | ff_cold | 55 deg min | extracted |
+| Follower error, 0.15 V to VDD - 0.15 V | 1.18 mV | ff_hot | 5 mV max | extracted |
+| Input offset sigma, 40 samples | 1.82 mV | tt, 0.3 V | 3 mV max | extracted |
+| Settling of a 0.4 V to 1.4 V step to 1 mV | 0.75 us | ss_cold | 3 us max | extracted |
+| Slew rate, lesser edge | 1.97 V/us | ss_cold | 0.5 V/us min | extracted |
 | Supply current | 234.6 uA | tt | 330 uA max | extracted |
 | Short-circuit current, sourced | 15.0 mA | ff_cold | 20 mA max | extracted |
 | Short-circuit current, sunk | 10.6 mA | ff_cold | 20 mA max | extracted |
-| Standby current | 1.03 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
-| Wake-up time | 2.96 us | ss_cold, 0.15 V | 10 us max | extracted |
-| Wake-up excursion | 28.1 mV | ss_hot, VDD/2 | 50 mV max | extracted |
-| Shutdown time | 0.55 us | ss_cold | 1 us max | extracted |
-| Supply rejection at 10 kHz | 56.2 dB | ss_hot | 40 dB min (stretch) | extracted |
-| Input noise at 100 kHz | 39.5 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
-| Model against transistors, 20 mV step settling | 3.9 % | tt | 20 % max | model against extracted |
+| Standby current | 1.05 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
+| Wake-up time | 3.25 us | ss_cold, 0.15 V | 10 us max | extracted |
+| Wake-up excursion | 40.4 mV | ff_cold, 0.15 V | 50 mV max | extracted |
+| Shutdown time | 0.58 us | ss_cold | 1 us max | extracted |
+| Supply rejection at 10 kHz | 55.7 dB | ss_hot | 40 dB min (stretch) | extracted |
+| Input noise at 100 kHz | 39.6 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
+| Model against transistors, 20 mV step settling | 3.1 % | tt | 20 % max | model against extracted |
 
 You can
 regenerate it, with the plots below, after the sign-off runs:
@@ -313,13 +316,14 @@ its run folder, for example
 | wake_delay, wake_width, sleep_time | time for the awake state to reach half way after EN rises, the width of its gate, and its fall time after EN falls |
 | cout | capacitance that OUT carries in power-down, the Miller capacitors through the clamped gates |
 
-The model was held to the transistors, with the core extracted, at every
-corner of the CI run named above. Its 20 mV step settles within 3.1 % of the
-transistors' time, its 0.4 V to 1.4 V step within 4.3 %, its unity-gain
-frequency at 0.25 V and VDD - 0.25 V within 1.9 %, its DC gain at
-VDD/2 +- 0.45 V within 1.9 dB, its follower error at 0.15 V and VDD - 0.15 V
-within 0.017 mV and its wake-up time within 16.7 % (ff_hot). Its own phase
-margin is 63.8 deg at ff_cold, against 63.4 deg for the transistors. The
+The model was held to the transistors, with the three blocks extracted, at
+every corner of the CI run named above. Its 20 mV step settles within 3.1 %
+of the transistors' time, its 0.4 V to 1.4 V step within 5.6 %, its
+unity-gain frequency at 0.25 V and VDD - 0.25 V within 2.3 %, its DC gain at
+VDD/2 +- 0.45 V within 1.9 dB, its follower error at 0.15 V and
+VDD - 0.15 V within 0.020 mV and its wake-up time within 6.0 % (ff_hot). Its
+own phase margin is 61.7 deg at ff_cold, against 61.3 deg for the
+transistors. The
 model does not carry mismatch, supply rejection, noise or behaviour outside
 the operating conditions. Its settling after a large step does not show the
 transistors' ringing of a few millivolts, and its wake-up does not show the
@@ -331,7 +335,9 @@ at VDD/2.
 ![Temperature sweeps](temperature_sweeps.png)
 
 The buffer is run at the typical process from -40 C to 125 C in steps of
-15 C, at 1.62 V and at 1.98 V, with the core extracted. The table, with the
+15 C, at 1.62 V and at 1.98 V. The last run, on commit 27a8a2e, had the core
+extracted and the bias and output blocks as schematics; it was not repeated
+on the drawn blocks. The table, with the
 command, commit and date of the run that made it, is in
 `doc/temperature_sweeps.rst`, which `make sweeps` regenerates outside CI
 together with the plot. It holds the open-loop and loop figures, the follower
