@@ -84,7 +84,9 @@ these locked rows moved by more than a tenth of their margins. The phase
 margin at ff_cold fell from 62.7 to 61.3 deg and the unity-gain frequency at
 ss_hot from 2.12 to 2.04 MHz: the output block's wiring adds about 180 fF
 from OUT to each Miller capacitor's inner plate and 107 fF to 185 fF on GP,
-GN and the control lines, against the 40 fF and 10 fF estimated before, and
+GN and the control lines (`signoff extract signoff/driverail.toml
+driverail_output` on commit c1677a2), against the 40 fF and 10 fF estimated
+before, and
 the core's dummies now load the folding nodes PD1 and ND1 (0.4 deg at tt,
 section Layout). Settling at ss_cold rose from 0.72 to 0.75 us with the
 slower loop. The offset sigma at 0.3 V rose from 1.78 to 1.82 mV, because

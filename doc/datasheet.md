@@ -129,8 +129,10 @@ and shutdown times above include it. The figures below are from the
 en_glitch testbenches' trials on the circuit of the EN filter, recorded in
 `doc/en_filter.rst` with their runs. The delay runs from EN's 50 % crossing
 to the filter output's. Those trials ran on the schematic before the bias
-block was drawn; the drawn filter adds about 85 fF of wiring to its 1 pF, so
-expect pulses and delays about a tenth longer. They were not measured again.
+block was drawn; the drawn filter adds 85 fF of wiring to its 1 pF
+(`signoff extract signoff/driverail.toml driverail_bias` on commit c1677a2),
+so expect pulses and delays about a tenth longer. They were not measured
+again.
 
 | Corner | Shortest low pulse that shuts down | Shortest high pulse that wakes | Delay, EN falling | Delay, EN rising |
 |---|---|---|---|---|
