@@ -13,7 +13,7 @@ SCHEMATIC_BENCHES = bias pairs pair_mismatch output_current release
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid tables budget layout layout-plot model results crossings pytest signoff pending check clean
+.PHONY: all venv gmid tables budget layout layout-plot lef model results crossings pytest signoff pending check clean
 
 all: check
 
@@ -48,6 +48,13 @@ layout-plot: layout
 	@for block in $(BLOCKS); do \
 		$(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+
+# LEF abstract of the top cell, written by Magic from its GDS
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: layout
+	@test -f $(MAGICRC) || { echo "make: no Magic setup at $(MAGICRC)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 
 # Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/driverail.osdi
@@ -100,7 +107,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; only SIGNOFF PASS is signed off
-signoff: layout model
+signoff: layout lef model
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
@@ -113,7 +120,7 @@ pending:
 	@cat signoff/pending
 
 # what CI runs
-check: tables budget layout model pytest signoff pending
+check: tables budget layout lef model pytest signoff pending
 
 clean:
 	rm -rf build
