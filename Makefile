@@ -38,16 +38,18 @@ tables: venv
 budget: venv
 	$(PYTHON) -m driverail.budget
 
-# drawn blocks into build/gds, and their pictures in doc/
+# drawn blocks and the top cell into build/gds, and their pictures in doc/
 BLOCKS = driverail_bias driverail_core driverail_output
 
 layout: venv
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/driverail.py
 
 layout-plot: layout
 	@for block in $(BLOCKS); do \
 		$(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON_EXE) layout/plot_layout.py --upper build/gds/driverail.gds doc/driverail_layout.png
 
 # Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/driverail.osdi

@@ -8,6 +8,7 @@ import klayout.lay as lay
 
 # drawn layers shown, bottom to top
 SHOWN = ["64/20", "65/20", "65/44", "66/20", "125/44", "67/20", "68/20", "69/20", "70/20"]
+UPPER = ["71/20", "72/20"]
 
 
 def main():
@@ -15,6 +16,7 @@ def main():
     parser.add_argument("gds", type=Path, nargs="?", default=Path("build/gds/driverail_core.gds"))
     parser.add_argument("out", type=Path, nargs="?", default=Path("doc/driverail_core_layout.png"))
     parser.add_argument("--width", type=int, default=560)
+    parser.add_argument("--upper", action="store_true", help="show met4 and met5 too")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -23,9 +25,10 @@ def main():
     view.max_hier()
 
     # hide everything but the drawn layers
+    shown = SHOWN + UPPER if args.upper else SHOWN
     for layer in view.each_layer():
         source = layer.source.split("@")[0]
-        layer.visible = source in SHOWN
+        layer.visible = source in shown
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")

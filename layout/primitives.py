@@ -326,6 +326,9 @@ RPM = (86, 20)
 POLY_RES = (66, 13)
 PIN[MET4] = (71, 16)
 TEXT[MET4] = (71, 5)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+BOUNDARY = (235, 4)
 
 MIM_PLATE = 200          # met3 bottom plate beyond capm
 MIM_TOP_INSET = 195      # met4 top plate inside capm
