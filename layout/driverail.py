@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from primitives import (BOUNDARY, MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, cuts, label, rect,
+from primitives import (BOUNDARY, CAPM, MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, cuts, label, rect,
                         snap, um, write)
 
 GDS = Path("build/gds")
@@ -82,6 +82,19 @@ class Block:
                     return self.rect(*box)
         raise SystemExit(f"driverail: {self.name} has no {net} label on layer {layer[0]}")
 
+    def ring(self, net):
+        """The heights of the bottom and top strips of the tap ring that carries the block's
+        label for net, from the ring's side strip under the label."""
+        for text in self.cell.get_labels():
+            if text.text == net and text.layer == MET1[0]:
+                x, y = text.origin
+                sides = [polygon.bounding_box() for polygon in self.cell.get_polygons(layer=MET1[0], datatype=MET1[1])
+                         if polygon.contain((x, y))]
+                (_, bottom), (_, top) = max(sides, key=lambda box: box[1][1] - box[0][1])
+                oy = self.origin[1]
+                return oy + round(bottom * 1000) + 235, oy + round(top * 1000) - 235
+        raise SystemExit(f"driverail: {self.name} has no {net} label on met1")
+
     def reference(self):
         ox, oy = self.origin
         if self.mirrored:
@@ -97,6 +110,7 @@ class Top:
         self.cell = cell
         self.drawn = {layer: [] for layer in SPACE}
         self.fixed = {layer: [shape for block in blocks for shape in block.shapes(layer)] for layer in SPACE}
+        self.capm = [shape for block in blocks for shape in block.shapes(CAPM)]
 
     def touching(self, layer, box):
         """The blocks' shapes on layer that overlap or abut box, so belong to its net."""
@@ -115,6 +129,12 @@ class Top:
         for other in others:
             if x0 - space < other[2] and other[0] < x1 + space and y0 - space < other[3] and other[1] < y1 + space:
                 return other
+
+        # keep met3 off the MIM capacitors' capm by the kit's 1.34 um (capm.11)
+        if layer == MET3:
+            for other in self.capm:
+                if x0 - 1400 < other[2] and other[0] < x1 + 1400 and y0 - 1400 < other[3] and other[1] < y1 + 1400:
+                    return other
         return None
 
     def add(self, layer, box, net, own=()):
@@ -319,27 +339,22 @@ def driverail(library):
         rect(cell, VIA4, x - 400, strip_y - 400, x + 400, strip_y + 400)
         return x
 
-    def strip(block, which):
-        """The height of a block's lowest or highest ring strip, a long met1 tap strip."""
-        ys = sorted((shape[1] + shape[3]) // 2 for shape in block.shapes(MET1)
-                    if shape[3] - shape[1] == 470 and shape[2] - shape[0] > 20000)
-        return ys[0] if which == "lowest" else ys[-1]
+    # VSS of the bias block and the core, from the bottom strip of each one's labelled ring by
+    # met5 straps to the VSS spine
+    for block in (bias, core):
+        y = block.ring("VSS")[0]
+        x = tie(block, "VSS", y, block.outline[2] - 12000, -1)
+        top.add(MET5, (x - RAIL // 2, y - RAIL // 2, spine_x1, y + RAIL // 2), "VSS")
 
-    # VSS of the bias block and the core by met5 straps to the VSS spine
-    y = strip(bias, "lowest")
-    x = tie(bias, "VSS", y, bias.outline[2] - 12000, -1)
-    top.add(MET5, (x - RAIL // 2, y - RAIL // 2, spine_x1, y + RAIL // 2), "VSS")
-    y = strip(core, "lowest")
-    x = tie(core, "VSS", y, core.outline[2] - 12000, -1)
-    top.add(MET5, (x - RAIL // 2, y - RAIL // 2, spine_x1, y + RAIL // 2), "VSS")
-
-    # VDD of the core along its top strip to the VDD spine, and the bias block's by a met5 riser
-    y_core = strip(core, "highest")
+    # VDD of the core from the top strip of its labelled ring to the VDD spine, and the bias
+    # block's by a met5 riser to that strap. The core's highest strip belongs to the P pair's own
+    # ring, which a well fault puts on PTAIL.
+    y_core = core.ring("VDD")[1]
     x_core = tie(core, "VDD", y_core, core.outline[0] + 8000)
     top.add(MET5, (x_core - RAIL // 2, y_core - RAIL // 2, spine_x1, y_core + RAIL // 2), "VDD")
-    y = strip(bias, "highest")
+    y = bias.ring("VDD")[1]
     x = tie(bias, "VDD", y, (core.outline[0] + core.outline[2]) // 2 + 8000)
-    top.add(MET5, (x - RAIL // 2, y - RAIL // 2, x + RAIL // 2, y_core), "VDD")
+    top.add(MET5, (x - RAIL // 2, y - RAIL // 2, x + RAIL // 2, y_core + RAIL // 2), "VDD")
 
     # signal pins: INP and INN up the core's columns, EN and IBIAS down the bias block's
     for block, net, y in ((core, "INP", top_edge), (core, "INN", top_edge), (bias, "EN", 0), (bias, "IBIAS", 0)):
