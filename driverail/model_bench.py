@@ -60,13 +60,8 @@ WAKE_RUNS = ("low", "mid", "high", "step_low", "step_high")
 WAKE_FIT = "low"
 WAKE_CHECKS = ("high", "step_low", "step_high")
 
-TRANSISTOR_BUFFER = """\
-.subckt driverail VDD VSS IBIAS INP INN OUT EN
-Xbias VDD VSS IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB driverail_bias
-Xcore VDD VSS INP INN NBIAS NCASC PBIAS PCASC SP SN GP GN driverail_core
-Xoutput VDD VSS NBIAS PBIAS SP SN GP GN OUT RDY RDYB driverail_output
-.ends driverail
-"""
+CELL = "driverail"
+PORTS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT", "EN")
 
 FAILURE = re.compile(r"^\s*error|failed|aborted|timestep too small|not available|iteration limit", re.IGNORECASE)
 
@@ -299,8 +294,27 @@ BENCHES = {
 
 
 def transistor_deck(title, header, netlist, body):
-    """A deck on the kit's models and the configured netlist, blocks placed after it."""
-    return [f"* {title}", f".include {header}", f".include {netlist}", "", TRANSISTOR_BUFFER, *body]
+    """A deck on the kit's models and the configured netlist, whose driverail the bench places."""
+    return [f"* {title}", f".include {header}", f".include {netlist}", "", *body]
+
+
+def subcircuit_ports(text, name):
+    """Ports of a subcircuit that a netlist defines, in order, or None where it defines none."""
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return tuple(word.upper() for word in words[2:] if "=" not in word)
+    return None
+
+
+def check_netlist(netlist):
+    """The configured netlist must define the whole buffer with the ports that the decks connect."""
+    ports = subcircuit_ports(netlist.read_text(errors="replace"), CELL)
+    if ports is None:
+        raise SimulationError(f"{netlist} defines no {CELL} subcircuit; list {CELL} in the bench's cell")
+    if ports != PORTS:
+        raise SimulationError(f"{netlist}: {CELL} has ports {' '.join(ports)}, the decks connect {' '.join(PORTS)}")
 
 
 def model_card(parameters):
@@ -312,9 +326,9 @@ def model_deck(title, parameters, body):
     return [
         f"* {title}",
         model_card(parameters),
-        ".subckt driverail VDD VSS IBIAS INP INN OUT EN",
-        "N1 VDD VSS IBIAS INP INN OUT EN buffer",
-        ".ends driverail",
+        f".subckt {CELL} {' '.join(PORTS)}",
+        f"N1 {' '.join(PORTS)} buffer",
+        f".ends {CELL}",
         "",
         *body,
     ]
@@ -771,6 +785,7 @@ def main():
     try:
         if not osdi.is_file():
             raise SimulationError(f"no compiled model at {osdi}; run make model")
+        check_netlist(netlist)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n" f"osdi '{osdi}'\n")

@@ -283,7 +283,28 @@ def test_standby_row_reads_the_model_own_runs():
     assert figures["model_standby_ua"] == pytest.approx(0.5)
 
 
-def fake_run(tmp_path, monkeypatch, mode):
+# What a flat extraction of the top cell looks like to the bench
+FLAT_NETLIST = """\
+* The cells of bench model
+* driverail, extracted by Magic
+.subckt driverail VDD VSS IBIAS INP INN OUT EN
+X0 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=10 l=0.5
+.ends
+"""
+
+# The three-block netlist that signoff wrote while the blocks were listed in cell
+BLOCK_NETLIST = """\
+* The cells of bench model
+.subckt driverail_bias VDD VSS IBIAS EN NBIAS NCASC PBIAS PCASC RDY RDYB
+.ends
+.subckt driverail_core VDD VSS INP INN NBIAS NCASC PBIAS PCASC SP SN GP GN
+.ends
+.subckt driverail_output VDD VSS NBIAS PBIAS SP SN GP GN OUT RDY RDYB
+.ends
+"""
+
+
+def fake_run(tmp_path, monkeypatch, mode, cells=FLAT_NETLIST):
     """Run the bench's main with a stand-in ngspice."""
     tools = tmp_path / "tools"
     tools.mkdir()
@@ -295,7 +316,7 @@ def fake_run(tmp_path, monkeypatch, mode):
     folder = tmp_path / "run"
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    netlist.write_text(cells)
 
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_NGSPICE", mode)
@@ -323,7 +344,7 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys, mode, m
     assert not re.search(r"^\w+ = ", captured.out, re.MULTILINE)
 
 
-def test_decks_place_blocks_after_the_netlist(tmp_path, monkeypatch):
+def test_transistor_decks_place_the_netlist_driverail(tmp_path, monkeypatch):
     status, folder, netlist = fake_run(tmp_path, monkeypatch, "crash")
     assert status != 0
     decks = sorted(folder.glob("transistors_*.sp"))
@@ -335,11 +356,33 @@ def test_decks_place_blocks_after_the_netlist(tmp_path, monkeypatch):
         assert not any(re.search(r"(^|/)ip/|driverail\w*\.spice", line) for line in includes), deck.name
         assert includes[-1] == f".include {netlist}", deck.name
 
-        # The blocks must follow the netlist, since ngspice keeps a subcircuit's first definition
-        netlist_line = lines.index(f".include {netlist}")
-        for block in ("Xbias", "Xcore", "Xoutput"):
-            placed = [k for k, line in enumerate(lines) if line.startswith(block + " ")]
-            assert len(placed) == 1 and placed[0] > netlist_line, (deck.name, block)
+        # The deck defines no subcircuit, since ngspice would keep its first definition of driverail
+        assert not any(line.lower().startswith(".subckt") for line in lines), deck.name
+        placed = [line for line in lines if line.startswith("XDUT ")]
+        assert len(placed) == 1 and placed[0].split()[-1] == "driverail", deck.name
+        assert lines.index(placed[0]) > lines.index(f".include {netlist}"), deck.name
+
+
+@pytest.mark.parametrize("cells, message", [
+    (BLOCK_NETLIST, "defines no driverail subcircuit"),
+    (FLAT_NETLIST.replace("INN OUT EN", "INN EN OUT"), "has ports VDD VSS IBIAS INP INN EN OUT"),
+    ("", "defines no driverail subcircuit"),
+])
+def test_netlist_without_the_whole_buffer_fails(tmp_path, monkeypatch, capsys, cells, message):
+    status, folder, _ = fake_run(tmp_path, monkeypatch, "crash", cells=cells)
+    captured = capsys.readouterr()
+    print(f"exit {status}, {captured.err.strip()}")
+    assert status != 0
+    assert message in captured.err
+    assert not list(folder.glob("transistors_*.sp"))
+
+
+def test_ports_read_across_continuation_lines():
+    text = ".SUBCKT Driverail VDD VSS IBIAS\n+ INP INN\n  + OUT EN\nX0 a b c d nfet\n.ends\n"
+    ports = model_bench.subcircuit_ports(text, "driverail")
+    print("ports:", ports)
+    assert ports == model_bench.PORTS
+    assert model_bench.subcircuit_ports(text, "driverail_core") is None
 
 
 def test_model_decks_include_nothing():
