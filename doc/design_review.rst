@@ -208,12 +208,14 @@ the row names another run.
      - A model command that includes an ip/ file before $SIGNOFF_NETLIST
        simulates the schematic core while the run is tagged extracted.
      - serious
-     - The model bench writes its own instance lines after
-       $SIGNOFF_NETLIST and includes no ip/ file.
+     - The model bench includes no ip/ file and places the driverail that
+       $SIGNOFF_NETLIST defines, now the whole IP extracted.
      - driverail/model_bench.py writes its decks with the header, then the
-       netlist, then its own driverail subcircuit. tests/test_model_bench.py
-       checks that no written deck includes an ip/ file and that the blocks
-       follow the netlist include.
+       netlist, then the bench around XDUT, and stops unless the netlist
+       defines driverail with the ports that the decks connect.
+       tests/test_model_bench.py checks that no written deck includes an
+       ip/ file or defines a subcircuit, and that a netlist of the three
+       blocks alone fails.
    * - L4
      - An unmatched tail route cannot be caught as a layout fault, because
        the tail is one net and capacitance-only extraction barely sees it.
@@ -434,11 +436,15 @@ driverail.toml.
      - The supply testbench keeps iq_ua from its ammeter alone. The
        output-current sweep and its five rows moved to
        bench/output_current.sp in signoff/schematic.toml, beside the
-       release testbench. The model bench still names the three blocks,
-       which stays right until the top cell is listed alone.
+       release testbench. With the top cell drawn, signoff/driverail.toml
+       lists driverail alone, and the model bench lists it in cell and
+       places the netlist's own driverail. No bench of that configuration
+       probes a device or an inner node.
      - quiescent_current in signoff/driverail.toml and the output-current
-       rows in signoff/schematic.toml. The model bench's wrapper waits for
-       the top cell (top_layout in signoff/pending).
+       rows in signoff/schematic.toml. The model bench on the whole IP
+       extracted, commit 5371351 at tt (``signoff sim
+       signoff/driverail.toml model --corner tt``): model_agreement
+       3.27 %.
    * - X2
      - Planted circuit faults in a drawn block stop reaching the netlist.
      - serious
@@ -448,7 +454,8 @@ driverail.toml.
        schematic.
      - The faults check of signoff/driverail.toml. On copies of commit
        1a2e4ca at tt: standby_current 12.3 uA, phase_margin 43.5 deg and
-       en_glitch_on 756 mV.
+       en_glitch_on 756 mV. With the top cell rebuilt from the patched
+       block, a copy of commit 5371351 gave standby_current 12.25 uA at tt.
    * - X3
      - A 5 ns arrival window cannot be met and is the wrong measure.
      - serious
