@@ -153,6 +153,7 @@ RUN_SCHEMATIC ?= build/signoff/schematic
 RUN_CORE ?= build/signoff/core
 RUN_BIAS ?= build/signoff/bias
 RUN_OUTPUT ?= build/signoff/output
+RUN_TOP ?= build/signoff/top
 DATASHEET_RUNS ?= build/datasheet
 
 datasheet: layout
@@ -163,7 +164,7 @@ datasheet: layout
 		$$command < /dev/null || echo "datasheet: a row missed or a run failed above, the plots need every figure"; \
 	done < $(DATASHEET_RUNS)/commands
 	$(PYTHON) -m driverail.datasheet --run $(RUN) --schematic-run $(RUN_SCHEMATIC) --core-run $(RUN_CORE) \
-		--bias-run $(RUN_BIAS) --output-run $(RUN_OUTPUT) \
+		--bias-run $(RUN_BIAS) --output-run $(RUN_OUTPUT) --top-run $(RUN_TOP) \
 		--extra $(DATASHEET_RUNS)
 
 # phase margin against load capacitance outside CI, at tt and the corner of least margin

@@ -22,9 +22,10 @@ CONFIGS = {
     "core": "signoff/core.toml",
     "bias": "signoff/bias.toml",
     "output": "signoff/output.toml",
+    "top": "signoff/top.toml",
 }
 TAGS = {"driverail": "extracted", "schematic": "schematic", "core": "block extracted", "bias": "block extracted",
-        "output": "block extracted"}
+        "output": "block extracted", "top": "extracted"}
 BLOCKS = ("bias", "core", "output")
 MODEL_ROWS = ("model_phase_margin", "model_ugf", "model_standby_current_typical", "model_standby_current")
 COMPARISON_ROWS = ("model_agreement", "model_step_settling", "model_ugf_low", "model_ugf_high", "model_dc_gain",
@@ -117,7 +118,7 @@ def plot_loop_gain(run, rails_run, out):
     gain_axis.set_ylabel("Loop gain (dB)")
     phase_axis.set_ylabel("Phase (deg)")
     phase_axis.set_xlabel("Frequency (Hz)")
-    gain_axis.set_title("Follower loop gain at tt, 1.8 V, 27 C, rated load, blocks extracted", fontsize=10)
+    gain_axis.set_title("Follower loop gain at tt, 1.8 V, 27 C, rated load, whole IP extracted", fontsize=10)
     gain_axis.legend(fontsize=8)
     phase_axis.legend(fontsize=8, title="Phase margin", title_fontsize=8, loc="lower left")
     for axis in (gain_axis, phase_axis):
@@ -143,7 +144,7 @@ def plot_openloop(openloop_run, out):
     ugf_axis.set_ylabel("Unity-gain frequency (MHz)")
     ugf_axis.set_xlabel("Common mode (V)")
     ugf_axis.set_ylim(bottom=0)
-    gain_axis.set_title("Open-loop gain at tt, 1.8 V, 27 C, rated load, blocks extracted", fontsize=10)
+    gain_axis.set_title("Open-loop gain at tt, 1.8 V, 27 C, rated load, whole IP extracted", fontsize=10)
     for axis in (gain_axis, ugf_axis):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
@@ -194,7 +195,7 @@ def plot_step(run, values, out):
     wave_axis.set_xlabel("Time (us)")
     error_axis.set_ylabel("OUT - final (mV)")
     error_axis.set_xlabel("Time (us), rising step at 2 us")
-    wave_axis.set_title("Follower step 0.4 V to 1.4 V and back, rated load, blocks extracted", fontsize=10)
+    wave_axis.set_title("Follower step 0.4 V to 1.4 V and back, rated load, whole IP extracted", fontsize=10)
     wave_axis.legend(fontsize=7)
     error_axis.legend(fontsize=7, ncol=2)
     for axis in (wave_axis, error_axis):
@@ -227,14 +228,14 @@ def plot_wake(run, out):
 # Area
 
 def area_lines(runs):
-    """Each drawn block's area as its configuration's lvs printed it, and its outline from the GDS."""
+    """Each drawn cell's area as its configuration's lvs printed it, and its outline from the GDS."""
     lines = [
-        "| Block | Area (um2) | Outline (um) | Source |",
+        "| Cell | Area (um2) | Outline (um) | Source |",
         "|---|---|---|---|",
     ]
     total = 0.0
-    for block in BLOCKS:
-        cell = f"driverail_{block}"
+    for block in BLOCKS + ("top",):
+        cell = "driverail" if block == "top" else f"driverail_{block}"
         report = Path(runs[block]) / "report.json"
         try:
             figures = json.loads(report.read_text())["figures"]
@@ -249,12 +250,11 @@ def area_lines(runs):
         if len(tops) != 1:
             raise ResultError(f"{gds}: {len(tops)} top cells")
         (left, bottom), (right, top) = tops[0].bounding_box()
+        if block == "top":
+            lines.append(f"| three blocks | {total:.0f} | | sum of the rows above |")
         total += area
         lines.append(f"| {cell} | {area:.0f} | {right - left:.2f} x {top - bottom:.2f} | "
                      f"`{run_command(runs[block], CONFIGS[block])}` |")
-    lines += [
-        f"| three blocks | {total:.0f} | | sum; the top cell that joins them is not drawn yet |",
-    ]
     return lines
 
 
@@ -380,10 +380,9 @@ def write_table(path, runs, extra):
         "## Notes",
         "",
         "Min and Max are taken over every corner, common mode and sample that the run holds, and Typ "
-        "is the worst figure at tt. Netlist extracted means driverail_bias, driverail_core and "
-        "driverail_output each extracted from its layout by Magic (wire capacitance, no wire resistance) "
-        "and joined by the schematic top level; the top cell is not drawn yet, so the wires between the "
-        "blocks are not in it. Block extracted means that block alone extracted, in its own configuration. "
+        "is the worst figure at tt. Netlist extracted means the top cell driverail, the three blocks "
+        "and the wires between them, extracted from its layout by Magic as one netlist (wire capacitance, "
+        "no wire resistance). Block extracted means that block alone extracted, in its own configuration. "
         "Schematic means every block as its schematic, and model the Verilog-A model. Model against "
         "extracted rows compare the model with the extracted netlist at the same corner, in the model bench.",
         "",
@@ -412,6 +411,7 @@ def main():
     parser.add_argument("--core-run", type=Path, default=Path("build/signoff/core"))
     parser.add_argument("--bias-run", type=Path, default=Path("build/signoff/bias"))
     parser.add_argument("--output-run", type=Path, default=Path("build/signoff/output"))
+    parser.add_argument("--top-run", type=Path, default=Path("build/signoff/top"))
     parser.add_argument("--extra", type=Path, default=Path("build/datasheet"),
                         help="folder of the extra runs at tt")
     parser.add_argument("--out", type=Path, default=Path("doc"))
@@ -419,7 +419,7 @@ def main():
     parser.add_argument("--area", action="store_true", help="print the area table and stop")
     args = parser.parse_args()
     runs = {"driverail": args.run, "schematic": args.schematic_run, "core": args.core_run,
-            "bias": args.bias_run, "output": args.output_run}
+            "bias": args.bias_run, "output": args.output_run, "top": args.top_run}
 
     # Print the area alone
     if args.area:
