@@ -23,15 +23,15 @@ RL OUT VMID 10k
 CL OUT 0 20p
 VMID VMID 0 {vdd/2}
 
-* Starting guesses for every point of a segment. In HSPICE compatibility mode ngspice solves
-* each point of a DC sweep from scratch and ignores the point before, and from scratch this
-* buffer needs gmin stepping at about 2 s a point. The control block below moves OUT's guess
-* to the middle of each segment and carries the others over from the segment before. The
-* first values, for the first segment alone, are the tt operating point at VDD/2.
-* Each point then converges from those guesses rather than from its neighbour, and with the
-* configuration's reltol of 1e-4 the last Newton step left OUT up to 50 uV off at tt, so this
-* deck tightens it.
+* Tighten reltol, because each point converges from the guesses below rather than from its
+* neighbour, and at 1e-4 the last Newton step left OUT up to 50 uV off at tt.
 .option reltol=1e-6
+
+* Starting guesses for the sweep. In HSPICE compatibility mode ngspice solves every point of a
+* DC sweep from scratch, and from scratch this buffer needs gmin stepping at about 2 s a point.
+* The control block moves OUT's guess to the middle of each segment and carries the others over
+* from the segment before. The values here are the tt operating point at VDD/2, and they serve
+* the first segment alone.
 .param guess_out=0.9
 + guess_nbias=0.634 guess_pbias=0.676 guess_ncasc=0.709 guess_pcasc=1.107
 + guess_rdy=1.8 guess_rdyb=0 guess_gp=1.174 guess_gn=0.623 guess_sp=0.738 guess_sn=0.587
