@@ -167,12 +167,49 @@ temperature sweeps from -40 C to 125 C at both ends of the supply range are in
 
 ## Layout
 
-Each of the three blocks is drawn by a short gdstk script in `layout/`
+The IP is one macro, the top cell `driverail`, 256.08 um by 280.04 um
+(71713 um2). `layout/driverail.py` places the three drawn blocks from their
+own GDS and joins them by straight tracks, and Magic writes its LEF from the
+GDS (`make lef`, `build/lef/driverail.lef`, CLASS BLOCK). Each of the three
+blocks is drawn by a short gdstk script in `layout/`
 (`driverail_bias.py`, `driverail_core.py`, `driverail_output.py`), which
 share the drawing primitives of `layout/primitives.py`: the unit finger,
 rows of diffusion islands with their gate and strip buses, tap strips and
 rings, met3 trunks, the MIM unit and the res_high_po segment. `make layout`
-writes `build/gds/BLOCK.gds`, and `make layout-plot` the pictures below.
+writes `build/gds/BLOCK.gds` and then `build/gds/driverail.gds`, and `make
+layout-plot` the pictures below.
+
+![driverail macro](doc/driverail_layout.png)
+
+Every pin is on met4 at the cell's edge. Positions are from the cell's
+lower left corner.
+
+| Port | Side | Metal | Width (um) | Position (um) |
+|---|---|---|---|---|
+| VDD | top | met4 | 13.4 | x 136.30 to 149.70 |
+| VSS | bottom | met4 | 13.4 | x 136.30 to 149.70 |
+| IBIAS | bottom | met4 | 1.0 | x 131.30 to 132.30 |
+| EN | bottom | met4 | 1.0 | x 6.40 to 7.40 |
+| INP | top | met4 | 1.0 | x 126.50 to 127.50 |
+| INN | top | met4 | 1.0 | x 57.14 to 58.14 |
+| OUT | right | met4 | 13.4 | y 189.83 to 203.23 |
+
+The bias block sits at the lower left and the core above it, both mirrored
+so that the lanes they share with the output stage face it across one
+vertical channel, and the output stage fills the right side with its Miller
+plate at the right edge. GP and GN each run as one straight met4 track of
+about 27 um from the core's lane to the output stage's, away from OUT. A
+channel between the bias block and the core takes NCASC, PCASC, PBIAS, RDY,
+SP and SN. VDD and VSS reach the output stage's straps through met4 bands
+and met5 spines 13.4 um wide, for the short-circuit rows' 20 mA at
+1.5 mA/um, with at least 189 via3 and 37 via4 on each path (the kit's
+technology LEF figures at 90 C, scaled by the same ratio). No bias line
+runs beside OUT or a VDD strap. The VSS spine covers the channel's NBIAS,
+RDY, RDYB and IBIAS lines from above. Extraction of the whole cell adds
+36 fF to SP, 25 fF to SN and RDY, 23 fF to NCASC, 21 fF to PCASC, 14 fF to
+NBIAS and PBIAS, and 6 fF and 5 fF to GP and GN over the three blocks'
+own extractions (`signoff run signoff/top.toml` on commit d467221, nets
+summed from the extracted netlists).
 Matched devices sit in interdigitated or common-centroid rows, and each row
 ends in shorted dummies that continue its end strip (drain, gate and source
 on the end strip's net, so LVS drops them).
