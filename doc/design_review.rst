@@ -499,8 +499,13 @@ driverail.toml.
    * - X8
      - A function row in top.toml would repeat the locked function rows.
      - minor
-     - top.toml will carry one short row of its own.
-     - The top-cell drawing step (top_layout in signoff/pending).
+     - signoff/top.toml carries one short row of its own, the quiescent
+       current from the supply testbench's ammeter at every corner, held to
+       the specification's 330 uA. The function rows run on the same
+       extracted netlist in signoff/driverail.toml only.
+     - top_quiescent_current in signoff/top.toml, 215.0 uA (ss_cold) to
+       247.3 uA (ff_hot) on commit 9728c9f. The planted GP and GN swap at
+       the output stage's entry is caught by lvs there.
 
 Plan changes
 ------------
@@ -524,6 +529,12 @@ Plan changes
   density than the kit's. The drain and source stubs inside the output rows
   are drawn for the quiescent and load currents, not for a lasting short
   (see the datasheet's section Output drive and short circuit).
+* The top cell puts every pin on met4 and runs VDD and VSS from their pins
+  to the output stage's straps in met5 spines 13.4 um wide. Magic's LEF
+  obstructs met5 only over the macro's own met5, so the datasheet asks the
+  chip for a met5 routing blockage over the whole outline. No bias line runs
+  beside OUT or a VDD strap, so no shield beyond the VSS spine over the
+  channel between the blocks is drawn.
 * The model carries two poles beyond the first, so it has three poles in
   all where the plan named two, because one pole overshot the transistors
   (doc/failures/model-single-second-pole.rst). They are fitted to the

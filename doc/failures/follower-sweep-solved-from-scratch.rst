@@ -92,6 +92,12 @@ on a copy of commit dedf2ab, the bench gave 8.858 mV at ff_hot, against the
 copy with the deck of commit 1336ae5 gave 8.858 mV at ff_hot in 286 s, and
 OUT differed by at most 0.34 uV between the two decks.
 
+The runs above had the three blocks extracted and joined by the schematic
+top level. signoff resolves the inner nodes of the nodesets in the flat
+netlist of the whole IP as well: on commit 1501daf, with the top cell
+listed alone, ``signoff sim signoff/driverail.toml follower --corner tt``
+took 20 s with no gmin stepping and gave 0.2571529 mV.
+
 Not changed
 -----------
 

@@ -11,9 +11,10 @@ capacitors with nulling resistors compensate the loop.
 The IP contains three blocks. driverail_bias turns the 5 uA reference into the
 cascode bias voltages, driverail_core holds the input pairs and the summing
 stage, and driverail_output holds the class-AB control, the output pair and
-the compensation. Each block is drawn and checked alone; the top cell that
-joins them is not drawn yet. Offset is not trimmed. A power-down pin
-(EN) turns every current off and leaves OUT at high impedance.
+the compensation. Each block is drawn and checked alone, and the top cell
+`driverail` places the three and joins them into one macro of 256.08 um by
+280.04 um. Offset is not trimmed. A power-down pin (EN) turns every current
+off and leaves OUT at high impedance.
 
 ## Ports
 
@@ -70,6 +71,58 @@ figure. The table and its plot are written by `make loadcap`, outside CI, and
 name the run that made them.
 
 ![Phase margin against load capacitance](load_capacitance.png)
+
+## Integration
+
+The macro is delivered in four views. Each is built from the sources by the
+command beside it, and none of the built files is committed.
+
+| View | File | Built by |
+|---|---|---|
+| SPICE | `ip/driverail.spice`, which includes the three block files | hand-written, nothing to build |
+| Verilog-A | `model/driverail.va`, compiled to `build/model/driverail.osdi` for ngspice | `make model` |
+| GDS | `build/gds/driverail.gds`, the top cell with the three blocks under it | `make layout` |
+| LEF | `build/lef/driverail.lef`, CLASS BLOCK, written by Magic from the GDS | `make lef` |
+
+Every pin is a met4 shape on the edge of the 256.08 um by 280.04 um outline,
+with the origin at the lower left corner.
+
+| Port | Side | Metal | Width (um) | Position (um) |
+|---|---|---|---|---|
+| VDD | top | met4 | 13.4 | x 136.30 to 149.70 |
+| VSS | bottom | met4 | 13.4 | x 136.30 to 149.70 |
+| IBIAS | bottom | met4 | 1.0 | x 131.30 to 132.30 |
+| EN | bottom | met4 | 1.0 | x 6.40 to 7.40 |
+| INP | top | met4 | 1.0 | x 126.50 to 127.50 |
+| INN | top | met4 | 1.0 | x 57.14 to 58.14 |
+| OUT | right | met4 | 13.4 | y 189.83 to 203.23 |
+
+VDD, VSS and OUT are 13.4 um wide because they carry the short-circuit
+current (the section Output drive and short circuit). Route them at that
+width, or at the width that your current-density rule gives for 20 mA, up to
+the pin. Inside the macro VDD and VSS run in met5 spines from their pins to
+the output stage, with at least 189 via3 and 37 via4 on each path.
+
+The macro needs the following from the chip:
+
+* A 5 uA reference sunk at IBIAS from a source referred to VDD (the section
+  Biasing and loading). IBIAS may stay fed in power-down, where the IP draws
+  at most the standby_ibias row from it.
+* A supply of 1.62 V to 1.98 V on VDD, with VSS as the substrate. The macro
+  has no decoupling of its own beyond its devices and wiring.
+* EN from logic of the VDD domain, at CMOS levels. The EN filter rejects
+  pulses of 100 ns (the section Power-down), so EN needs no synchronizer.
+* INN tied to OUT at the load.
+
+Keep chip wiring off the macro. The lanes of the high-impedance nets (GP,
+GN, SP, SN and the bias lines NBIAS, PBIAS, NCASC and PCASC) run in met2 to
+met4 inside it, and no VDD strap or OUT wire runs beside a bias line. The
+macro's VSS spine in met5 covers the channel between the blocks. The LEF obstructs li1 to
+met4 over nearly the whole outline, but Magic obstructs met5 only over the
+extent of the macro's own met5, from x = 59.54 um to 149.70 um. Over the
+rest of the outline, a chip met5 wire would pass over the bias block's
+cascode bias lines on the left or over the Miller capacitors on the right,
+so place a met5 routing blockage over the whole outline as well.
 
 ## Output drive and short circuit
 
@@ -243,21 +296,22 @@ at 125 C with low ones.
 
 ## Area
 
-| Block | Outline (um) | Area (um2) |
+| Cell | Outline (um) | Area (um2) |
 |---|---|---|
 | driverail_bias | 132.30 x 119.78 | 15846 |
 | driverail_core | 79.96 x 151.26 | 12095 |
 | driverail_output | 116.28 x 244.95 | 28483 |
 | three blocks | | 56425 |
+| driverail (the macro) | 256.08 x 280.04 | 71713 |
 
-Each area is the block's area_um2 as `signoff run signoff/BLOCK.toml` printed
-it, and each outline is the bounding box of `build/gds/BLOCK.gds` as drawn by
-`make layout`. The top cell that places the three blocks and routes between
-them is not drawn yet, so the IP's own outline is not known; it will be
-larger than the sum. Half of the output block is MIM: the two 45 um by
-45 um Miller capacitors on one OUT plate beside the output rows, the two
-25 um by 25 um ramps of the class-AB control's release and the 20 um by
-20 um delay of the gate release.
+Each area is the cell's area_um2 as `signoff run signoff/CONFIG.toml`
+printed it (bias, core, output and top), and each outline is the bounding
+box of `build/gds/CELL.gds` as drawn by `make layout`. The macro is 27 %
+larger than the three blocks, for the channels between them and the supply
+spines. Half of the output block is MIM: the two 45 um by 45 um Miller
+capacitors on one OUT plate beside the output rows, the two 25 um by 25 um
+ramps of the class-AB control's release and the 20 um by 20 um delay of the
+gate release.
 
 ## Plots
 
