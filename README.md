@@ -420,11 +420,12 @@ other decks' ideal 5 uA would drive it far above the supply.
 
 | File | Kind | What it judges |
 |---|---|---|
-| signoff/driverail.toml | models | every locked row, the slew rate and short-circuit rows, the power-down rows and the model's rows, with all three blocks extracted and joined by the schematic top level; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin), the GP clamp left out (aimed at standby_current) and the EN filter's capacitor left out (aimed at en_glitch_on), each drawn into its block's layout as well |
+| signoff/driverail.toml | models | every locked row, the slew rate and short-circuit rows, the power-down rows and the model's rows, on the whole IP extracted from the top cell as one netlist, the wires between the blocks included; the planted P pair well fault, the half-area Miller capacitors (aimed at phase_margin and at model_phase_margin), the GP clamp left out (aimed at standby_current) and the EN filter's capacitor left out (aimed at en_glitch_on), each drawn into its block's layout as well |
 | signoff/schematic.toml | models | rows that probe devices inside the blocks (cascode margins, stack sources, P pair headroom, pair gm, lone P pair mismatch, the output current over common mode, the output stage's release), on the schematics of all four leaf blocks, which carry no estimated wire loads |
 | signoff/core.toml | analog | driverail_core alone: Magic and KLayout DRC, Netgen LVS, extraction, its least transconductance over common mode, and the planted dummy gate fault |
 | signoff/bias.toml | analog | driverail_bias alone: DRC, LVS, extraction, and the ratio of the PMOS and NMOS unit currents that it sets in replica units, loaded by the core and output schematics |
 | signoff/output.toml | analog | driverail_output alone: DRC, LVS, extraction, its quiescent current over common mode from its own VDD, fed by the bias and core schematics, and the planted Miller MIM with its plates swapped, caught by LVS |
+| signoff/top.toml | analog | the macro driverail: DRC, LVS, extraction and its LEF, its quiescent current at every corner, and the planted swap of GP and GN where they enter the output stage, caught by LVS |
 | crossings/driverail.toml, crossings/core.toml | models, analog | the same, at four crossings outside the locked corners; run by `make crossings`, not by CI |
 | estimates/standby.toml | models | the leakage estimate of the off devices in power-down, which sets the limits of standby_current and output_leakage; run by hand, not by CI |
 
@@ -442,10 +443,12 @@ rail setpoints and stands in `signoff/pending`. In a fresh clone with an
 empty HOME, on commit 8517c37, it took 744 s at tt while CI ran beside it,
 printed every row, and named the release testbench alone.
 
-Draw the three blocks into `build/gds/BLOCK.gds`, and redraw their pictures in
-`doc/`:
+Draw the three blocks into `build/gds/BLOCK.gds` and the top cell into
+`build/gds/driverail.gds`, write the macro's LEF into `build/lef/driverail.lef`,
+and redraw the pictures in `doc/`:
 
     make layout
+    make lef
     make layout-plot
 
 Run each block's shortest bench once at the four crossings (outside CI; logs
@@ -481,7 +484,7 @@ Write the datasheet's key-parameter table and plots from finished sign-off
 runs (by default those under `build/signoff/`):
 
     make datasheet RUN=build/signoff/driverail RUN_SCHEMATIC=build/signoff/schematic RUN_CORE=build/signoff/core \
-        RUN_BIAS=build/signoff/bias RUN_OUTPUT=build/signoff/output
+        RUN_BIAS=build/signoff/bias RUN_OUTPUT=build/signoff/output RUN_TOP=build/signoff/top
 
 Run the tests as CI does (gm/ID tables, error budget, pytest, sign-off of every
 configuration in `signoff/`, then the open items):
@@ -504,12 +507,12 @@ The project needs these tools on PATH, with the SKY130 PDK under `PDK_ROOT`:
 | ngspice 45 | every bench and the gm/ID sweeps |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off; its last line is the verdict |
-| Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn blocks |
+| Magic, Netgen and KLayout | run by signoff for DRC, extraction and LVS of the drawn cells; Magic also writes the macro's LEF (`layout/lef.tcl`) |
 | Python 3.11 | design inputs, block scripts, the layout scripts and tests, in `build/venv` with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and gdstk) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout pictures (`make layout-plot`) |
 
 `signoff run signoff/driverail.toml` runs every bench at the five locked
-corners, with the three blocks extracted from their layouts, and holds each figure to its
+corners, on the whole IP extracted from the top cell's layout, and holds each figure to its
 row. Only a last line of SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -574,7 +577,7 @@ answer, which `tests/cases/make_cases.py` writes into `tests/cases/`.
 | ip/ | the circuit, one hand-written SPICE subcircuit a block |
 | bench/ | plain ngspice testbenches |
 | model/ | the Verilog-A model |
-| layout/ | the gdstk scripts that draw driverail_bias, driverail_core and driverail_output, their shared primitives, and the plot script |
+| layout/ | the gdstk scripts that draw driverail_bias, driverail_core, driverail_output and the top cell driverail, their shared primitives, the Magic script that writes the LEF, and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | configurations for the crossing runs outside CI |
 | estimates/ | the configuration of the standby leakage estimate, outside CI |
