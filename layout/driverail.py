@@ -130,9 +130,13 @@ class Top:
             if x0 - space < other[2] and other[0] < x1 + space and y0 - space < other[3] and other[1] < y1 + space:
                 return other
 
-        # keep met3 off the MIM capacitors' capm by the kit's 1.34 um (capm.11)
+        # keep met3 off another net's capm by the kit's 1.34 um (capm.11); a capm on a plate
+        # that the shape joins sits on its own net
         if layer == MET3:
             for other in self.capm:
+                if any(plate[0] <= other[0] and other[2] <= plate[2] and plate[1] <= other[1] and other[3] <= plate[3]
+                       for plate in own):
+                    continue
                 if x0 - 1400 < other[2] and other[0] < x1 + 1400 and y0 - 1400 < other[3] and other[1] < y1 + 1400:
                     return other
         return None
