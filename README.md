@@ -38,17 +38,16 @@ loop.
 ## Results
 
 Every figure below comes from one run of CI on 2026-12-26: `.ci/run` on a
-clean clone of commit c1677a2 with an empty HOME, which runs `signoff run`
-on each configuration in `signoff/`. It took 1863 s: bias.toml 6 s,
-core.toml 118 s, driverail.toml 1382 s, output.toml 17 s, schematic.toml
-302 s, and the tests and build the rest, with `make results` running beside
-it for its first 12 minutes. pytest passed 204 tests, with the one listed
-expected failure (the supply-current budget). The column "Netlist" says what
-was simulated:
+clean clone of commit 78a860c with an empty HOME, which runs `signoff run`
+on each configuration in `signoff/`. It took 1462 s: bias.toml 6 s,
+core.toml 106 s, driverail.toml 1004 s, output.toml 16 s, schematic.toml
+271 s, top.toml 18 s, and the tests and build the rest. pytest passed 208
+tests, with the one listed expected failure (the supply-current budget). The
+column "Netlist" says what was simulated:
 
 | Netlist | Meaning |
 |---|---|
-| three blocks extracted | driverail_bias, driverail_core and driverail_output, each as drawn by its script in `layout/` and extracted by Magic with wire capacitance (no wire resistance), joined by the schematic top level; the top cell is not drawn yet, so the wires between the blocks are not in it |
+| whole IP extracted | the top cell driverail, the three blocks and the wires between them, extracted from its layout by Magic as one netlist with wire capacitance (no wire resistance) |
 | BLOCK alone extracted | that block extracted, in its own configuration, with the blocks around it as schematics |
 | schematic | every block as its schematic, without wire loads |
 
@@ -61,43 +60,31 @@ function bench is not run on it, so those rows have no model figure.
 
 | Row | Limit | Worst figure | Corner | tt | Model | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain | 75 dB min | 78.5 dB | ff_hot | 86.0 dB | 78.5 dB (fitted) | three blocks extracted | openloop |
-| ugf_near_rails | 1 MHz min | 2.04 MHz (0.3 V) | ss_hot | 2.49 MHz | 2.04 MHz | three blocks extracted | openloop |
-| phase_margin | 55 deg min | 61.3 deg | ff_cold | 64.4 deg | 61.7 deg | three blocks extracted | loopgain |
-| follower_error | 5 mV max | 1.18 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | three blocks extracted | follower |
-| offset_sigma | 3 mV max | 1.82 mV (0.3 V) | tt, 40 samples | 1.82 mV | | three blocks extracted | offset |
-| settling | 3 us max | 0.75 us | ss_cold | 0.57 us | 0.74 us | three blocks extracted | step |
-| quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | three blocks extracted | supply |
-| function_typical | 5 mV max | 0.23 mV | tt only | 0.23 mV | | three blocks extracted | function |
-| function | 5 mV max | 1.18 mV | ff_hot | 0.23 mV | | three blocks extracted | function |
-| model_agreement | 20 % max | 3.1 % | tt | 3.1 % | 147 ns against 151 ns | model against three blocks extracted | model |
-| psrr (stretch) | 40 dB min | 55.7 dB | ss_hot | 58.4 dB | | three blocks extracted | psrr |
-| input_noise (stretch) | 40 nV/rtHz max | 39.6 nV/rtHz | ss_hot | 32.0 nV/rtHz | | three blocks extracted | noise |
+| dc_gain | 75 dB min | 78.5 dB | ff_hot | 86.0 dB | 78.5 dB (fitted) | whole IP extracted | openloop |
+| ugf_near_rails | 1 MHz min | 2.04 MHz (0.3 V) | ss_hot | 2.49 MHz | 2.04 MHz | whole IP extracted | openloop |
+| phase_margin | 55 deg min | 61.2 deg | ff_cold | 64.3 deg | 61.6 deg | whole IP extracted | loopgain |
+| follower_error | 5 mV max | 1.18 mV | ff_hot | 0.26 mV | 1.19 mV (at 0.15 V) | whole IP extracted | follower |
+| offset_sigma | 3 mV max | 2.40 mV (0.3 V) | tt, 40 samples | 2.40 mV | | whole IP extracted | offset |
+| settling | 3 us max | 0.75 us | ss_cold | 0.57 us | 0.73 us | whole IP extracted | step |
+| quiescent_current | 330 uA max | 234.6 uA | tt only | 234.6 uA | 234.6 uA (fitted) | whole IP extracted | supply |
+| function_typical | 5 mV max | 0.23 mV | tt only | 0.23 mV | | whole IP extracted | function |
+| function | 5 mV max | 1.18 mV | ff_hot | 0.23 mV | | whole IP extracted | function |
+| model_agreement | 20 % max | 3.3 % | tt | 3.3 % | 148 ns against 153 ns | model against whole IP extracted | model |
+| psrr (stretch) | 40 dB min | 55.7 dB | ss_hot | 58.3 dB | | whole IP extracted | psrr |
+| input_noise (stretch) | 40 nV/rtHz max | 39.6 nV/rtHz | ss_hot | 32.0 nV/rtHz | | whole IP extracted | noise |
 
 quiescent_current is the current drawn from VDD. The 5 uA reference that
 enters at IBIAS is not in it: the supply bench feeds IBIAS from outside the
 ammeter in VDD, as the reference's own supply would.
 
-Against the CI run of commit 27a8a2e, in which only the core was extracted
-and the bias and output blocks ran as schematics with estimated wire loads,
-these locked rows moved by more than a tenth of their margins. The phase
-margin at ff_cold fell from 62.7 to 61.3 deg and the unity-gain frequency at
-ss_hot from 2.12 to 2.04 MHz: the output block's wiring adds about 180 fF
-from OUT to each Miller capacitor's inner plate and 107 fF to 185 fF on GP,
-GN and the control lines (`signoff extract signoff/driverail.toml
-driverail_output` on commit c1677a2), against the 40 fF and 10 fF estimated
-before, and
-the core's dummies now load the folding nodes PD1 and ND1 (0.4 deg at tt,
-section Layout). Settling at ss_cold rose from 0.72 to 0.75 us with the
-slower loop. The offset sigma at 0.3 V rose from 1.78 to 1.82 mV, because
-the drawn resistors and XMN3's new fingers draw other mismatch samples. The
-other locked rows moved by less than a tenth of their margins (DC gain
-78.4 to 78.5 dB, follower error 1.17 to 1.18 mV, quiescent current unchanged
-at 234.6 uA, supply rejection 56.2 to 55.7 dB, noise 39.5 to 39.6 nV/rtHz).
-The power-down rows are compared in the section Power-down. The model's
-agreement row first missed in this step (26.7 % at ss_cold), and the model
-bench now fits its two upper poles to the follower's closed loop
-(`doc/failures/model-overshoot-under-the-settling-band.rst`).
+Against the CI run of commit c1677a2, in which the three blocks were
+extracted apart and joined by the schematic top level, only offset_sigma
+moved by more than a tenth of its margin, from 1.82 to 2.40 mV at 0.3 V. The
+flat netlist orders the devices differently, so the 40 fixed seeds draw
+another mismatch sample. Over 200 seeds the sigma is 1.85 mV on three blocks
+and 2.05 mV on the whole IP, within the sampling spread.
+`doc/design_changes.rst` gives every row before and after, and keeps the
+comparisons of the earlier steps.
 
 The design's own rows, from the same CI run. The output current rows, with
 and without mismatch, read the output_current testbench's sweep of common
@@ -110,20 +97,21 @@ section Power-down below.
 | core_gm_min | 72 uS min | 89.9 uS | ff_hot | core alone extracted | core |
 | bias_unit_ratio | 1 min | 1.18 | ss_cold | bias alone extracted | bias |
 | output_quiescent_window | 2 max | 1.23 | ss_hot | output alone extracted | output |
-| openloop_drive_check | -40 dB max | -258.3 dB | ff_cold | three blocks extracted | driverail |
-| slew_rate | 0.5 V/us min | 1.97 V/us | ss_cold | three blocks extracted | driverail |
-| short_circuit_source | 20 mA max | 15.0 mA | ff_cold | three blocks extracted | driverail |
-| short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | three blocks extracted | driverail |
-| model_step_settling | 20 % max | 5.6 % | tt | model against three blocks extracted | driverail |
-| model_ugf_low | 20 % max | 1.7 % (0.25 V) | ff_hot | model against three blocks extracted | driverail |
-| model_ugf_high | 20 % max | 2.3 % (VDD - 0.25 V) | ss_cold | model against three blocks extracted | driverail |
-| model_dc_gain | 3 dB max | 1.91 dB (VDD/2 +- 0.45 V) | ss_cold | model against three blocks extracted | driverail |
-| model_follower_low | 0.1 mV max | 0.012 mV | ff_hot | model against three blocks extracted | driverail |
-| model_follower_high | 0.1 mV max | 0.020 mV | ff_cold | model against three blocks extracted | driverail |
-| model_wake_time | 20 % max | 6.0 % | ff_hot | model against three blocks extracted | driverail |
+| top_quiescent_current | 330 uA max | 247.3 uA (215.0 uA at ss_cold) | ff_hot | whole IP extracted | top |
+| openloop_drive_check | -40 dB max | -258.2 dB | ff_cold | whole IP extracted | driverail |
+| slew_rate | 0.5 V/us min | 1.97 V/us | ss_cold | whole IP extracted | driverail |
+| short_circuit_source | 20 mA max | 15.0 mA | ff_cold | whole IP extracted | driverail |
+| short_circuit_sink | 20 mA max | 10.6 mA | ff_cold | whole IP extracted | driverail |
+| model_step_settling | 20 % max | 6.0 % | tt | model against whole IP extracted | driverail |
+| model_ugf_low | 20 % max | 1.7 % (0.25 V) | ff_hot | model against whole IP extracted | driverail |
+| model_ugf_high | 20 % max | 2.3 % (VDD - 0.25 V) | ss_cold | model against whole IP extracted | driverail |
+| model_dc_gain | 3 dB max | 1.91 dB (VDD/2 +- 0.45 V) | ss_cold | model against whole IP extracted | driverail |
+| model_follower_low | 0.1 mV max | 0.012 mV | ff_hot | model against whole IP extracted | driverail |
+| model_follower_high | 0.1 mV max | 0.020 mV | ff_cold | model against whole IP extracted | driverail |
+| model_wake_time | 20 % max | 6.3 % | ff_hot | model against whole IP extracted | driverail |
 | model_standby_current_typical | 0.1 uA max | 0.0032 uA | tt only | model | driverail |
 | model_standby_current | 2 uA max | 1.05 uA | ff_hot | model | driverail |
-| model_phase_margin | 55 deg min | 61.7 deg | ff_cold | model | driverail |
+| model_phase_margin | 55 deg min | 61.6 deg | ff_cold | model | driverail |
 | model_ugf | 1 MHz min | 2.04 MHz | ss_hot | model | driverail |
 | output_current_low | 0.5 min | 0.786 | ss_hot | schematic | schematic |
 | output_current_high | 2 max | 1.023 | ff_cold | schematic | schematic |
@@ -143,22 +131,24 @@ section Power-down below.
 The short-circuit rows' 20 mA is the current that OUT and the output block's
 supply straps are drawn for, because the output has no current limit.
 
-In the same CI run bias.toml, core.toml, driverail.toml and output.toml
-ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN on one row,
-release_residual, which three recorded attempts left out of reach and which
-stands in `signoff/pending` (section Power-down). Every other row was met, and
-each planted fault was caught, the circuit faults drawn into the layouts as
-well as the netlists: the P pair's well on its common source by
-follower_error (8.86 mV at ff_hot), both Miller capacitors at half area by
-phase_margin (39.6 deg at ff_cold) and by model_phase_margin (40.7 deg at
-ff_cold), the GP clamp left out by standby_current (15.3 uA at ff_hot, and
-9.9 uA or more at every corner), the EN filter's capacitor left out by
-en_glitch_on (655 mV to 845 mV at every corner), a dummy's gate left on a
-signal net by the core's LVS, and a Miller MIM with its plates swapped by the
-output block's LVS. The runs at the crossings of corner, supply and
-temperature outside the locked corners are in `doc/crossings.rst`; they ran
-on the release of commit cc95dff, before GN's drain switch became a
-transmission gate and before the bias and output blocks were drawn.
+In the same CI run bias.toml, core.toml, driverail.toml, output.toml and
+top.toml ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN on one
+row, release_residual, which three recorded attempts left out of reach and
+which stands in `signoff/pending` (section Power-down). Every other row was
+met, and each planted fault was caught, the circuit faults drawn into the
+layouts as well as the netlists and the top cell rebuilt from the patched
+block: the P pair's well on its common source by follower_error (8.86 mV at
+ff_hot), both Miller capacitors at half area by phase_margin (39.7 deg at
+ff_cold) and by model_phase_margin (40.8 deg at ff_cold), the GP clamp left
+out by standby_current (15.3 uA at ff_hot, and 9.8 uA or more at every
+corner), the EN filter's capacitor left out by en_glitch_on (655 mV to
+845 mV at every corner), a dummy's gate left on a signal net by the core's
+LVS, a Miller MIM with its plates swapped by the output block's LVS, and GP
+and GN swapped where they enter the output stage by the macro's LVS. The
+runs at the crossings of corner, supply and temperature outside the locked
+corners are in `doc/crossings.rst`; they ran on the release of commit
+cc95dff, before GN's drain switch became a transmission gate and before the
+blocks were drawn.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical
 and largest figure over the corners, the area and the main curves. The
@@ -208,8 +198,9 @@ runs beside OUT or a VDD strap. The VSS spine covers the channel's NBIAS,
 RDY, RDYB and IBIAS lines from above. Extraction of the whole cell adds
 36 fF to SP, 25 fF to SN and RDY, 23 fF to NCASC, 21 fF to PCASC, 14 fF to
 NBIAS and PBIAS, and 6 fF and 5 fF to GP and GN over the three blocks'
-own extractions (`signoff run signoff/top.toml` on commit d467221, nets
-summed from the extracted netlists).
+own extractions (the extracted netlists of top.toml, bias.toml, core.toml
+and output.toml in the CI run named in the section Results, each net's
+capacitors summed). The whole cell holds 5923 fF of wiring.
 Matched devices sit in interdigitated or common-centroid rows, and each row
 ends in shorted dummies that continue its end strip (drain, gate and source
 on the end strip's net, so LVS drops them).
@@ -219,12 +210,14 @@ on the end strip's net, so LVS drops them).
 | driverail_bias | 132.30 x 119.78 | 15846 | NMOS units XMN0 to XMN3 in one row of 15 um fingers, PMOS units XMP0, XMP1, XMP3 and XMPD in one row of 10 um fingers, the gate filter beside the reference, the EN filter, trigger, buffers and ready detector at the edges |
 | driverail_core | 79.96 x 151.26 | 12095 | input pairs and summing stage, common-centroid rows with matched tail routes |
 | driverail_output | 116.28 x 244.95 | 28483 | output pair as unit-finger rows, each translinear stack beside its output device, the class-AB control in common centroid with the floating source, the Miller MIMs on one OUT plate beside the output rows, the release and power-down devices |
-| three blocks | | 56425 | the top cell that joins them is not drawn yet |
+| three blocks | | 56425 | sum of the rows above |
+| driverail | 256.08 x 280.04 | 71713 | the macro: the three blocks, the channels between them and the supply spines |
 
-The areas are each block's area_um2 from `signoff run signoff/BLOCK.toml`
-in the CI run named in the section Results. In that run every block had no
-violation in Magic's DRC nor in the kit's KLayout DRC (density and antenna
-rules are not run), and Netgen matched each to its schematic.
+The areas are each cell's area_um2 from `signoff run signoff/CONFIG.toml`
+(bias, core, output and top) in the CI run named in the section Results. In
+that run every cell had no violation in Magic's DRC nor in the kit's
+KLayout DRC (density and antenna rules are not run), Netgen matched each to
+its schematic, and signoff's lef check passed on the macro's LEF.
 
 OUT is strapped in met4 and VDD and VSS in met3, 13.4 um wide, for the
 short-circuit rows' 20 mA at 1.5 mA/um. The kit's technology LEF gives
@@ -296,12 +289,12 @@ quiescent current (release testbench on commit cc95dff, the design review's
 row X5). Once the stacks carry their current, REL closes the drains and frees
 the gates in one edge, so each output device passes from 5 % to 50 % of its
 current within 18.6 ns (release_passage, worst of every corner and setpoint
-in the CI run of commit c1677a2, on the schematics). The buffers for EN and ready, and the GP
+in the CI run of commit 78a860c, on the schematics). The buffers for EN and ready, and the GP
 and GN clamps, hold their power-down state from the first few hundred mV of a
 supply ramp.
 
-These figures come from the CI run of commit c1677a2 above, with the three
-blocks extracted. wake_time and wake_excursion are read at the setpoints
+These figures come from the CI run of commit 78a860c above, with the whole IP
+extracted. wake_time and wake_excursion are read at the setpoints
 0.15 V, VDD/2 and VDD - 0.15 V, the other rows at VDD/2. Run at all three
 setpoints (`signoff sim -j 2 signoff/driverail.toml powerdown --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` on the
@@ -309,31 +302,25 @@ circuit of commit e7ea897, before the blocks were drawn), shutdown_time was
 longest at VDD - 0.15 V, 0.76 us at ss_hot; that run was not repeated on the
 drawn blocks.
 
-| Row | Limit | Worst figure | Corner | CI run of 27a8a2e |
-|---|---|---|---|---|
-| standby_current_typical | 0.1 uA max, tt | 0.0026 uA | tt | 0.0020 uA |
-| standby_current | 2 uA max | 1.05 uA | ff_hot | 1.03 uA |
-| standby_ibias | 10 nA max | 0.163 nA | ff_hot | 0.144 nA |
-| output_leakage | 1.5 uA max | 0.93 uA | ff_hot | 0.91 uA |
-| wake_time | 10 us max (goal 5 us) | 3.25 us (0.15 V) | ss_cold | 2.96 us |
-| wake_excursion | 50 mV max | 40.4 mV (0.15 V) | ff_cold | 28.1 mV (ss_hot, VDD/2) |
-| powerup_excursion | 50 mV max | 37.1 mV | ss_cold | 31.5 mV |
-| shutdown_time | 1 us max | 0.58 us | ss_cold | 0.55 us |
-| en_glitch_on | 1 mV max | 0.096 mV | ff_cold | 0.0005 mV |
-| en_glitch_off | 1 mV max | 0.015 mV | ss_hot | 0.012 mV |
-| en_glitch_off_current | 2 uA max | 1.26 uA | ff_hot | 1.20 uA |
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| standby_current_typical | 0.1 uA max, tt | 0.0026 uA | tt |
+| standby_current | 2 uA max | 1.05 uA | ff_hot |
+| standby_ibias | 10 nA max | 0.163 nA | ff_hot |
+| output_leakage | 1.5 uA max | 0.93 uA | ff_hot |
+| wake_time | 10 us max (goal 5 us) | 3.26 us (0.15 V) | ss_cold |
+| wake_excursion | 50 mV max | 40.6 mV (0.15 V) | ff_cold |
+| powerup_excursion | 50 mV max | 37.5 mV | ss_cold |
+| shutdown_time | 1 us max | 0.58 us | ss_cold |
+| en_glitch_on | 1 mV max | 0.095 mV | ff_cold |
+| en_glitch_off | 1 mV max | 0.014 mV | ss_hot |
+| en_glitch_off_current | 2 uA max | 1.25 uA | ff_hot |
 
-The last column is the CI run of commit 27a8a2e, with only the core
-extracted. Every row is met, but three moved by more than a tenth of their
-margins. wake_excursion at ff_cold rose from 17.0 mV to 37.6 mV at VDD/2 and
-to 40.4 mV at 0.15 V. Runs at ff_cold with each block left as its schematic
-in turn, and with the extracted capacitances placed on the bias schematic one
-group at a time, trace most of it to the 69 fF of wiring on DET, the bias
-ready detector's output, which delays ready, so the wake-up aid pulls PBIAS
-further before the output stage is released
-(`doc/failures/wake-excursion-ready-detector-wiring.rst`). wake_time at
-ss_cold rose from 2.96 to 3.25 us, and powerup_excursion at ss_cold from 31.5
-to 37.1 mV; these two were not traced further.
+wake_excursion at ff_cold is the row with the least margin. It doubled when
+the bias block was drawn, because of the 69 fF of wiring on DET, the bias
+ready detector's output, which delays ready
+(`doc/failures/wake-excursion-ready-detector-wiring.rst`). The history of
+these rows over the drawing steps is in `doc/design_changes.rst`.
 
 The release's two transition figures are rows of `signoff/schematic.toml`
 (release testbench). release_passage is met at every corner and setpoint.
@@ -367,14 +354,14 @@ them, and the first node is held at OUT. On waking, the model therefore waits
 about `wake_delay`, then slews and settles as the buffer does. It does not
 carry the transistors' release disturbance: with the setpoint at VDD/2, where
 the load already holds OUT, the model is settled at once, whereas the
-transistors' OUT moves by 15.4 mV (tt) to 37.6 mV (ff_cold) as the
+transistors' OUT moves by 15.1 mV (tt) to 37.7 mV (ff_cold) as the
 output stage is released (wake_excursion at VDD/2), and settles within 1 mV
-1.93 us to 2.64 us after EN rises (the model bench's transistor wake at
-VDD/2), both in the CI run of commit c1677a2.
+1.94 us to 2.65 us after EN rises (the model bench's transistor wake at
+VDD/2), both in the CI run of commit 78a860c.
 
 You get its parameters for a corner from the model bench, which signoff runs
 as a command (`python3 -m driverail.model_bench`). At the corner it simulates
-the transistor buffer, with the three blocks extracted, in an open-loop sweep of 15
+the transistor buffer, with the whole IP extracted, in an open-loop sweep of 15
 common modes plus four that only the comparison reads, a loop-gain run,
 follower points near each rail, one transient with a 20 mV step at mid-supply
 and a 0.4 V to 1.4 V step, and five wake-up runs. Each wake-up run sleeps the
@@ -383,8 +370,9 @@ edges, at a setpoint of 0.15 V, 0.4 V, VDD/2, 1.4 V or VDD - 0.15 V. The bench
 fits the model to those results, writes the model card to `model.params` in
 its run folder, runs the same decks on the model and prints both sides. Every
 other deck ties EN high through 1 kOhm from VDD. The decks include the netlist
-that signoff gives it and place the blocks after it, and include no file from
-`ip/`, so they always simulate the netlist being judged. The poles beyond the
+that signoff gives it and place its own driverail, and include no file from
+`ip/`, so they always simulate the netlist being judged. The bench stops
+unless that netlist defines driverail with the ports that the decks connect. The poles beyond the
 first are a pair because one pole overshot the transistors
 (`doc/failures/model-single-second-pole.rst`), fitted to the follower's closed
 loop, A/(1 + A), from a tenth of to three times the unity-gain frequency,

@@ -207,7 +207,7 @@ and GN where the output pair carries under 1 % of its quiescent current
 (release testbench on commit cc95dff, the design review's row X5). Once the
 stacks carry their current, one edge closes the drains and frees the gates,
 so each output device passes from 5 % to 50 % of its quiescent current
-within 18.6 ns (release_passage in the CI run of commit c1677a2, on the
+within 18.6 ns (release_passage in the CI run of commit 78a860c, on the
 schematics) and the
 loop takes OUT over at full gain. OUT
 moves from its power-down value to the setpoint with a kick of at most the
@@ -233,10 +233,10 @@ The key-parameter table is [datasheet_table.md](datasheet_table.md), written by
 `driverail/datasheet.py`. Its first line names the sign-off runs that made it
 by their command and commit, and its section By corner gives the slew rates,
 short-circuit currents and power-down figures at each corner. The committed
-table and plots come from the CI run of commit c1677a2 on 2026-12-26
+table and plots come from the CI run of commit 78a860c on 2026-12-26
 (`.ci/run` on a clean clone with an empty HOME), read by `make datasheet` in
-that clone. In that run bias.toml, core.toml, driverail.toml and output.toml
-ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN, because
+that clone. In that run bias.toml, core.toml, driverail.toml, output.toml and
+top.toml ended SIGNOFF PASS, and schematic.toml ended SIGNOFF OPEN, because
 release_residual, one of the two figures by which the output stage's release
 is judged, misses at the rail setpoints (0.67 pC at worst against 0.35 pC)
 after three recorded attempts and stands in `signoff/pending`. The wake-up excursion that it stands for is
@@ -249,21 +249,21 @@ has a minimum, largest where it has a maximum):
 |---|---|---|---|---|
 | Open-loop DC gain at mid-supply | 78.5 dB | ff_hot | 75 dB min | extracted |
 | Unity-gain frequency at 0.3 V and VDD - 0.3 V | 2.04 MHz | ss_hot, 0.3 V | 1 MHz min | extracted |
-| Phase margin at mid-supply | 61.3 deg | ff_cold | 55 deg min | extracted |
+| Phase margin at mid-supply | 61.2 deg | ff_cold | 55 deg min | extracted |
 | Follower error, 0.15 V to VDD - 0.15 V | 1.18 mV | ff_hot | 5 mV max | extracted |
-| Input offset sigma, 40 samples | 1.82 mV | tt, 0.3 V | 3 mV max | extracted |
+| Input offset sigma, 40 samples | 2.40 mV | tt, 0.3 V | 3 mV max | extracted |
 | Settling of a 0.4 V to 1.4 V step to 1 mV | 0.75 us | ss_cold | 3 us max | extracted |
 | Slew rate, lesser edge | 1.97 V/us | ss_cold | 0.5 V/us min | extracted |
 | Supply current | 234.6 uA | tt | 330 uA max | extracted |
 | Short-circuit current, sourced | 15.0 mA | ff_cold | 20 mA max | extracted |
 | Short-circuit current, sunk | 10.6 mA | ff_cold | 20 mA max | extracted |
 | Standby current | 1.05 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
-| Wake-up time | 3.25 us | ss_cold, 0.15 V | 10 us max | extracted |
-| Wake-up excursion | 40.4 mV | ff_cold, 0.15 V | 50 mV max | extracted |
+| Wake-up time | 3.26 us | ss_cold, 0.15 V | 10 us max | extracted |
+| Wake-up excursion | 40.6 mV | ff_cold, 0.15 V | 50 mV max | extracted |
 | Shutdown time | 0.58 us | ss_cold | 1 us max | extracted |
 | Supply rejection at 10 kHz | 55.7 dB | ss_hot | 40 dB min (stretch) | extracted |
 | Input noise at 100 kHz | 39.6 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
-| Model against transistors, 20 mV step settling | 3.1 % | tt | 20 % max | model against extracted |
+| Model against transistors, 20 mV step settling | 3.3 % | tt | 20 % max | model against extracted |
 
 You can
 regenerate it, with the plots below, after the sign-off runs:
@@ -273,17 +273,18 @@ regenerate it, with the plots below, after the sign-off runs:
     signoff run signoff/core.toml
     signoff run signoff/bias.toml
     signoff run signoff/output.toml
+    signoff run signoff/top.toml
     make datasheet
 
 `make datasheet` reads each run's `spec/values.csv` and the waveforms that the
-testbenches write into their run folders. It gives every row of the five
+testbenches write into their run folders. It gives every row of the six
 configurations with its least figure, its figure at tt and its largest figure
 over the five corners, the limit and a verdict. Each figure is tagged by the
 netlist that made it:
 
 | Tag | Netlist |
 |---|---|
-| extracted | driverail_bias, driverail_core and driverail_output, each extracted from its layout (Magic, wire capacitance only) and joined by the schematic top level, without the wires between the blocks. The rows of `signoff/driverail.toml` |
+| extracted | the top cell driverail, the three blocks and the wires between them, extracted from its layout by Magic as one netlist (wire capacitance only). The rows of `signoff/driverail.toml` and `signoff/top.toml` |
 | block extracted | one block alone, extracted, with the blocks around it as schematics. The rows of `signoff/core.toml`, `signoff/bias.toml` and `signoff/output.toml` |
 | schematic | every block as its schematic. The rows of `signoff/schematic.toml`, which probe devices inside the blocks |
 | model | the Verilog-A model alone. The model bench's own rows, model_phase_margin, model_ugf, model_standby_current_typical and model_standby_current |
@@ -372,13 +373,13 @@ its run folder, for example
 | wake_delay, wake_width, sleep_time | time for the awake state to reach half way after EN rises, the width of its gate, and its fall time after EN falls |
 | cout | capacitance that OUT carries in power-down, the Miller capacitors through the clamped gates |
 
-The model was held to the transistors, with the three blocks extracted, at
-every corner of the CI run named above. Its 20 mV step settles within 3.1 %
-of the transistors' time, its 0.4 V to 1.4 V step within 5.6 %, its
+The model was held to the transistors, with the whole IP extracted, at
+every corner of the CI run named above. Its 20 mV step settles within 3.3 %
+of the transistors' time, its 0.4 V to 1.4 V step within 6.0 %, its
 unity-gain frequency at 0.25 V and VDD - 0.25 V within 2.3 %, its DC gain at
 VDD/2 +- 0.45 V within 1.9 dB, its follower error at 0.15 V and
-VDD - 0.15 V within 0.020 mV and its wake-up time within 6.0 % (ff_hot). Its
-own phase margin is 61.7 deg at ff_cold, against 61.3 deg for the
+VDD - 0.15 V within 0.020 mV and its wake-up time within 6.3 % (ff_hot). Its
+own phase margin is 61.6 deg at ff_cold, against 61.2 deg for the
 transistors. The
 model does not carry mismatch, supply rejection, noise or behaviour outside
 the operating conditions. Its settling after a large step does not show the
