@@ -1,12 +1,13 @@
 # driverail top cell layout
 
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
 
-from primitives import (BOUNDARY, CAPM, MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, cuts, label, rect,
-                        snap, um, write)
+from primitives import (BOUNDARY, CAPM, MET1, MET2, MET3, MET4, MET5, TAP_WIDTH, VIA1, VIA2, VIA3, VIA4, cuts,
+                        label, rect, snap, um, write)
 
 GDS = Path("build/gds")
 
@@ -26,10 +27,14 @@ OUT_MARGIN = 3500        # cell edge beyond the output stage, room for the OUT p
 # supply spines and the OUT pin are 13.4 um wide. The kit's tech LEF gives 0.48 mA a via3 and
 # 2.49 mA a via4 at 90 C. Scaled by the same ratio as the metal (1.5 against 6.8 mA/um), 20 mA
 # needs 189 via3 and 37 via4, and every array below is checked against those counts.
-STRAP_CURRENT = 20.0
+STRAP_CURRENT = 20.0     # mA
+STRAP_DENSITY = 1.5      # mA/um
 STRAP = 13400
 VIA3_NEEDED = 189
 VIA4_NEEDED = 37
+assert STRAP >= 1000 * STRAP_CURRENT / STRAP_DENSITY
+assert VIA3_NEEDED >= STRAP_CURRENT / (0.48 * STRAP_DENSITY / 6.8)
+assert VIA4_NEEDED >= STRAP_CURRENT / (2.49 * STRAP_DENSITY / 6.8)
 
 # Track widths and the kit's spacings, met3 and met4 at the 0.4 um that their wide shapes need
 WIRE = 400
@@ -92,13 +97,13 @@ class Block:
                          if polygon.contain((x, y))]
                 (_, bottom), (_, top) = max(sides, key=lambda box: box[1][1] - box[0][1])
                 oy = self.origin[1]
-                return oy + round(bottom * 1000) + 235, oy + round(top * 1000) - 235
+                return oy + round(bottom * 1000) + TAP_WIDTH // 2, oy + round(top * 1000) - TAP_WIDTH // 2
         raise SystemExit(f"driverail: {self.name} has no {net} label on met1")
 
     def reference(self):
         ox, oy = self.origin
         if self.mirrored:
-            return gdstk.Reference(self.cell, (um(ox), um(oy)), rotation=3.141592653589793, x_reflection=True)
+            return gdstk.Reference(self.cell, (um(ox), um(oy)), rotation=math.pi, x_reflection=True)
         return gdstk.Reference(self.cell, (um(ox), um(oy)))
 
 
@@ -148,7 +153,7 @@ class Top:
         self.drawn.setdefault(layer, []).append((net, box))
         rect(self.cell, layer, *box)
 
-    def via3(self, x, y, net):
+    def via3(self, x, y):
         rect(self.cell, VIA3, x - 100, y - 100, x + 100, y + 100)
 
     def jumper(self, net, y, x0, x1, lanes):
@@ -156,7 +161,7 @@ class Top:
         left, right = min(x0, x1) - 300, max(x0, x1) + 300
         self.add(MET4, (left, y - WIRE // 2, right, y + WIRE // 2), net)
         for x in lanes:
-            self.via3(x, y, net)
+            self.via3(x, y)
 
     def free_y(self, net, x0, x1, low, high, prefer):
         """The free height nearest prefer for a jumper from x0 to x1, within low and high."""
@@ -365,7 +370,7 @@ def driverail(library):
         x = extend(block, net, y)
         pin = (x - 500, y - 1000, x + 500, y) if y else (x - 500, 0, x + 500, 1000)
         top.add(MET4, pin, net)
-        top.via3(x, (pin[1] + pin[3]) // 2, net)
+        top.via3(x, (pin[1] + pin[3]) // 2)
         label(cell, MET4, net, *pin)
 
     # OUT from the Miller plate's right edge to the cell's right edge, met3 under a met4 pin
