@@ -14,7 +14,8 @@ GDS = Path("build/gds")
 # Floorplan: the bias block at the bottom left and the core above it, both mirrored so that
 # the lanes they share with the output stage face it across one vertical channel, and the output
 # stage on the right with its Miller plate at the cell's right edge. A horizontal channel between
-# the bias block and the core takes the cascode biases, the ready line and SP and SN.
+# the bias block and the core takes the cascode biases, the ready line and SP and SN. No bias line
+# runs beside OUT or a VDD strap here, and the VSS spine covers the vertical channel's lines.
 CHANNEL = 4000           # vertical channel between the left column and the output stage
 GAP = 7000               # horizontal channel between the bias block and the core
 OUTPUT_RAISE = 32500     # output stage's origin above the cell's bottom edge, so its lanes meet the others
