@@ -78,6 +78,7 @@ results: layout model
 	signoff sim signoff/core.toml core_gm --corner $(CORNER) || failed="$$failed core_gm"; \
 	signoff sim signoff/bias.toml bias_units --corner $(CORNER) || failed="$$failed bias_units"; \
 	signoff sim signoff/output.toml output_quiescent --corner $(CORNER) || failed="$$failed output_quiescent"; \
+	signoff sim signoff/top.toml supply --corner $(CORNER) || failed="$$failed top supply"; \
 	if [ -n "$$failed" ]; then \
 		echo "results: a row missed or a run failed in:$$failed (the rows known to miss are in signoff/pending)"; \
 		exit 1; \
