@@ -428,10 +428,8 @@ It runs every bench even when one misses a row, then names the benches that
 missed and exits non-zero. Today it does so at every locked corner but
 ss_cold for the release testbench, whose row release_residual misses at the
 rail setpoints and stands in `signoff/pending`. In a fresh clone with an
-empty HOME, on commit 111b366, it took 693 s at tt while CI ran beside it,
-printed 55 rows, and named the release testbench alone. That commit did not
-yet run the top cell's own row, which `make results` now runs last
-(`signoff sim signoff/top.toml supply`).
+empty HOME, on commit 751c577, it took 600 s at tt, printed all 56 rows,
+the top cell's own last, and named the release testbench alone.
 
 Draw the three blocks into `build/gds/BLOCK.gds` and the top cell into
 `build/gds/driverail.gds`, write the macro's LEF into `build/lef/driverail.lef`,
