@@ -146,7 +146,7 @@ from OUT to each Miller capacitor's inner plate and 107 fF to 185 fF on GP,
 GN and the control lines (``signoff extract signoff/driverail.toml
 driverail_output`` on commit c1677a2), against the 40 fF and 10 fF estimated
 before, and the core's dummies now load the folding nodes PD1 and ND1
-(0.4 deg at tt, the README's section Layout). Settling at ss_cold rose from
+(0.4 deg at tt, ``doc/layout.md``). Settling at ss_cold rose from
 0.72 to 0.75 us with the slower loop. The offset sigma at 0.3 V rose from
 1.78 to 1.82 mV, because the drawn resistors and XMN3's new fingers draw
 other mismatch samples. The other locked rows moved by less than a tenth of

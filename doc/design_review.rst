@@ -384,7 +384,7 @@ core extracted and the bias and output blocks as schematics.
        rail, as first planned, leaves an off device between two nets, which
        LVS keeps (doc/failures/dummy-gate-on-rail-kept-by-lvs.rst).
      - lvs of signoff/core.toml. The core's figures before and after, in
-       the README's section Layout.
+       doc/layout.md.
 
 Review of the buffer with power-down and of the release, EN filter and top-cell plan
 -----------------------------------------------------------------------------------
