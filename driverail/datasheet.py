@@ -315,7 +315,7 @@ def corner_lines(run, values, rows):
     if powerdown:
         columns += [("Standby current (uA)", "standby_current"), ("IBIAS in standby (nA)", "standby_ibias"),
                     ("Output leakage (uA)", "output_leakage"), ("Wake-up time, worst setpoint (us)", "wake_time"),
-                    ("Shutdown time (us)", "shutdown_time")]
+                    ("Shutdown time at VDD/2 (us)", "shutdown_time")]
     lines = ["| Corner | " + " | ".join(title for title, _ in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for corner in run_corners(values, "settling"):

@@ -166,7 +166,7 @@ the pin then sinks at most the standby_ibias row's limit.
 | Wake-up time | wake_time | EN's rising 50 % point until OUT stays within 1 mV of its final value, setpoint at 0.15 V, VDD/2 and VDD - 0.15 V |
 | Wake-up excursion | wake_excursion | how far OUT goes beyond its power-down value and the setpoint while waking |
 | Power-up excursion | powerup_excursion | abs(OUT - VDD/2) while VDD ramps from 0 V with EN low |
-| Shutdown time | shutdown_time | EN's falling 50 % point until the current from VDD stays under 10 uA |
+| Shutdown time | shutdown_time | EN's falling 50 % point until the current from VDD stays under 10 uA, setpoint at VDD/2. It is longer with the setpoint near VDD, where the output PMOS is sourcing the load when EN falls: at VDD - 0.15 V it is 0.80 us at ss_hot, the longest of the five corners, and 0.43 us at ff_cold, the shortest (`signoff sim signoff/driverail.toml powerdown --corner CORNER --at vset=vdd-0.15`, one corner a run, on commit 7adf440, whole IP extracted) |
 
 The figures are in the key-parameter table, and each corner's worst is in its
 section By corner. Standby current and output leakage are set by the lvt
@@ -260,7 +260,7 @@ has a minimum, largest where it has a maximum):
 | Standby current | 1.05 uA | ff_hot | 2 uA max (0.1 uA at tt) | extracted |
 | Wake-up time | 3.26 us | ss_cold, 0.15 V | 10 us max | extracted |
 | Wake-up excursion | 40.6 mV | ff_cold, 0.15 V | 50 mV max | extracted |
-| Shutdown time | 0.58 us | ss_cold | 1 us max | extracted |
+| Shutdown time at VDD/2 | 0.58 us | ss_cold | 1 us max | extracted |
 | Supply rejection at 10 kHz | 55.7 dB | ss_hot | 40 dB min (stretch) | extracted |
 | Input noise at 100 kHz | 39.6 nV/rtHz | ss_hot | 40 nV/rtHz max (stretch) | extracted |
 | Model against transistors, 20 mV step settling | 3.3 % | tt | 20 % max | model against extracted |
