@@ -119,8 +119,10 @@ extracted. wake_time and wake_excursion are read at the setpoints
 setpoints (`signoff sim -j 2 signoff/driverail.toml powerdown --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at vset=0.15,vdd/2,vdd-0.15` on the
 circuit of commit e7ea897, before the blocks were drawn), shutdown_time was
-longest at VDD - 0.15 V, 0.76 us at ss_hot; that run was not repeated on the
-drawn blocks.
+longest at VDD - 0.15 V, 0.76 us at ss_hot. On the whole IP extracted it is
+0.80 us there (`signoff sim signoff/driverail.toml powerdown --corner ss_hot
+--at vset=vdd-0.15` on commit 7adf440), the longest of the five corners run
+one at a time; the datasheet's power-down table gives the others.
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
